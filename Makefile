@@ -1,0 +1,42 @@
+# Bilkora build and verification
+
+PYTHON ?= python3
+export PDK_ROOT ?= /opt/pdk
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+TT_BENCHES := sp power sleep wake
+
+.PHONY: all rtl typical test pytest signoff tables stability clean
+
+all: rtl typical
+
+rtl: build/rtl/sequencer.vvp
+
+build/rtl/sequencer.vvp: rtl/sequencer.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<
+
+typical: rtl
+	@for bench in $(TT_BENCHES); do \
+	  echo "== $$bench at tt"; \
+	  signoff sim signoff/bilkora.toml $$bench --corner tt || exit 1; \
+	done
+
+test: rtl pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@status=0; for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; exit $$status
+
+tables:
+	$(PYTHON) -m bilkora.tables
+
+stability:
+	$(PYTHON) -m bilkora.stability
+
+clean:
+	rm -rf build

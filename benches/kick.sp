@@ -1,0 +1,49 @@
+bilkora common-mode kick into each centre tap
+.include ../netlist/bilkora_core.spice
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.param vdd=1.2
+.param vlogic=1.2
+
+* supplies, 50 ohm terminations, active steady levels
+vcc vcc 0 dc {vdd}
+iref 0 iref dc 2m
+rsource rfin 0 50
+rload rfout 0 50
+vfc fcdrive 0 dc 0
+rfc fcdrive fc 1k
+vpd pddrive 0 dc 0
+rpd pddrive pd 1k
+xcore rfin rfout vcc 0 iref fc pd bilkora_core
+
+* 200 uA for 20 ps into each tap in turn, 2 ns apart
+ikin 0 xcore.ctin pulse(0 200u 0.5n 10p 10p 20p 100n)
+ikdrv 0 xcore.ctdrv pulse(0 200u 2.5n 10p 10p 20p 100n)
+ika 0 xcore.cta pulse(0 200u 4.5n 10p 10p 20p 100n)
+ikb 0 xcore.ctb pulse(0 200u 6.5n 10p 10p 20p 100n)
+
+.option method=gear reltol=1e-4
+.save v(xcore.ctin) v(xcore.ctdrv) v(xcore.cta) v(xcore.ctb)
+.tran 1p 8.5n
+
+* first 0.3 ns against 1.0 to 1.5 ns after each kick
+.meas tran in0 find v(xcore.ctin) at=0.49n
+.meas tran in1 max par('abs(v(xcore.ctin)-in0)') from=0.5n to=0.8n
+.meas tran in2 max par('abs(v(xcore.ctin)-in0)') from=1.5n to=2.0n
+.meas tran drv0 find v(xcore.ctdrv) at=2.49n
+.meas tran drv1 max par('abs(v(xcore.ctdrv)-drv0)') from=2.5n to=2.8n
+.meas tran drv2 max par('abs(v(xcore.ctdrv)-drv0)') from=3.5n to=4.0n
+.meas tran a0 find v(xcore.cta) at=4.49n
+.meas tran a1 max par('abs(v(xcore.cta)-a0)') from=4.5n to=4.8n
+.meas tran a2 max par('abs(v(xcore.cta)-a0)') from=5.5n to=6.0n
+.meas tran b0 find v(xcore.ctb) at=6.49n
+.meas tran b1 max par('abs(v(xcore.ctb)-b0)') from=6.5n to=6.8n
+.meas tran b2 max par('abs(v(xcore.ctb)-b0)') from=7.5n to=8.0n
+.meas tran decay_in param='in2/in1'
+.meas tran decay_drv param='drv2/drv1'
+.meas tran decay_a param='a2/a1'
+.meas tran decay_b param='b2/b1'
+.meas tran kick_decay param='max(max(decay_in,decay_drv),max(decay_a,decay_b))'
+.end

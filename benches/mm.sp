@@ -1,0 +1,28 @@
+bilkora power-unit arms over mismatch
+.include ../netlist/bilkora_core.spice
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.param vdd=1.2
+.param vlogic=1.2
+
+* 50 ohm source and load, active steady levels
+vsource source 0 dc 0 ac 1
+rsource source rfin 50
+rload rfout 0 50
+vcc vcc 0 dc {vdd}
+iref 0 iref dc 2m
+vfc fcdrive 0 dc 0
+rfc fcdrive fc 1k
+vpd pddrive 0 dc 0
+rpd pddrive pd 1k
+xcore rfin rfout vcc 0 iref fc pd bilkora_core
+
+.control
+ac lin 15 57e9 64e9
+let arma = v(xcore.oap) - v(xcore.oan)
+let armb = v(xcore.obp) - v(xcore.obn)
+wrdata arms.dat arma armb
+.endc
+.end

@@ -1,0 +1,1 @@
+"""Bilkora's measurement and sizing scripts."""

@@ -1,0 +1,91 @@
+"""Running ngspice on the SG13G2 models from the project's own scripts."""
+
+import os
+import re
+import subprocess
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "bilkora.limits.toml"
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corners():
+    """The corners of the specification, by name."""
+    with open(LIMITS, "rb") as handle:
+        table = tomllib.load(handle)
+    return {entry["name"]: entry for entry in table["corner"]}
+
+
+def kit():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SimulationError("PDK_ROOT is not set")
+    path = Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    if not path.is_dir():
+        raise SimulationError(f"no SG13G2 ngspice models under {path}")
+    return path
+
+
+def header(corner="tt", mismatch=False):
+    """Model, temperature and supply lines for one corner."""
+    entry = corners()[corner]
+    models = kit() / "models"
+    end = "_mismatch" if mismatch else ""
+    process = entry["process"]
+    sections = {
+        "MOSlv": f"mos_{process}{end}",
+        "MOShv": f"mos_{process}{end}",
+        "RES": f"res_{entry.get('res', 'typ')}{end}",
+        "CAP": f"cap_{entry.get('cap', 'typ')}{end}",
+        "HBT": f"hbt_{entry.get('hbt', 'typ')}{end}",
+        "DIO": f"dio_{process if process in ('ss', 'ff') else 'tt'}",
+    }
+    lines = [f".lib {models}/corner{name}.lib {section}" for name, section in sections.items()]
+    lines += [f".temp {entry['temp']}", f".param vdd={entry['vdd']}"]
+    lines += [f".param {name}={value}" for name, value in entry.get("params", {}).items()]
+    return "\n".join(lines) + "\n"
+
+
+def spiceinit(folder):
+    osdi = sorted((kit() / "osdi").glob("*.osdi"))
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    lines += [f"osdi {path}" for path in osdi]
+    (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+FATAL = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|unable to open|"
+                   r"no such command|too (few|many) parameters", re.I | re.M)
+
+
+def run(deck, folder, name="run", timeout=1800):
+    """Run a deck in its own folder and return the log. Any ngspice error raises."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit(folder)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OPENBLAS_NUM_THREADS="1")
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment, capture_output=True,
+                          text=True, timeout=timeout)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    if done.returncode != 0 or FATAL.search(log):
+        found = FATAL.search(log)
+        raise SimulationError(f"ngspice failed on {path}: {found[0] if found else 'exit ' + str(done.returncode)}")
+    return log
+
+
+def values(log):
+    """Every 'name = number' line of a log, the last one of each name."""
+    found = {}
+    for name, text in re.findall(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$", log):
+        try:
+            found[name] = float(text)
+        except ValueError:
+            continue
+    return found

@@ -1,0 +1,39 @@
+* bilkora_core: the amplifier's analog top level
+.include coil.spice
+.include inbalun.spice
+.include pre.spice
+.include interstage.spice
+.include driver.spice
+.include splitter.spice
+.include pu.spice
+.include balun.spice
+.include bias.spice
+
+.subckt bilkora_core rfin rfout vcc gnd iref fc pd
+
+* input chain
+xin rfin inp inn ctin gnd inbalun
+xpre inp inn prep pren gnd pre
+xinter prep pren vcc drvp drvn ctdrv gnd interstage
+xdrv drvp drvn dcp dcn gnd driver
+xsplit dcp dcn vcc ap an cta bp bn ctb gnd splitter
+
+* power units and their emitter coils
+xpua ap an oap oan eap ean pd gnd pu
+xpub bp bn obp obn ebp ebn pd gnd pu
+xleap eap gnd coil l=30p
+xlean ean gnd coil l=30p
+xlebp ebp gnd coil l=30p
+xlebn ebn gnd coil l=30p
+
+* combiner
+xbalun oap oan obp obn vcc rfout gnd balun
+
+* bias line, 5 ohm to each centre tap so the taps are separate nets
+* (base current times 5 ohm stays under 1.5 mV at ss_hot)
+xbias iref fc pd vcc vb gnd bias
+xfin vb ctin gnd rsil w=6e-6 l=3e-6 b=0
+xfdrv vb ctdrv gnd rsil w=6e-6 l=3e-6 b=0
+xfa vb cta gnd rsil w=6e-6 l=3e-6 b=0
+xfb vb ctb gnd rsil w=6e-6 l=3e-6 b=0
+.ends bilkora_core

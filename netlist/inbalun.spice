@@ -1,0 +1,37 @@
+* inbalun: 50 ohm single-ended input to the pre-driver bases
+.subckt inbalun rfin inp inn ct gnd lp=150p ls=200p k=0.75 cp=60f cs=60f
+
+* secondary halves and the cross coupling that gives k overall
+.param khalf = 0.4
+.param kcross = {k*sqrt((1+khalf)/2)}
+.param w0 = {2*3.14159265*60e9}
+.param lsh = {ls/(2*(1+khalf))}
+
+* primary, grounded at one end so rfin sits at 0 V DC
+lp rfin pa {lp*47/48}
+rp pa pb {w0*lp/48}
+rps pb gnd {w0*lp/14.4}
+lps pb gnd {w0*lp/(14.4*2*3.14159265*20e9)}
+
+* secondary, centre tap to the bias
+ls1 inp s1a {lsh*47/48}
+rs1 s1a s1b {w0*lsh/48}
+rs1s s1b ct {w0*lsh/14.4}
+ls1s s1b ct {w0*lsh/(14.4*2*3.14159265*20e9)}
+ls2 ct s2a {lsh*47/48}
+rs2 s2a s2b {w0*lsh/48}
+rs2s s2b inn {w0*lsh/14.4}
+ls2s s2b inn {w0*lsh/(14.4*2*3.14159265*20e9)}
+
+ks ls1 ls2 {khalf}
+k1 lp ls1 {kcross}
+k2 lp ls2 {kcross}
+
+* tuning
+xcp rfin gnd cap_cmim w={sqrt(cp/1.5e-3)} l={sqrt(cp/1.5e-3)}
+xcs inp inn cap_cmim w={sqrt(cs/1.5e-3)} l={sqrt(cs/1.5e-3)}
+
+* centre-tap bypass, damped against common-mode ringing
+xcct ct cct cap_cmim w=20e-6 l=20e-6
+xrct cct gnd gnd rppd w=4e-6 l=1.2e-6 b=0
+.ends inbalun

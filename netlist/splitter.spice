@@ -1,0 +1,70 @@
+* splitter: driver collectors to the two power units' bases
+.subckt splitter inp inn vcc ap an act bp bn bct gnd lp=150p ls=200p k=0.6 kab=0.3 cp=60f cs=60f
+
+* winding halves; each secondary couples to the primary by k overall
+.param khalf = 0.4
+.param kcross = {k*(1+khalf)/2}
+.param kab4 = {kab*(1+khalf)/2}
+.param w0 = {2*3.14159265*60e9}
+.param lph = {lp/(2*(1+khalf))}
+.param lsh = {ls/(2*(1+khalf))}
+
+* primary, centre tap on vcc
+lp1 inp p1a {lph*47/48}
+rp1 p1a p1b {w0*lph/48}
+rp1s p1b vcc {w0*lph/14.4}
+lp1s p1b vcc {w0*lph/(14.4*2*3.14159265*20e9)}
+lp2 vcc p2a {lph*47/48}
+rp2 p2a p2b {w0*lph/48}
+rp2s p2b inn {w0*lph/14.4}
+lp2s p2b inn {w0*lph/(14.4*2*3.14159265*20e9)}
+
+* secondary a, centre tap to the bias
+la1 ap a1a {lsh*47/48}
+ra1 a1a a1b {w0*lsh/48}
+ra1s a1b act {w0*lsh/14.4}
+la1s a1b act {w0*lsh/(14.4*2*3.14159265*20e9)}
+la2 act a2a {lsh*47/48}
+ra2 a2a a2b {w0*lsh/48}
+ra2s a2b an {w0*lsh/14.4}
+la2s a2b an {w0*lsh/(14.4*2*3.14159265*20e9)}
+
+* secondary b, centre tap to the bias
+lb1 bp b1a {lsh*47/48}
+rb1 b1a b1b {w0*lsh/48}
+rb1s b1b bct {w0*lsh/14.4}
+lb1s b1b bct {w0*lsh/(14.4*2*3.14159265*20e9)}
+lb2 bct b2a {lsh*47/48}
+rb2 b2a b2b {w0*lsh/48}
+rb2s b2b bn {w0*lsh/14.4}
+lb2s b2b bn {w0*lsh/(14.4*2*3.14159265*20e9)}
+
+kp lp1 lp2 {khalf}
+kaa la1 la2 {khalf}
+kbb lb1 lb2 {khalf}
+kpa11 lp1 la1 {kcross}
+kpa12 lp1 la2 {kcross}
+kpa21 lp2 la1 {kcross}
+kpa22 lp2 la2 {kcross}
+kpb11 lp1 lb1 {kcross}
+kpb12 lp1 lb2 {kcross}
+kpb21 lp2 lb1 {kcross}
+kpb22 lp2 lb2 {kcross}
+kab11 la1 lb1 {kab4}
+kab12 la1 lb2 {kab4}
+kab21 la2 lb1 {kab4}
+kab22 la2 lb2 {kab4}
+
+* tuning
+xcp inp inn cap_cmim w={sqrt(cp/1.5e-3)} l={sqrt(cp/1.5e-3)}
+xcsa ap an cap_cmim w={sqrt(cs/1.5e-3)} l={sqrt(cs/1.5e-3)}
+xcsb bp bn cap_cmim w={sqrt(cs/1.5e-3)} l={sqrt(cs/1.5e-3)}
+
+* centre-tap bypasses, damped against common-mode ringing
+xcvp vcc cvp cap_cmim w=20e-6 l=20e-6
+xrvp cvp gnd gnd rppd w=4e-6 l=1.2e-6 b=0
+xcca act cca cap_cmim w=20e-6 l=20e-6
+xrca cca gnd gnd rppd w=4e-6 l=1.2e-6 b=0
+xccb bct ccb cap_cmim w=20e-6 l=20e-6
+xrcb ccb gnd gnd rppd w=4e-6 l=1.2e-6 b=0
+.ends splitter

@@ -1,0 +1,44 @@
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+spec = importlib.util.spec_from_file_location("mm_post", ROOT / "benches" / "mm_post.py")
+mm_post = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(mm_post)
+
+
+def write_arms(folder, first, second):
+    frequencies = np.linspace(57e9, 64e9, 15)
+    rows = [[f, first.real, first.imag, f, second.real, second.imag] for f in frequencies]
+    np.savetxt(folder / "arms.dat", rows)
+
+
+@pytest.mark.parametrize("first, second, amp, phase, eff", [
+    (1.0 + 0j, 0.5 + 0j, 6.0206, 0.0, 0.9),
+    (0.5 + 0j, 1.0 + 0j, -6.0206, 0.0, 0.9),
+    (np.exp(1j * np.radians(10)), np.exp(1j * np.radians(40)), 0.0, -30.0, 0.933),
+    (np.exp(1j * np.radians(40)), np.exp(1j * np.radians(10)), 0.0, 30.0, 0.933),
+])
+def test_known_arms(tmp_path, capsys, first, second, amp, phase, eff):
+    write_arms(tmp_path, first, second)
+    assert mm_post.main(tmp_path) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
+    assert float(printed["amp_db"]) == pytest.approx(amp, abs=1e-3)
+    assert float(printed["phase_deg"]) == pytest.approx(phase, abs=1e-3)
+    assert float(printed["eff"]) == pytest.approx(eff, abs=1e-3)
+
+
+def test_missing_arms_fail(tmp_path, capsys):
+    with pytest.raises(OSError):
+        mm_post.main(tmp_path)
+    assert " = " not in capsys.readouterr().out
+
+
+def test_garbled_arms_fail(tmp_path, capsys):
+    (tmp_path / "arms.dat").write_text("5.7e10 1 0\n6.0e10 1\n")
+    with pytest.raises(ValueError):
+        mm_post.main(tmp_path)
+    assert " = " not in capsys.readouterr().out
