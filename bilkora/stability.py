@@ -13,29 +13,53 @@ from bilkora import condense, nodal, spice
 NETLIST = spice.ROOT / "netlist"
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold")
 FREQUENCIES = np.linspace(1e9, 120e9, 120)
-CANDIDATES = np.arange(0, 101, 5) * 1e-12
+# An emitter's own vias and ground return come to about 5 pH, so no candidate is smaller.
+CANDIDATES = np.arange(5, 101, 5) * 1e-12
 
-# stage: input pair, output pair, emitter pair (nodes of the bench below)
-STAGES = {
-    "pre": (("xcore.inp", "xcore.inn"), ("xcore.prep", "xcore.pren"), ("xcore.xpre.ep", "xcore.xpre.en")),
-    "driver": (("xcore.drvp", "xcore.drvn"), ("xcore.dcp", "xcore.dcn"), ("xcore.xdrv.ep", "xcore.xdrv.en")),
-    "pu": (("xcore.ap", "xcore.an"), ("xcore.oap", "xcore.oan"), ("xcore.eap", "xcore.ean")),
-}
-
-BENCH = """
+# Each stage is taken with its own windings and bias feed, and nothing else. The far
+# sides of those windings are left open, so the stage's K holds whatever drives or
+# loads it, and only the windings' own loss helps at low frequency. The two power
+# units share the splitter and the balun, so power unit b stays in power unit a's
+# circuit and both get the candidate coil.
+COMMON = """
 .include {netlist}/bilkora_core.spice
 .param vlogic=1.2
-vrf source 0 dc 0
-rsource source rfin 50
-rload rfout 0 50
 vcc vcc 0 dc {{vdd}}
 iref 0 iref dc 2m
 vfc fcdrive 0 dc 0
 rfc fcdrive fc 1k
 vpd pddrive 0 dc 0
 rpd pddrive pd 1k
-xcore rfin rfout vcc 0 iref fc pd bilkora_core
+xbias iref fc pd vcc vb 0 bias
+xfin vb ctin 0 rsil w=6e-6 l=3e-6 b=0
+xfdrv vb ctdrv 0 rsil w=6e-6 l=3e-6 b=0
+xfa vb cta 0 rsil w=6e-6 l=3e-6 b=0
+xfb vb ctb 0 rsil w=6e-6 l=3e-6 b=0
 """
+
+# stage: circuit, input pair, output pair, emitter pair
+STAGES = {
+    "pre": ("""
+xin rfin inp inn ctin 0 inbalun
+xpre inp inn prep pren 0 pre
+xinter prep pren vcc drvp drvn ctdrv 0 interstage
+""", ("inp", "inn"), ("prep", "pren"), ("xpre.ep", "xpre.en")),
+    "driver": ("""
+xinter prep pren vcc drvp drvn ctdrv 0 interstage
+xdrv drvp drvn dcp dcn 0 driver
+xsplit dcp dcn vcc ap an cta bp bn ctb 0 splitter
+""", ("drvp", "drvn"), ("dcp", "dcn"), ("xdrv.ep", "xdrv.en")),
+    "pu": ("""
+xsplit dcp dcn vcc ap an cta bp bn ctb 0 splitter
+xpua ap an oap oan eap ean pd 0 pu
+xpub bp bn obp obn ebp ebn pd 0 pu
+xleap eap 0 coil l={present}
+xlean ean 0 coil l={present}
+xlebp ebp 0 coil l={present}
+xlebn ebn 0 coil l={present}
+xbalun oap oan obp obn vcc rfout 0 balun
+""", ("ap", "an"), ("oap", "oan"), ("eap", "ean", "ebp", "ebn")),
+}
 
 
 def present_inductance(stage, netlist=NETLIST):
@@ -54,14 +78,16 @@ def present_inductance(stage, netlist=NETLIST):
 
 def stage_matrices(job):
     stage, corner, folder, netlist = job
-    inputs, outputs, emitters = STAGES[stage]
+    circuit, inputs, outputs, emitters = STAGES[stage]
     nodes = [*inputs, *outputs, *emitters]
-    y = nodal.nodal_matrix(BENCH.format(netlist=netlist), nodes, FREQUENCIES, corner,
+    present = present_inductance(stage, netlist)
+    body = COMMON.format(netlist=netlist) + circuit.format(present=present)
+    y = nodal.nodal_matrix(body, nodes, FREQUENCIES, corner,
                            folder=Path(folder) / f"{stage}_{corner}", name="nodal")
 
     # the coil now in place comes out, so the search adds its own
-    admittance = 1 / condense.coil_impedance(present_inductance(stage, netlist), FREQUENCIES)
-    for index in (4, 5):
+    admittance = 1 / condense.coil_impedance(present, FREQUENCIES)
+    for index in range(4, len(nodes)):
         y[:, index, index] -= admittance
     return stage, corner, y
 
@@ -87,7 +113,7 @@ def main(arguments=None):
             if name != stage:
                 continue
             for mode in ("differential", "common"):
-                stages[(corner, mode)] = condense.Stage(FREQUENCIES, y, (0, 1, 2, 3), (4, 5))
+                stages[(corner, mode)] = condense.Stage(FREQUENCIES, y, (0, 1, 2, 3), tuple(range(4, y.shape[1])))
         try:
             choice = condense.search_emitter_inductance(stages, CANDIDATES)
         except condense.StabilityError as error:

@@ -6,7 +6,7 @@
 * the collector currents directly. The negative K restore the series-aiding sense.
 
 * power unit a
-* 48 pH halves and a 150 pH secondary: 100 ohm differential at the collectors, with the
+* 48 pH halves and a 153 pH secondary: 100 ohm differential at the collectors, with the
 * unit's 30 fF of output capacitance, while both secondaries share the 50 ohm load
 lap1 vcc ap1_1 47.00p
 rap1_dc ap1_1 ap1_2 0.3770

@@ -2,31 +2,52 @@
 .subckt bias iref fc pd vcc vb gnd
 
 * reference
+* Nx=4 at 2 mA runs 0.5 mA an emitter, the RF devices' own density, and its 1/gm of 13 ohm is the base impedance
 xqref iref bref eref gnd npn13G2 Nx=4
-xrbref iref bref gnd rppd w=2e-6 l=0.5e-6 b=0
-xreref eref gnd gnd rppd w=80e-6 l=0.5e-6 b=0
+* 750 ohm: the power unit's 80 ohm ballast and 5 ohm feed scaled to four emitters (220 ohm), plus beta
+* compensation that lifts vb by the reference's own base current, so a power-unit side keeps 11.7 mA at ss_hot
+xrbref iref bref gnd rppd w=2e-6 l=5.5e-6 b=0
+* 0.71 ohm: DC resistance of the power unit's 15 pH emitter coil (0.118 ohm) scaled from 24 emitters to 4
+xreref eref gnd Rparasitic R=0.71
+* route from the iref pin, wire estimate
 xrroute iref vb Rparasitic R=0.5
-xcvb vb gnd cap_cmim w=40e-6 l=40e-6
-
-* power-down
-xmpd vb pd gnd gnd sg13_lv_nmos w=2e-6 l=0.13e-6 ng=1 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6
+* 1.35 pF keeps vb low-impedance where the reference's 13 ohm rises, yet charges in 0.2 ns
+xcvb vb gnd cap_cmim w=30e-6 l=30e-6
 
 * gate inverter
+* drives one small gate, minimum size for sleep leakage
 xmpi fcb fc vcc vcc sg13_lv_pmos w=1e-6 l=0.13e-6 ng=1 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
 xmni fcb fc gnd gnd sg13_lv_nmos w=0.5e-6 l=0.13e-6 ng=1 as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6
 
 * replica comparator
+* Nx=1 against the reference's 4 and fed 20 to 40 uA, so it trips 60 to 110 mV under the final vb at every corner
 xqs sense vb es gnd npn13G2 Nx=1
-xmne es fc gnd gnd sg13_lv_nmos w=2e-6 l=0.13e-6 ng=1 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6
-xmpt sense fcb vcc vcc sg13_lv_pmos w=1.5e-6 l=0.5e-6 ng=1 as=0.51e-12 ad=0.51e-12 ps=3.68e-6 pd=3.68e-6
+* 1 um by 1 um sets the feed
+xmpt sense fcb vcc vcc sg13_lv_pmos w=1e-6 l=1e-6 ng=1 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
+* precharges sense while fc is low, small so it barely adds to the feed
 xmpp sense fc vcc vcc sg13_lv_pmos w=0.5e-6 l=0.13e-6 ng=1 as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6
+* emitter switch, so the replica draws nothing from vb once fc is low
+xmne es fc gnd gnd sg13_lv_nmos w=2e-6 l=0.13e-6 ng=1 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6
 
-* charge gate
-xmnh gate sense mid gnd sg13_lv_nmos w=4e-6 l=0.13e-6 ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-6 pd=8.68e-6
-xmnf mid fc gnd gnd sg13_lv_nmos w=4e-6 l=0.13e-6 ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-6 pd=8.68e-6
+* charge gate, sense NAND fc
+* 2 um pull the charge source on in 0.2 ns, and xmnf leaks 4 nA at ff_hot in sleep
+xmnh gate sense mid gnd sg13_lv_nmos w=2e-6 l=0.13e-6 ng=1 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6
+xmnf mid fc gnd gnd sg13_lv_nmos w=2e-6 l=0.13e-6 ng=1 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6
+* 8 um turn the charge source off within 0.2 ns of the trip
 xmph gate sense vcc vcc sg13_lv_pmos w=8e-6 l=0.13e-6 ng=2 as=2.72e-12 ad=1.52e-12 ps=17.36e-6 pd=8.76e-6
+* holds the gate at vcc outside fast-charge
 xmpf gate fc vcc vcc sg13_lv_pmos w=2e-6 l=0.13e-6 ng=1 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6
 
 * charge source
-xmcharge vb gate vcc vcc sg13_lv_pmos w=60e-6 l=0.2e-6 ng=6 as=14.4e-12 ad=11.4e-12 ps=82.88e-6 pd=62.28e-6
+* 30 um give about 5 mA and charge vb in 1 ns; l of 0.2 um leaks a quarter of a 0.13 um device (22 nA at ff_hot)
+xmcharge vb gate vcc vcc sg13_lv_pmos w=30e-6 l=0.2e-6 ng=4 as=7.95e-12 ad=5.7e-12 ps=47.12e-6 pd=31.52e-6
+
+* power-down
+* 2 um discharge vb in a few ns on entering sleep; in wake it leaks 7 nA at ff_hot against the 2 mA reference
+xmpd vb pd gnd gnd sg13_lv_nmos w=2e-6 l=0.13e-6 ng=1 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6
+
+* wire estimates
+cwvb vb gnd 15f
+cwgate gate gnd 3f
+cwsense sense gnd 2f
 .ends bias

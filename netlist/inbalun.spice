@@ -1,5 +1,5 @@
 * inbalun: 50 ohm single-ended input to the pre-driver bases
-.subckt inbalun rfin inp inn ct gnd lp=150p ls=200p k=0.75 cp=60f cs=60f
+.subckt inbalun rfin inp inn ct gnd lp=76.24p ls=248.8p k=0.645 cp=40.28f cs=18.67f
 
 * secondary halves and the cross coupling that gives k overall
 .param khalf = 0.4

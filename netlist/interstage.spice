@@ -1,5 +1,5 @@
 * interstage: pre-driver collectors to driver bases, double tuned
-.subckt interstage inp inn vcc outp outn ct gnd lp=200p ls=200p k=0.75 cp=60f cs=60f
+.subckt interstage inp inn vcc outp outn ct gnd lp=136p ls=26.72p k=0.850 cp=24.24f cs=13.5f
 
 * winding halves: mutual of the halves and the cross coupling that gives k overall
 .param khalf = 0.4

@@ -1,5 +1,5 @@
 * pre: degenerated differential pre-driver, 3 mA a side
-.subckt pre inp inn outp outn gnd le=40p
+.subckt pre inp inn outp outn gnd le=350p
 
 * devices, 6 emitters at 0.5 mA each (tables, mirror density)
 xqp outp bp ep gnd npn13G2 Nx=6

@@ -1,40 +1,36 @@
-* pu: differential power unit, four npn13G2 Nx=8 a side with base ballast and sleep switch
+* pu: differential power unit, three npn13G2 Nx=8 a side with base ballast and sleep switch
 
 .subckt pu inp inn outp outn emp emn pd gnd
 
 * positive side
-* 32 emitters a side at about 0.5 mA each, so the rcx and re drop at the current peak stays under 0.1 V
+* 24 emitters a side at about 0.5 mA each; 24 rather than 32 raise the input impedance and
+* the gain by about 1 dB, and the 12 mA a side still covers the 11 mA peak of the load line
 XQp1 outp bp1 emp gnd npn13G2 Nx=8
 XQp2 outp bp2 emp gnd npn13G2 Nx=8
 XQp3 outp bp3 emp gnd npn13G2 Nx=8
-XQp4 outp bp4 emp gnd npn13G2 Nx=8
 * ballast of 80 ohm typical, 86 ohm at ss_cold, under the 100 ohm that keeps breakdown near BVcer
 XRp1 inp bp1 gnd rppd w=2.5e-6 l=0.5e-6 b=0
 XRp2 inp bp2 gnd rppd w=2.5e-6 l=0.5e-6 b=0
 XRp3 inp bp3 gnd rppd w=2.5e-6 l=0.5e-6 b=0
-XRp4 inp bp4 gnd rppd w=2.5e-6 l=0.5e-6 b=0
 * 0.6 pF bypass, 4 ohm at 60 GHz against the 30 ohm of a device's base
 XCp1 inp bp1 cap_cmim w=20e-6 l=20e-6
 XCp2 inp bp2 cap_cmim w=20e-6 l=20e-6
 XCp3 inp bp3 cap_cmim w=20e-6 l=20e-6
-XCp4 inp bp4 cap_cmim w=20e-6 l=20e-6
 
 * negative side
-* 32 emitters a side at about 0.5 mA each, so the rcx and re drop at the current peak stays under 0.1 V
+* 24 emitters a side at about 0.5 mA each; 24 rather than 32 raise the input impedance and
+* the gain by about 1 dB, and the 12 mA a side still covers the 11 mA peak of the load line
 XQn1 outn bn1 emn gnd npn13G2 Nx=8
 XQn2 outn bn2 emn gnd npn13G2 Nx=8
 XQn3 outn bn3 emn gnd npn13G2 Nx=8
-XQn4 outn bn4 emn gnd npn13G2 Nx=8
 * ballast of 80 ohm typical, 86 ohm at ss_cold, under the 100 ohm that keeps breakdown near BVcer
 XRn1 inn bn1 gnd rppd w=2.5e-6 l=0.5e-6 b=0
 XRn2 inn bn2 gnd rppd w=2.5e-6 l=0.5e-6 b=0
 XRn3 inn bn3 gnd rppd w=2.5e-6 l=0.5e-6 b=0
-XRn4 inn bn4 gnd rppd w=2.5e-6 l=0.5e-6 b=0
 * 0.6 pF bypass, 4 ohm at 60 GHz against the 30 ohm of a device's base
 XCn1 inn bn1 cap_cmim w=20e-6 l=20e-6
 XCn2 inn bn2 cap_cmim w=20e-6 l=20e-6
 XCn3 inn bn3 cap_cmim w=20e-6 l=20e-6
-XCn4 inn bn4 cap_cmim w=20e-6 l=20e-6
 
 * sleep switches
 * Minimum width, because the drain junction loads the bases at 60 GHz and the switch only sinks leakage.

@@ -1,5 +1,5 @@
 * splitter: driver collectors to the two power units' bases
-.subckt splitter inp inn vcc ap an act bp bn bct gnd lp=150p ls=200p k=0.6 kab=0.3 cp=60f cs=60f
+.subckt splitter inp inn vcc ap an act bp bn bct gnd lp=106.6p ls=16.98p k=0.698 kab=0.3 cp=12.99f cs=7.607f
 
 * winding halves; each secondary couples to the primary by k overall
 .param khalf = 0.4

@@ -1,0 +1,218 @@
+#!/usr/bin/env python3
+"""Figures of the power and PAE benches from the waveforms that their decks write."""
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+FREQUENCY = 60e9
+PERIODS = 20
+# Must equal the current of irep in benches/power.sp.
+REPLICA_CURRENT = 20e-6
+
+UNITS = {"pua": "a", "pub": "b"}
+
+# devices a side, as the power unit's netlist has them
+DEVICES = len(re.findall(r"(?m)^XQp\d+ ", (Path(__file__).resolve().parent.parent / "netlist" / "pu.spice").read_text()))
+FEEDS = {"pre": "xinter", "drv": "xsplit"}
+
+
+class MeasureError(RuntimeError):
+    pass
+
+
+def read_table(path, waveform=True):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames.
+    An operating point (waveform false) is one row, whose first column is no time."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if waveform and len(lines) < 3 or not waveform and len(lines) != 2:
+        raise MeasureError(f"{path} holds no {'waveform' if waveform else 'operating point'}")
+    names = lines[0]
+    try:
+        data = np.array([[float(word) for word in line] for line in lines[1:]])
+    except ValueError as error:
+        raise MeasureError(f"{path} is garbled: {error}") from None
+    if data.shape[1] != len(names) or any(len(line) != len(names) for line in lines[1:]):
+        raise MeasureError(f"{path} has rows that do not match its header")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path} holds values that are not finite")
+    if waveform and (names[0] != "time" or np.any(np.diff(data[:, 0]) <= 0)):
+        raise MeasureError(f"{path} has no rising time axis")
+    return {name: data[:, k] for k, name in enumerate(names)}
+
+
+def column(table, name):
+    if name not in table:
+        raise MeasureError(f"the waveform {name} was not written")
+    return table[name]
+
+
+def windows(table, frequency=FREQUENCY, periods=PERIODS):
+    """The last two windows of whole periods, as (start, middle, end)."""
+    time = column(table, "time")
+    end = time[-1]
+    start = end - 2 * periods / frequency
+    if start < time[0]:
+        raise MeasureError("the run is shorter than two windows")
+    return start, end - periods / frequency, end
+
+
+def _clip(time, values, start, stop):
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the run")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    return grid, np.interp(grid, time, values)
+
+
+def mean(time, values, start, stop):
+    grid, samples = _clip(time, values, start, stop)
+    return np.trapezoid(samples, grid) / (stop - start)
+
+
+def peak(time, values, start, stop):
+    return float(np.max(_clip(time, values, start, stop)[1]))
+
+
+def dbm(watts):
+    if watts <= 0:
+        raise MeasureError(f"a power of {watts:g} W has no level in dBm")
+    return 10 * math.log10(watts / 1e-3)
+
+
+def output_power(table, start, stop, load=50.0):
+    time = column(table, "time")
+    return mean(time, column(table, "v(rfout)") ** 2 / load, start, stop)
+
+
+def supply_power(table, start, stop):
+    time = column(table, "time")
+    return mean(time, -column(table, "i(vcc)") * column(table, "v(vcc)"), start, stop)
+
+
+def sides():
+    """Figure stem and feed-winding current of each of the eight sides."""
+    found = {}
+    for unit, port in UNITS.items():
+        found[f"{unit}_p"] = f"i(l.xcore.xbalun.l{port}p1)"
+        found[f"{unit}_n"] = f"i(l.xcore.xbalun.l{port}p2)"
+    for stage, instance in FEEDS.items():
+        found[f"{stage}_p"] = f"i(l.xcore.{instance}.lp1)"
+        found[f"{stage}_n"] = f"i(l.xcore.{instance}.lp2)"
+    return found
+
+
+def power_figures(table, operating):
+    """Figures from the driven waveforms and the undriven operating point."""
+    start, middle, end = windows(table)
+    time = column(table, "time")
+    figures = {}
+
+    early, late = output_power(table, start, middle), output_power(table, middle, end)
+    figures["pout_dbm"] = dbm(late)
+    figures["settle_db"] = dbm(late) - dbm(early)
+    figures["prf_mw"] = supply_power(table, middle, end) * 1e3
+
+    # peak collector-emitter voltage, one side of a unit at a time
+    peaks = []
+    for port in UNITS.values():
+        for side in "pn":
+            vce = column(table, f"v(xcore.o{port}{side})") - column(table, f"v(xcore.e{port}{side})")
+            peaks.append(peak(time, vce, middle, end))
+    figures["vce_peak_v"] = max(peaks)
+
+    # collector currents, driven against undriven
+    shifts = []
+    for stem, name in sides().items():
+        driven = abs(mean(time, column(table, name), middle, end))
+        undriven = abs(column(operating, name)[0])
+        if undriven <= 0:
+            raise MeasureError(f"{name} carries no current at the operating point")
+        figures[f"ic_{stem}_ma"] = driven * 1e3
+        figures[f"ic0_{stem}_ma"] = undriven * 1e3
+        shifts.append(abs(driven - undriven) / undriven * 100)
+    figures["ic_shift_pct"] = max(shifts)
+
+    # base currents from the drop across each ballast
+    ballast = column(operating, "v(rep)")[0] / REPLICA_CURRENT
+    if ballast <= 0:
+        raise MeasureError("the replica ballast reads no resistance")
+    bases = []
+    for unit, port in UNITS.items():
+        for side in "pn":
+            feed = column(table, f"v(xcore.{port}{side})")
+            for k in range(1, DEVICES + 1):
+                drop = feed - column(table, f"v(xcore.x{unit}.b{side}{k})")
+                current = mean(time, drop, middle, end) / ballast * 1e6
+                figures[f"ib_{unit}_{side}{k}_ua"] = current
+                bases.append(current)
+    figures["ib_min_ua"] = min(bases)
+    return figures
+
+
+LEVEL_FILE = re.compile(r"^pae_(-?\d+(?:\.\d+)?)\.txt$")
+
+
+def tag(level):
+    text = f"{abs(level):g}".replace(".", "p")
+    return ("m" if level < 0 else "p" if level > 0 else "") + text
+
+
+def pae_figures(tables):
+    """Figures from {available input power in dBm: table}."""
+    if not tables:
+        raise MeasureError("no input level was run")
+    figures, efficiencies = {}, []
+    for level in sorted(tables):
+        table = tables[level]
+        start, middle, end = windows(table)
+        pout = output_power(table, middle, end)
+        pdc = supply_power(table, middle, end)
+        if pdc <= 0:
+            raise MeasureError(f"the supply delivers no power at {level:g} dBm")
+        pin = 1e-3 * 10 ** (level / 10)
+        efficiency = (pout - pin) / pdc * 100
+        figures[f"pout_{tag(level)}_dbm"] = dbm(pout)
+        figures[f"settle_{tag(level)}_db"] = dbm(pout) - dbm(output_power(table, start, middle))
+        figures[f"pae_{tag(level)}_pct"] = efficiency
+        efficiencies.append(efficiency)
+    figures["peak_pct"] = max(efficiencies)
+    return figures
+
+
+def pae_tables(folder):
+    found = {}
+    for path in Path(folder).iterdir():
+        match = LEVEL_FILE.match(path.name)
+        if match:
+            found[float(match[1])] = read_table(path)
+    return found
+
+
+def main(argv):
+    if len(argv) < 2 or argv[1] not in ("power", "pae"):
+        print("usage: output_post.py power|pae [folder]", file=sys.stderr)
+        return 2
+    folder = Path(argv[2] if len(argv) > 2 else os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        if argv[1] == "power":
+            figures = power_figures(read_table(folder / "power.txt"), read_table(folder / "power_op.txt", False))
+        else:
+            figures = pae_figures(pae_tables(folder))
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,241 @@
+import importlib.util
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+spec = importlib.util.spec_from_file_location("output_post", ROOT / "benches" / "output_post.py")
+post = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(post)
+
+F = post.FREQUENCY
+
+
+def synthetic(amplitude=1.0, supply_current=0.05, vdd=1.2, end=2e-9, step=0.25e-12):
+    """A table with every column the power bench writes, at known values."""
+    time = np.arange(0, end + step / 2, step)
+    table = {"time": time, "v(rfout)": amplitude * np.sin(2 * np.pi * F * time),
+             "v(vcc)": np.full_like(time, vdd), "i(vcc)": np.full_like(time, -supply_current),
+             "v(rep)": np.full_like(time, 80.0 * post.REPLICA_CURRENT)}
+    for unit, port in post.UNITS.items():
+        for side in "pn":
+            table[f"v(xcore.o{port}{side})"] = 1.2 + 0.5 * np.sin(2 * np.pi * F * time)
+            table[f"v(xcore.e{port}{side})"] = np.zeros_like(time)
+            table[f"v(xcore.{port}{side})"] = np.full_like(time, 0.9)
+            for k in range(1, post.DEVICES + 1):
+                # 0.8 mV over 80 ohm is 10 uA
+                table[f"v(xcore.x{unit}.b{side}{k})"] = np.full_like(time, 0.9 - 0.8e-3)
+    for name in post.sides().values():
+        table[name] = np.full_like(time, 0.016)
+    return table
+
+
+def operating(table, scale=1.0):
+    """The undriven point: every feed current at the table's first value times scale."""
+    point = {"x": np.array([0.9]), "v(rep)": table["v(rep)"][:1].copy()}
+    for name in post.sides().values():
+        point[name] = table[name][:1] * scale
+    return point
+
+
+def figures_of(table, point=None):
+    return post.power_figures(table, operating(table) if point is None else point)
+
+
+def write(path, table):
+    names = list(table)
+    rows = np.column_stack([table[name] for name in names])
+    lines = [" ".join(names)] + [" ".join(f"{value:.9e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_sine_power_in_dbm():
+    # 1 V amplitude into 50 ohm is 10 mW
+    figures = figures_of(synthetic(amplitude=1.0))
+    assert figures["pout_dbm"] == pytest.approx(10.0, abs=0.01)
+    assert figures["settle_db"] == pytest.approx(0.0, abs=1e-3)
+
+
+def test_half_amplitude_is_six_db_down():
+    figures = figures_of(synthetic(amplitude=0.5))
+    assert figures["pout_dbm"] == pytest.approx(10.0 - 20 * math.log10(2), abs=0.01)
+
+
+def test_supply_power_sign_and_size():
+    figures = figures_of(synthetic(supply_current=0.05, vdd=1.2))
+    assert figures["prf_mw"] == pytest.approx(60.0, rel=1e-6)
+
+
+def test_settling_compares_the_last_two_windows():
+    table = synthetic()
+    time = table["time"]
+    middle = time[-1] - post.PERIODS / F
+    table["v(rfout)"] = table["v(rfout)"] * np.where(time >= middle, 1.0, 0.5)
+    assert figures_of(table)["settle_db"] == pytest.approx(20 * math.log10(2), abs=0.05)
+
+
+@pytest.mark.parametrize("order", [(1.9, 2.1), (2.1, 1.9)])
+def test_vce_peak_takes_the_largest_side(order):
+    table = synthetic()
+    time = table["time"]
+    table["v(xcore.oap)"] = 1.2 + (order[0] - 1.2) * np.sin(2 * np.pi * F * time)
+    table["v(xcore.obn)"] = 1.2 + (order[1] - 1.2) * np.sin(2 * np.pi * F * time)
+    assert figures_of(table)["vce_peak_v"] == pytest.approx(2.1, abs=1e-3)
+
+
+def test_vce_is_taken_against_the_emitter():
+    table = synthetic()
+    table["v(xcore.eap)"] = np.full_like(table["time"], 0.1)
+    table["v(xcore.ean)"] = np.full_like(table["time"], 0.1)
+    table["v(xcore.ebp)"] = np.full_like(table["time"], 0.1)
+    table["v(xcore.ebn)"] = np.full_like(table["time"], 0.1)
+    assert figures_of(table)["vce_peak_v"] == pytest.approx(1.6, abs=1e-3)
+
+
+@pytest.mark.parametrize("first, second", [("pua_p", "drv_n"), ("drv_n", "pua_p")])
+def test_current_shift_takes_the_worst_side(first, second):
+    table = synthetic()
+    point = operating(table)
+    names = post.sides()
+    # driven 10% and 30% above the operating point
+    table[names[first]] = table[names[first]] * 1.1
+    table[names[second]] = table[names[second]] * 1.3
+    figures = figures_of(table, point)
+    assert figures["ic_shift_pct"] == pytest.approx(30.0, abs=0.01)
+    assert figures[f"ic_{second}_ma"] == pytest.approx(20.8, abs=0.01)
+    assert figures[f"ic0_{second}_ma"] == pytest.approx(16.0, abs=1e-6)
+
+
+def test_current_read_in_either_winding_sense():
+    table = synthetic()
+    name = post.sides()["pre_p"]
+    table[name] = -table[name]
+    assert figures_of(table)["ic_pre_p_ma"] == pytest.approx(16.0, abs=1e-6)
+
+
+def test_base_current_from_ballast_drop():
+    figures = figures_of(synthetic())
+    assert figures["ib_pua_p1_ua"] == pytest.approx(10.0, rel=1e-6)
+    assert figures["ib_min_ua"] == pytest.approx(10.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("device", ["ib_pua_n3_ua", "ib_pub_p1_ua"])
+def test_least_base_current_sees_a_reversed_device(device):
+    table = synthetic()
+    unit, rest = device.split("_")[1], device.split("_")[2]
+    port, side, k = post.UNITS[unit], rest[0], rest[1]
+    # the base sits above its feed, so the current flows out of the base
+    table[f"v(xcore.x{unit}.b{side}{k})"] = np.full_like(table["time"], 0.9 + 0.4e-3)
+    figures = figures_of(table)
+    assert figures[device] == pytest.approx(-5.0, rel=1e-6)
+    assert figures["ib_min_ua"] == pytest.approx(-5.0, rel=1e-6)
+
+
+def test_file_round_trip(tmp_path):
+    table = synthetic()
+    write(tmp_path / "power.txt", table)
+    write(tmp_path / "power_op.txt", operating(table))
+    assert post.main(["output_post.py", "power", str(tmp_path)]) == 0
+    read = post.read_table(tmp_path / "power.txt")
+    point = post.read_table(tmp_path / "power_op.txt", waveform=False)
+    assert post.power_figures(read, point)["pout_dbm"] == pytest.approx(10.0, abs=0.01)
+
+
+def test_operating_point_file_must_be_one_row(tmp_path):
+    write(tmp_path / "power_op.txt", synthetic(end=0.01e-9))
+    with pytest.raises(post.MeasureError):
+        post.read_table(tmp_path / "power_op.txt", waveform=False)
+
+
+def test_missing_operating_point_fails(tmp_path):
+    write(tmp_path / "power.txt", synthetic())
+    assert post.main(["output_post.py", "power", str(tmp_path)]) == 1
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(post.MeasureError):
+        post.read_table(tmp_path / "power.txt")
+    assert post.main(["output_post.py", "power", str(tmp_path)]) == 1
+
+
+def test_garbled_file_fails(tmp_path):
+    path = tmp_path / "power.txt"
+    write(path, synthetic(end=0.1e-9))
+    lines = path.read_text().splitlines()
+    lines[5] = lines[5].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(post.MeasureError):
+        post.read_table(path)
+
+
+def test_short_row_fails(tmp_path):
+    path = tmp_path / "power.txt"
+    write(path, synthetic(end=0.1e-9))
+    lines = path.read_text().splitlines()
+    lines[7] = " ".join(lines[7].split()[:-1])
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(post.MeasureError):
+        post.read_table(path)
+
+
+def test_missing_waveform_fails():
+    table = synthetic()
+    del table[f"v(xcore.xpub.bn{post.DEVICES})"]
+    with pytest.raises(post.MeasureError):
+        figures_of(table)
+
+
+def test_run_shorter_than_two_windows_fails():
+    with pytest.raises(post.MeasureError):
+        figures_of(synthetic(end=0.5e-9))
+
+
+def test_dead_operating_point_fails():
+    table = synthetic()
+    point = operating(table)
+    point[post.sides()["drv_p"]] = np.array([0.0])
+    with pytest.raises(post.MeasureError):
+        figures_of(table, point)
+
+
+def pae_table(pout_w, pdc_w):
+    table = synthetic(amplitude=math.sqrt(2 * 50 * pout_w), supply_current=pdc_w / 1.2)
+    return {name: table[name] for name in ("time", "v(rfout)", "v(vcc)", "i(vcc)")}
+
+
+def test_pae_known_answer():
+    # 10 mW out, 1 mW in, 90 mW from the supply: 10%
+    figures = post.pae_figures({0.0: pae_table(10e-3, 90e-3)})
+    assert figures["pae_0_pct"] == pytest.approx(10.0, rel=1e-3)
+    assert figures["pout_0_dbm"] == pytest.approx(10.0, abs=0.01)
+    assert figures["peak_pct"] == pytest.approx(10.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("best", [-10.0, 6.0])
+def test_pae_peak_over_levels(best):
+    worst = 6.0 if best == -10.0 else -10.0
+    # 20 mW out of 120 mW at the best level, 2 mW out of 100 mW at the other
+    tables = {best: pae_table(20e-3, 120e-3), worst: pae_table(2e-3, 100e-3)}
+    figures = post.pae_figures(tables)
+    expected = (20e-3 - 1e-3 * 10 ** (best / 10)) / 120e-3 * 100
+    assert figures["peak_pct"] == pytest.approx(expected, rel=1e-3)
+    assert "pae_m10_pct" in figures and "pae_p6_pct" in figures
+
+
+def test_pae_needs_a_level():
+    with pytest.raises(post.MeasureError):
+        post.pae_figures({})
+
+
+def test_pae_files_found_by_level(tmp_path):
+    write(tmp_path / "pae_-4.txt", pae_table(5e-3, 100e-3))
+    write(tmp_path / "pae_3.txt", pae_table(12e-3, 110e-3))
+    tables = post.pae_tables(tmp_path)
+    assert sorted(tables) == [-4.0, 3.0]
+    assert post.main(["output_post.py", "pae", str(tmp_path)]) == 0
+
+
+def test_pae_without_files_fails(tmp_path):
+    assert post.main(["output_post.py", "pae", str(tmp_path)]) == 1
