@@ -26,24 +26,38 @@ ikb 0 xcore.ctb pulse(0 200u 6.5n 10p 10p 20p 100n)
 
 .option method=gear reltol=1e-4
 .save v(xcore.ctin) v(xcore.ctdrv) v(xcore.cta) v(xcore.ctb)
-.tran 1p 8.5n
+
+.control
+tran 1p 8.5n
 
 * first 0.3 ns against 1.0 to 1.5 ns after each kick
-.meas tran in0 find v(xcore.ctin) at=0.49n
-.meas tran in1 max par('abs(v(xcore.ctin)-in0)') from=0.5n to=0.8n
-.meas tran in2 max par('abs(v(xcore.ctin)-in0)') from=1.5n to=2.0n
-.meas tran drv0 find v(xcore.ctdrv) at=2.49n
-.meas tran drv1 max par('abs(v(xcore.ctdrv)-drv0)') from=2.5n to=2.8n
-.meas tran drv2 max par('abs(v(xcore.ctdrv)-drv0)') from=3.5n to=4.0n
-.meas tran a0 find v(xcore.cta) at=4.49n
-.meas tran a1 max par('abs(v(xcore.cta)-a0)') from=4.5n to=4.8n
-.meas tran a2 max par('abs(v(xcore.cta)-a0)') from=5.5n to=6.0n
-.meas tran b0 find v(xcore.ctb) at=6.49n
-.meas tran b1 max par('abs(v(xcore.ctb)-b0)') from=6.5n to=6.8n
-.meas tran b2 max par('abs(v(xcore.ctb)-b0)') from=7.5n to=8.0n
-.meas tran decay_in param='in2/in1'
-.meas tran decay_drv param='drv2/drv1'
-.meas tran decay_a param='a2/a1'
-.meas tran decay_b param='b2/b1'
-.meas tran kick_decay param='max(max(decay_in,decay_drv),max(decay_a,decay_b))'
+meas tran in0 find v(xcore.ctin) at=0.49n
+let din = abs(v(xcore.ctin) - in0)
+meas tran in1 max din from=0.5n to=0.8n
+meas tran in2 max din from=1.5n to=2.0n
+meas tran drv0 find v(xcore.ctdrv) at=2.49n
+let ddrv = abs(v(xcore.ctdrv) - drv0)
+meas tran drv1 max ddrv from=2.5n to=2.8n
+meas tran drv2 max ddrv from=3.5n to=4.0n
+meas tran a0 find v(xcore.cta) at=4.49n
+let da = abs(v(xcore.cta) - a0)
+meas tran a1 max da from=4.5n to=4.8n
+meas tran a2 max da from=5.5n to=6.0n
+meas tran b0 find v(xcore.ctb) at=6.49n
+let db = abs(v(xcore.ctb) - b0)
+meas tran b1 max db from=6.5n to=6.8n
+meas tran b2 max db from=7.5n to=8.0n
+
+let worst = in2/in1
+if drv2/drv1 > worst
+  let worst = drv2/drv1
+end
+if a2/a1 > worst
+  let worst = a2/a1
+end
+if b2/b1 > worst
+  let worst = b2/b1
+end
+echo "kick_decay = $&worst"
+.endc
 .end

@@ -30,7 +30,7 @@ xmpp sense fc vcc vcc sg13_lv_pmos w=0.5e-6 l=0.13e-6 ng=1 as=0.17e-12 ad=0.17e-
 xmne es fc gnd gnd sg13_lv_nmos w=2e-6 l=0.13e-6 ng=1 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6
 
 * charge gate, sense NAND fc
-* 2 um pull the charge source on in 0.2 ns, and xmnf leaks 4 nA at ff_hot in sleep
+* 2 um pull the charge source on in 0.25 ns, and xmnf leaks 4 nA at ff_hot in sleep
 xmnh gate sense mid gnd sg13_lv_nmos w=2e-6 l=0.13e-6 ng=1 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6
 xmnf mid fc gnd gnd sg13_lv_nmos w=2e-6 l=0.13e-6 ng=1 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6
 * 8 um turn the charge source off within 0.2 ns of the trip
@@ -39,7 +39,8 @@ xmph gate sense vcc vcc sg13_lv_pmos w=8e-6 l=0.13e-6 ng=2 as=2.72e-12 ad=1.52e-
 xmpf gate fc vcc vcc sg13_lv_pmos w=2e-6 l=0.13e-6 ng=1 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6
 
 * charge source
-* 30 um give about 5 mA and charge vb in 1 ns; l of 0.2 um leaks a quarter of a 0.13 um device (22 nA at ff_hot)
+* 30 um source up to 3 mA, which with the reference's 2 mA charges vb in under 1 ns; l of 0.2 um leaks
+* a quarter of a 0.13 um device (22 nA at ff_hot)
 xmcharge vb gate vcc vcc sg13_lv_pmos w=30e-6 l=0.2e-6 ng=4 as=7.95e-12 ad=5.7e-12 ps=47.12e-6 pd=31.52e-6
 
 * power-down

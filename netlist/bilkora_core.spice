@@ -21,10 +21,10 @@ xsplit dcp dcn vcc ap an cta bp bn ctb gnd splitter
 * power units and their emitter coils
 xpua ap an oap oan eap ean pd gnd pu
 xpub bp bn obp obn ebp ebn pd gnd pu
-xleap eap gnd coil l=15p
-xlean ean gnd coil l=15p
-xlebp ebp gnd coil l=15p
-xlebn ebn gnd coil l=15p
+xleap eap gnd coil l=10p
+xlean ean gnd coil l=10p
+xlebp ebp gnd coil l=10p
+xlebn ebn gnd coil l=10p
 
 * combiner
 xbalun oap oan obp obn vcc rfout gnd balun

@@ -1,5 +1,5 @@
 * driver: degenerated differential driver, 8 mA a side
-.subckt driver inp inn outp outn gnd le=15p
+.subckt driver inp inn outp outn gnd le=22p
 
 * devices, two Nx=8 a side, 16 emitters at 0.5 mA each (mirror density)
 xqp1 outp bp1 ep gnd npn13G2 Nx=8
