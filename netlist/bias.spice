@@ -7,8 +7,8 @@ xqref iref bref eref gnd npn13G2 Nx=4
 * 750 ohm: the power unit's 80 ohm ballast and 5 ohm feed scaled to four emitters (220 ohm), plus beta
 * compensation that lifts vb by the reference's own base current, so a power-unit side keeps 11.7 mA at ss_hot
 xrbref iref bref gnd rppd w=2e-6 l=5.5e-6 b=0
-* 0.71 ohm: DC resistance of the power unit's 15 pH emitter coil (0.118 ohm) scaled from 24 emitters to 4
-xreref eref gnd Rparasitic R=0.71
+* 0.47 ohm: DC resistance of the power unit's 10 pH emitter coil (0.079 ohm) scaled from 24 emitters to 4
+xreref eref gnd Rparasitic R=0.47
 * route from the iref pin, wire estimate
 xrroute iref vb Rparasitic R=0.5
 * 1.35 pF keeps vb low-impedance where the reference's 13 ohm rises, yet charges in 0.2 ns
