@@ -5,7 +5,7 @@ export PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TT_BENCHES := sp power sleep wake
 
-.PHONY: all rtl typical test pytest signoff tables stability clean
+.PHONY: all rtl typical test pytest signoff tables stability datasheet crossings clean
 
 all: rtl typical
 
@@ -40,3 +40,9 @@ stability:
 
 clean:
 	rm -rf build
+
+datasheet:
+	$(PYTHON) -m bilkora.datasheet
+
+crossings:
+	$(PYTHON) -m bilkora.crossings

@@ -32,8 +32,8 @@ def kit():
 
 
 def header(corner="tt", mismatch=False):
-    """Model, temperature and supply lines for one corner."""
-    entry = corners()[corner]
+    """Model, temperature and supply lines for one corner, given by name or as a corner table."""
+    entry = corners()[corner] if isinstance(corner, str) else corner
     models = kit() / "models"
     end = "_mismatch" if mismatch else ""
     process = entry["process"]

@@ -55,8 +55,8 @@ which take about 12% of the reference at ss_hot and under 2% at ff_cold.
        with self-heating on. The whole resistor adds only R/beta (2.7 ohm at
        ss_hot) to the impedance at vb.
    * - Emitter resistor
-     - Rparasitic 0.71 ohm
-     - The power unit's 15 pH emitter coil has 0.118 ohm of DC resistance for
+     - Rparasitic 0.47 ohm
+     - The power unit's 10 pH emitter coil has 0.079 ohm of DC resistance for
        24 emitters.
    * - vb bypass
      - cap_cmim 30 x 30 um, 1.35 pF
@@ -65,7 +65,10 @@ which take about 12% of the reference at ss_hot and under 2% at ff_cold.
 
 Without the compensation a power-unit side settles at 11.06 mA at ss_hot
 (``doc/failures/mirror_ratio_ss_hot.md``). The settled currents below are the
-values at the end of the first segment of ``benches/wake.sp``.
+values at the end of the first segment of ``benches/wake.sp``, run with the
+15 pH power-unit coils and the 0.71 ohm emitter resistor that preceded the
+present 10 pH and 0.47 ohm. The wake row of the latest sign-off run (README)
+is from the present netlist.
 
 .. list-table:: Settled collector current a side (``benches/wake.sp``, schematic)
    :header-rows: 1

@@ -3,12 +3,18 @@ Output stage
 
 The output stage is two identical power units (``pu``) whose collectors drive
 the two primaries of a parallel combining balun (``balun``). Each power unit is
-a differential common-emitter pair. A side is four npn13G2 devices of Nx = 8,
-so 32 emitters carry the 16 mA of a side at tt at about 0.5 mA an emitter. Every
-device has its own rppd base ballast, bypassed by a cap_cmim, and the two
-emitter nodes of a unit leave the block so that the emitter coils can sit in
-``bilkora_core`` with the other coils. Every figure on this page is from the
-schematic.
+a differential common-emitter pair. A side is three npn13G2 devices of Nx = 8,
+so 24 emitters carry the 12.4 mA of a side at tt at about 0.5 mA an emitter.
+Every device has its own rppd base ballast, bypassed by a cap_cmim, and the two
+emitter nodes of a unit leave the block so that the emitter coils (10 pH, from
+the stability search) can sit in ``bilkora_core`` with the other coils. Every
+figure on this page is from the schematic.
+
+The first cut had four devices a side (32 emitters at 16 mA) and 30 pH coils.
+It gave too little gain (see ``doc/failures/power_unit_gain.md``), and the
+characterisation tables further down were taken on that first cut. They were
+not re-run on the present unit, and they are kept because they show how the
+coil sets the gain. The whole amplifier's figures are in the datasheet.
 
 Power unit
 ----------
@@ -20,11 +26,12 @@ Power unit
      - Size
      - Reason
    * - Devices
-     - 4 x npn13G2 Nx = 8 a side
-     - 32 emitters at 0.5 mA keep the rcx and re drop at the current peak
-       under 0.1 V. Nx = 8 was taken over 8 x Nx = 4 because the model's
+     - 3 x npn13G2 Nx = 8 a side
+     - 24 emitters at 0.5 mA keep the rcx and re drop at the current peak
+       under 0.1 V, and 24 rather than 32 raise the input impedance and the
+       gain by about 1 dB. Nx = 8 was taken over 8 x Nx = 4 because the model's
        substrate capacitance per device falls with Nx (11 fF against 17 fF),
-       so the side carries 44 fF instead of 136 fF, while fT and fmax per unit
+       so a side of 32 emitters carries 44 fF instead of 136 fF, while fT and fmax per unit
        of current hardly change.
    * - Ballast
      - rppd w = 2.5 um, l = 0.5 um (80 ohm at tt, 86 ohm at ss_cold)
@@ -121,7 +128,7 @@ project: both power units with the balun on 50 ohm, emitter coils of 30 pH
 ideal differential sine drive behind 5 ohm a side. The input impedance is
 differential, for one unit at 60 GHz, and the drive is what one unit takes.
 
-.. list-table:: Output stage with an ideal drive, emitter coils of 30 pH
+.. list-table:: First cut (32 emitters a side) with an ideal drive, emitter coils of 30 pH
    :header-rows: 1
 
    * - Corner
@@ -150,7 +157,7 @@ The gain counts both units' input power. The input impedance moves by under
 designed on the small-signal value. The emitter coil sets the gain and the
 input impedance together.
 
-.. list-table:: Effect of the emitter coil at ss_hot
+.. list-table:: Effect of the emitter coil at ss_hot, first cut
    :header-rows: 1
 
    * - Emitter coil
@@ -172,10 +179,10 @@ input impedance together.
 The gain is well below the 8 dB that a stage was budgeted. With the coil's
 impedance an order above 1/gm, the collector swing lags the base by close to
 90 degrees, and Cbc then feeds back a real current that loads the input. A
-variant with 24 emitters a side at the same current gained 0.8 to 1.1 dB, and
-cross-coupled neutralisation capacitors of 20 to 40 fF gained 0.6 to 1.1 dB
-at 40 pH. Neither is in the netlist, because both change the stage that the
-stability search condenses.
+variant with 24 emitters a side gained 0.8 to 1.1 dB, and is the present
+unit. Cross-coupled neutralisation capacitors of 20 to 40 fF gained 0.6 to
+1.1 dB at 40 pH. They are not in the netlist, because they change the stage
+that the stability search condenses.
 
 Breakdown
 ---------

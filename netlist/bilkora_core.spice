@@ -18,7 +18,7 @@ xinter prep pren vcc drvp drvn ctdrv gnd interstage
 xdrv drvp drvn dcp dcn gnd driver
 xsplit dcp dcn vcc ap an cta bp bn ctb gnd splitter
 
-* power units and their emitter coils
+* power units and their emitter coils (10 pH, the stability search's least value)
 xpua ap an oap oan eap ean pd gnd pu
 xpub bp bn obp obn ebp ebn pd gnd pu
 xleap eap gnd coil l=10p

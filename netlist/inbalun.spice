@@ -1,4 +1,6 @@
 * inbalun: 50 ohm single-ended input to the pre-driver bases
+* Windings, coupling and tuning were fitted at tt, ss_hot and ff_cold for flat
+* gain from 57 to 64 GHz and 10 dB of input match; the loose k of 0.65 widens the match.
 .subckt inbalun rfin inp inn ct gnd lp=76.24p ls=248.8p k=0.645 cp=40.28f cs=18.67f
 
 * secondary halves and the cross coupling that gives k overall

@@ -1,4 +1,7 @@
 * interstage: pre-driver collectors to driver bases, double tuned
+* Windings, coupling and tuning were fitted at tt, ss_hot and ff_cold for flat
+* gain from 57 to 64 GHz; the small secondary steps the 100-ohm-class collector
+* load down to the driver's 30 ohm bases.
 .subckt interstage inp inn vcc outp outn ct gnd lp=136p ls=26.72p k=0.850 cp=24.24f cs=13.5f
 
 * winding halves: mutual of the halves and the cross coupling that gives k overall

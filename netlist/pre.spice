@@ -11,7 +11,8 @@ xrbn inn bn gnd rppd w=4e-6 l=1.27e-6 b=0
 xcbp inp bp cap_cmim w=14e-6 l=14e-6
 xcbn inn bn cap_cmim w=14e-6 l=14e-6
 
-* emitter degeneration, from the stability search
+* emitter degeneration, 350 pH against the search's least stable 30 pH, so the
+* stage stays a linear buffer at 0 dBm in and the driver is not overdriven
 xlep ep gnd coil l={le}
 xlen en gnd coil l={le}
 

@@ -1,4 +1,7 @@
 * splitter: driver collectors to the two power units' bases
+* Windings, coupling and tuning were fitted at tt, ss_hot and ff_cold for flat
+* gain from 57 to 64 GHz; the two small secondaries step the driver's load down
+* to the power units' 25 ohm inputs.
 .subckt splitter inp inn vcc ap an act bp bn bct gnd lp=106.6p ls=16.98p k=0.698 kab=0.3 cp=12.99f cs=7.607f
 
 * winding halves; each secondary couples to the primary by k overall
