@@ -15,11 +15,14 @@ build/rtl/sequencer.vvp: rtl/sequencer.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
+# A missed row is printed here and gated by make test; a bench that cannot run fails.
 typical: rtl
-	@for bench in $(TT_BENCHES); do \
+	@mkdir -p build/typical; status=0; for bench in $(TT_BENCHES); do \
 	  echo "== $$bench at tt"; \
-	  signoff sim signoff/bilkora.toml $$bench --corner tt || exit 1; \
-	done
+	  signoff sim signoff/bilkora.toml $$bench --corner tt 2>&1 | tee build/typical/$$bench.log; \
+	  if ! grep -q '^Not a sign-off' build/typical/$$bench.log || grep -qE 'not measured|^(error|Error)' build/typical/$$bench.log; then \
+	    echo "bench $$bench did not run"; status=1; fi; \
+	done; exit $$status
 
 test: rtl pytest signoff
 

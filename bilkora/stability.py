@@ -1,4 +1,4 @@
-"""Emitter-inductance search on each stage of bilkora_core, as embedded in the amplifier."""
+"""Emitter-inductance search on each stage of bilkora_core, taken with its own windings."""
 
 import argparse
 import re
