@@ -196,6 +196,10 @@ have not yet traced which part of the difference matters. The power bench's
 ``ib_min_ua`` is the check at every corner, and a drive that pushes the peak
 Vce past about 2.3 V leaves little margin.
 
+Those figures are from the first cut. In the sign-off run named in the README
+(present unit, schematic) the least base current is 4.2 uA at ff_cold, and the
+peak Vce over the corners is 1.76 to 2.58 V.
+
 Benches
 -------
 
