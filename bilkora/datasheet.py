@@ -14,7 +14,7 @@ import numpy as np  # noqa: E402
 
 from bilkora import spice  # noqa: E402
 
-CORNERS = ("tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold")
+CORNERS = tuple(spice.corners())
 BENCHES = spice.ROOT / "benches"
 PLOTS = spice.ROOT / "doc" / "plots"
 BUILD = spice.ROOT / "build" / "datasheet"

@@ -11,7 +11,7 @@ import numpy as np
 from bilkora import condense, nodal, spice
 
 NETLIST = spice.ROOT / "netlist"
-CORNERS = ("tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold")
+CORNERS = tuple(spice.corners())
 FREQUENCIES = np.linspace(1e9, 120e9, 120)
 # An emitter's own vias and ground return come to about 5 pH, so no candidate is smaller.
 CANDIDATES = np.arange(5, 101, 5) * 1e-12
