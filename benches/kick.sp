@@ -9,7 +9,8 @@ bilkora common-mode kick into each centre tap
 
 * supplies, 50 ohm terminations, active steady levels
 vcc vcc 0 dc {vdd}
-iref 0 iref dc 2m
+* bench reference, proportional to absolute temperature, 2 mA at 27 C
+biref 0 iref i={2m/300.15}*(temper+273.15)
 rsource rfin 0 50
 rload rfout 0 50
 vfc fcdrive 0 dc 0

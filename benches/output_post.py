@@ -16,8 +16,8 @@ REPLICA_CURRENT = 20e-6
 
 UNITS = {"pua": "a", "pub": "b"}
 
-# devices a side, as the power unit's netlist has them
-DEVICES = len(re.findall(r"(?m)^XQp\d+ ", (Path(__file__).resolve().parent.parent / "netlist" / "pu.spice").read_text()))
+# ballasted groups a side, as the power unit's netlist has them
+DEVICES = len(re.findall(r"(?m)^XRp\d+ ", (Path(__file__).resolve().parent.parent / "netlist" / "pu.spice").read_text()))
 FEEDS = {"pre": "xinter", "drv": "xsplit"}
 
 
