@@ -22,8 +22,16 @@ xcore rfin rfout vcc 0 iref fc pd bilkora_core
 
 .control
 ac lin 15 57e9 64e9
-let arma = v(xcore.oap) - v(xcore.oan)
-let armb = v(xcore.obp) - v(xcore.obn)
+
+* Each arm is its unit's differential collector current, read in the balun's primary
+* half-windings (each runs from vcc into its collector). The collector voltages are
+* tied to each other through the shared secondary load and understate the imbalance,
+* so they are written only for comparison.
+let arma = i(l.xcore.xbalun.lap1) - i(l.xcore.xbalun.lap2)
+let armb = i(l.xcore.xbalun.lbp1) - i(l.xcore.xbalun.lbp2)
 wrdata arms.dat arma armb
+let volta = v(xcore.oap) - v(xcore.oan)
+let voltb = v(xcore.obp) - v(xcore.obn)
+wrdata arms_voltage.dat volta voltb
 .endc
 .end

@@ -20,6 +20,15 @@ UNITS = {"pua": "a", "pub": "b"}
 DEVICES = len(re.findall(r"(?m)^XRp\d+ ", (Path(__file__).resolve().parent.parent / "netlist" / "pu.spice").read_text()))
 FEEDS = {"pre": "xinter", "drv": "xsplit"}
 
+# Undriven DC collector current of each side at tt in mA, from the power bench's
+# operating point (signoff sim, tt, schematic, netlist of commit 13a2a72). They
+# follow the netlist, so take them again whenever a stage's bias or size changes.
+NOMINAL_MA = {
+    "pua_p": 12.08, "pua_n": 12.08, "pub_p": 12.08, "pub_n": 12.08,
+    "pre_p": 2.648, "pre_n": 2.648, "drv_p": 8.244, "drv_n": 8.244,
+}
+NOMINAL_KELVIN = 300.15
+
 
 class MeasureError(RuntimeError):
     pass
@@ -87,9 +96,20 @@ def dbm(watts):
     return 10 * math.log10(watts / 1e-3)
 
 
+def fundamental(time, values, start, stop, frequency=FREQUENCY):
+    """Complex amplitude of the component at frequency, by a DFT over whole periods."""
+    periods = (stop - start) * frequency
+    if round(periods) < 1 or abs(periods - round(periods)) > 1e-6:
+        raise MeasureError(f"a window of {periods:.6g} periods is not a whole number of periods")
+    grid, samples = _clip(time, values, start, stop)
+    phasor = np.exp(-2j * np.pi * frequency * (grid - start))
+    return 2 * np.trapezoid(samples * phasor, grid) / (stop - start)
+
+
 def output_power(table, start, stop, load=50.0):
+    """Power of the 60 GHz component alone, so harmonics are left out."""
     time = column(table, "time")
-    return mean(time, column(table, "v(rfout)") ** 2 / load, start, stop)
+    return abs(fundamental(time, column(table, "v(rfout)"), start, stop)) ** 2 / (2 * load)
 
 
 def supply_power(table, start, stop):
@@ -109,8 +129,42 @@ def sides():
     return found
 
 
-def power_figures(table, operating):
-    """Figures from the driven waveforms and the undriven operating point."""
+def reference_scale(temperature):
+    """The bench reference's law, proportional to absolute temperature, against tt."""
+    kelvin = temperature + 273.15
+    if kelvin <= 0:
+        raise MeasureError(f"{temperature:g} C is below absolute zero")
+    return kelvin / NOMINAL_KELVIN
+
+
+def mirror_deviation(undriven, temperature, nominal=NOMINAL_MA):
+    """Worst relative deviation in percent of each side's undriven current (mA) from
+    its tt value scaled by the reference's law."""
+    scale = reference_scale(temperature)
+    worst = None
+    for stem, expected in nominal.items():
+        if expected <= 0:
+            raise MeasureError(f"no nominal current is set for {stem}")
+        if stem not in undriven:
+            raise MeasureError(f"the undriven current of {stem} is missing")
+        deviation = abs(undriven[stem] / (expected * scale) - 1) * 100
+        worst = deviation if worst is None else max(worst, deviation)
+    return worst
+
+
+def corner_temperature(environment=os.environ):
+    text = environment.get("SIGNOFF_TEMP")
+    if text is None:
+        raise MeasureError("SIGNOFF_TEMP is not set, so the corner temperature is unknown")
+    try:
+        return float(text)
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_TEMP is not a number: {text!r}") from None
+
+
+def power_figures(table, operating, temperature):
+    """Figures from the driven waveforms, the undriven operating point and the
+    corner temperature in C."""
     start, middle, end = windows(table)
     time = column(table, "time")
     figures = {}
@@ -139,6 +193,7 @@ def power_figures(table, operating):
         figures[f"ic0_{stem}_ma"] = undriven * 1e3
         shifts.append(abs(driven - undriven) / undriven * 100)
     figures["ic_shift_pct"] = max(shifts)
+    figures["mirror_pct"] = mirror_deviation({stem: figures[f"ic0_{stem}_ma"] for stem in sides()}, temperature)
 
     # base currents from the drop across each ballast
     ballast = column(operating, "v(rep)")[0] / REPLICA_CURRENT
@@ -203,7 +258,8 @@ def main(argv):
     folder = Path(argv[2] if len(argv) > 2 else os.environ.get("SIGNOFF_DIR", "."))
     try:
         if argv[1] == "power":
-            figures = power_figures(read_table(folder / "power.txt"), read_table(folder / "power_op.txt", False))
+            figures = power_figures(read_table(folder / "power.txt"), read_table(folder / "power_op.txt", False),
+                                    corner_temperature())
         else:
             figures = pae_figures(pae_tables(folder))
     except MeasureError as error:

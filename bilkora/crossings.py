@@ -1,11 +1,12 @@
-"""The short benches at the crossings that the specification's ranges allow, outside CI."""
+"""The short benches and the power bench at the crossings that the specification's ranges allow, outside CI."""
 
+import importlib.util
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
 from bilkora import spice
-from bilkora.datasheet import BUILD, deck
+from bilkora.datasheet import BENCHES, BUILD
 
 # process, supply, temperature and passives crossed against the signed-off corners
 CROSSINGS = {
@@ -14,24 +15,60 @@ CROSSINGS = {
     "fast_hbt_slow_passives": dict(process="ff", vdd=1.2, temp=27, res="wcs", cap="wcs", hbt="bcs", params={"vlogic": 1.2}),
     "slow_hbt_fast_passives": dict(process="ss", vdd=1.2, temp=27, res="bcs", cap="bcs", hbt="wcs", params={"vlogic": 1.2}),
 }
+BENCH_NAMES = ("sp", "kick", "sleep", "power")
 FIGURES = ("gain_db", "droop_db", "k_min", "delta_max", "rl_min_db", "kick_decay", "irf_ua")
+POWER_FIGURES = ("pout_dbm", "prf_mw", "vce_peak_v", "ib_min_ua", "ic_shift_pct", "mirror_pct")
+
+
+def deck(bench, corner):
+    """A bench deck with the crossing's models, supply and parameters in place of its hand-run defaults."""
+    text = (BENCHES / f"{bench}.sp").read_text()
+    text = text.replace("../netlist/", f"{spice.ROOT}/netlist/")
+    text = re.sub(r"(?m)^\.lib .*$", "", text)
+
+    # The deck's own .param lines would follow the header and win, so they go.
+    names = ["vdd", *corner.get("params", {})]
+    for name in names:
+        text, count = re.subn(rf"(?m)^\.param\s+{name}\s*=.*$", "", text)
+        if count != 1:
+            raise spice.SimulationError(f"benches/{bench}.sp sets .param {name} {count} times, expected once")
+    title, rest = text.split("\n", 1)
+    return f"{title}\n{spice.header(corner)}{rest}"
+
+
+def output_post():
+    spec = importlib.util.spec_from_file_location("output_post", BENCHES / "output_post.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 
 def run(job):
     name, bench = job
-    log = spice.run(deck(bench, CROSSINGS[name]), BUILD / f"crossing_{name}_{bench}", bench)
+    folder = BUILD / f"crossing_{name}_{bench}"
+    log = spice.run(deck(bench, CROSSINGS[name]), folder, bench)
+    if bench == "power":
+        post = output_post()
+        figures = post.power_figures(post.read_table(folder / "power.txt"),
+                                     post.read_table(folder / "power_op.txt", False), CROSSINGS[name]["temp"])
+        return name, {figure: figures[figure] for figure in POWER_FIGURES}
     return name, {key: float(value) for key, value in re.findall(r"(?m)^(\w+)\s*=\s*([-+0-9.eE]+)", log)}
 
 
 def main():
-    jobs = [(name, bench) for name in CROSSINGS for bench in ("sp", "kick", "sleep")]
+    jobs = [(name, bench) for name in CROSSINGS for bench in BENCH_NAMES]
     found = {name: {} for name in CROSSINGS}
     with ThreadPoolExecutor(2) as pool:
         for name, values in pool.map(run, jobs):
             found[name].update(values)
-    print("crossing " + " ".join(FIGURES))
-    for name, values in found.items():
-        print(name, " ".join(f"{values[figure]:.4g}" for figure in FIGURES))
+
+    for figures in (FIGURES, POWER_FIGURES):
+        print("crossing " + " ".join(figures))
+        for name, values in found.items():
+            missing = [figure for figure in figures if figure not in values]
+            if missing:
+                raise spice.SimulationError(f"{name}: no value for {', '.join(missing)}")
+            print(name, " ".join(f"{values[figure]:.4g}" for figure in figures))
     return 0
 
 

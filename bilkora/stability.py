@@ -31,11 +31,9 @@ rfc fcdrive fc 1k
 vpd pddrive 0 dc 0
 rpd pddrive pd 1k
 xbias iref fc pd vcc vb 0 bias
-xfin vb ctin 0 rsil w=6e-6 l=3e-6 b=0
-xfdrv vb ctdrv 0 rsil w=6e-6 l=3e-6 b=0
-xfa vb cta 0 rsil w=6e-6 l=3e-6 b=0
-xfb vb ctb 0 rsil w=6e-6 l=3e-6 b=0
+{feeds}
 """
+FEEDS = ("xfin", "xfdrv", "xfa", "xfb")
 
 # stage: circuit, input pair, output pair, emitter pair
 STAGES = {
@@ -62,6 +60,19 @@ xbalun oap oan obp obn vcc rfout 0 balun
 }
 
 
+def centre_tap_feeds(netlist=NETLIST):
+    """The four centre-tap feed lines of bilkora_core, with its gnd port tied to 0."""
+    text = re.sub(r"\n\+", " ", (Path(netlist) / "bilkora_core.spice").read_text())
+    lines = []
+    for name in FEEDS:
+        found = re.findall(rf"(?mi)^{name}\s.*$", text)
+        if len(found) != 1:
+            raise ValueError(f"expected one line for the feed {name} in bilkora_core.spice, found {len(found)}")
+        words = found[0].split(";", 1)[0].split()
+        lines.append(" ".join("0" if word == "gnd" else word for word in words))
+    return "\n".join(lines)
+
+
 def present_inductance(stage, netlist=NETLIST):
     """The emitter inductance now in the netlist, so that it can be taken out of the matrix."""
     netlist = Path(netlist)
@@ -81,7 +92,7 @@ def stage_matrices(job):
     circuit, inputs, outputs, emitters = STAGES[stage]
     nodes = [*inputs, *outputs, *emitters]
     present = present_inductance(stage, netlist)
-    body = COMMON.format(netlist=netlist) + circuit.format(present=present)
+    body = COMMON.format(netlist=netlist, feeds=centre_tap_feeds(netlist)) + circuit.format(present=present)
     y = nodal.nodal_matrix(body, nodes, FREQUENCIES, corner,
                            folder=Path(folder) / f"{stage}_{corner}", name="nodal")
 

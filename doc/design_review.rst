@@ -87,3 +87,96 @@ case. Where that run does not yet pass, signoff/pending says so.
 The review also found sound the sleep-current budget, the logic-to-RF-supply
 interface (vlogic at 1.08 V against vcc at 1.26 V) and the combining-efficiency
 values.
+
+Second round
+------------
+
+The first cut was reviewed again once it met every binding row on the
+schematic, this time against its netlists, benches and the waveforms of its
+sign-off run, and a reviewer with no part in the plan worked the new parts of
+the plan (margin, layout, model and faults) by arithmetic. The plan carries
+every fix, and no requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - Margin against the spread: the first cut costs 17 to 23 mW at tt for
+       each dB of tt gain, and its gain falls 2.9 dB from tt to ss_hot, so
+       14 dB at ss_hot would put tt near 140 mW.
+     - serious
+     - the spread is budgeted (2 dB), a bench reference proportional to
+       absolute temperature holds gm over temperature, and the gain and power
+       targets follow from the spread
+     - sp row gain and power row active at every corner; the margin table of
+       each attempt in ``doc/margin.rst``
+   * - Extraction blind to wiring: the extracted power unit carries
+       capacitance only, so its base feeds, emitter bus and collector bus
+       have no inductance or resistance, and the gain reads about 0.5 dB high.
+     - serious
+     - each part estimated from its drawn geometry and folded into the lumped
+       splitter, balun and emitter coils; stability search rerun on the
+       extracted unit
+     - estimates in ``doc/layout.rst``; ``make stability`` on the extracted
+       unit in ``doc/stability.rst``; every row of signoff/bilkora.toml with
+       the power unit extracted
+   * - One-emitter device cells: the kit's npn13G2 cell has one emitter, so
+       an Nx = 8 schematic device cannot match it in LVS.
+     - serious
+     - the power unit repeats one-emitter devices, and the corners were
+       closed again on that schematic
+     - drc and lvs of signoff/pu.toml
+   * - The model's fault cannot fail the model row, because the fit follows
+       the faulty transistors.
+     - serious
+     - a project row on the model's own 60 GHz gain
+     - not built yet; listed in signoff/pending with the envelope model
+   * - Mismatch arms taken as collector voltages, which the shared balun load
+       ties together (0.17 degrees against 3.9 degrees of phase spread).
+     - moderate
+     - an arm is each unit's differential RF collector current; the output
+       power over the samples is printed
+     - mm bench rows amplitude_imbalance, phase_imbalance and
+       combining_efficiency; stretch row on the output over ten samples;
+       ``doc/verification.rst``
+   * - Modes that no bench sees: the two units, or the two sides of a unit,
+       ringing against each other.
+     - moderate
+     - the kick bench also kicks the units' bases in antiphase and each side
+       against its twin
+     - project row kick_decay at every corner
+   * - Output counted as total power, harmonics included (third at -29 dBc
+       at ff_cold).
+     - moderate
+     - the 60 GHz component by a DFT over whole periods
+     - pytest of the DFT (known sine and third harmonic, a window that is not
+       whole periods must fail); rows pout_slow, pout_tt and pout
+   * - ic_shift aims at the wrong failure, while the mirror's ratio moving
+       over corners has no row.
+     - moderate
+     - a project row on each side's undriven current against its tt value
+       scaled by the reference's law; ic_shift stays pending with its
+       analysis and attempts
+     - project row undriven at every corner; ``doc/ic_shift.rst``
+   * - Density cap: 2.5 mA an emitter drops 0.46 V in re and rcx at ss_hot.
+     - moderate
+     - density capped near 1 mA an emitter
+     - power bench row pout_slow
+   * - Circuit faults in the power unit reach no bench once it is drawn.
+     - moderate
+     - circuit faults go in blocks that stay schematic, and a slip in the
+       unit is the layout fault
+     - the [[fault]] entries of signoff/bilkora.toml and signoff/pu.toml
+   * - Model wake-up level: a lag driven by en itself settles at the logic
+       level, so the model's gain reads 0.67 to 2.41 dB high.
+     - moderate
+     - the lag is driven from a smooth unit step of en centred at vlogic / 2
+     - not built yet; listed in signoff/pending with the envelope model
+
+This round also found sound the sequencer's listed sequences and reset test
+against the first cut's RTL, the flow at a 5 ns clock, and the CPU time of the
+longest run with one-emitter cells in the power unit.

@@ -42,3 +42,12 @@ def test_garbled_arms_fail(tmp_path, capsys):
     with pytest.raises(ValueError):
         mm_post.main(tmp_path)
     assert " = " not in capsys.readouterr().out
+
+
+def test_current_arms_are_scaled_by_the_load(tmp_path, capsys):
+    # 0.1 A and -0.02j A over 1 V of EMF are 5 and -1j as plain ratios
+    write_arms(tmp_path, 0.1 + 0j, -0.02j)
+    assert mm_post.main(tmp_path) == 0
+    capsys.readouterr()
+    assert mm_post.combine.read_arm(tmp_path / "arm_a.s2p", 60e9) == pytest.approx(5.0)
+    assert mm_post.combine.read_arm(tmp_path / "arm_b.s2p", 60e9) == pytest.approx(-1j)

@@ -40,8 +40,8 @@ def operating(table, scale=1.0):
     return point
 
 
-def figures_of(table, point=None):
-    return post.power_figures(table, operating(table) if point is None else point)
+def figures_of(table, point=None, temperature=27.0):
+    return post.power_figures(table, operating(table) if point is None else point, temperature)
 
 
 def write(path, table):
@@ -61,6 +61,34 @@ def test_sine_power_in_dbm():
 def test_half_amplitude_is_six_db_down():
     figures = figures_of(synthetic(amplitude=0.5))
     assert figures["pout_dbm"] == pytest.approx(10.0 - 20 * math.log10(2), abs=0.01)
+
+
+def test_third_harmonic_is_left_out():
+    # 1 V at 60 GHz is 10 mW whatever the 0.5 V at 180 GHz adds (12.5 mW in all)
+    table = synthetic()
+    time = table["time"]
+    table["v(rfout)"] = np.sin(2 * np.pi * F * time) + 0.5 * np.sin(2 * np.pi * 3 * F * time + 0.7)
+    assert figures_of(table)["pout_dbm"] == pytest.approx(10.0, abs=0.01)
+
+
+def test_fundamental_on_an_uneven_time_axis():
+    # cosine at 1.2 V (14.4 mW) with a third harmonic, on steps of 0.1 to 0.4 ps
+    steps = np.random.default_rng(7).uniform(0.1e-12, 0.4e-12, 9000)
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    values = 1.2 * np.cos(2 * np.pi * F * time + 0.3) + 0.4 * np.cos(2 * np.pi * 3 * F * time)
+    start, stop = time[-1] - 40 / F, time[-1] - 20 / F
+    amplitude = post.fundamental(time, values, start, stop)
+    assert abs(amplitude) == pytest.approx(1.2, rel=1e-3)
+    table = {"time": time, "v(rfout)": values}
+    assert post.output_power(table, start, stop) == pytest.approx(14.4e-3, rel=2e-3)
+
+
+@pytest.mark.parametrize("periods", [20.5, 19.75, 0.0])
+def test_window_of_broken_periods_fails(periods):
+    time = np.arange(0, 2e-9, 0.25e-12)
+    values = np.sin(2 * np.pi * F * time)
+    with pytest.raises(post.MeasureError):
+        post.fundamental(time, values, 0.5e-9, 0.5e-9 + periods / F)
 
 
 def test_supply_power_sign_and_size():
@@ -133,14 +161,77 @@ def test_least_base_current_sees_a_reversed_device(device):
     assert figures["ib_min_ua"] == pytest.approx(-5.0, rel=1e-6)
 
 
-def test_file_round_trip(tmp_path):
+def test_mirror_tracks_the_reference_at_tt():
+    assert post.mirror_deviation(dict(post.NOMINAL_MA), 27.0) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_mirror_scales_with_absolute_temperature():
+    # at 85 C the reference is 358.15 / 300.15 of its tt value
+    scale = 358.15 / 300.15
+    currents = {stem: value * scale for stem, value in post.NOMINAL_MA.items()}
+    assert post.mirror_deviation(currents, 85.0) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_mirror_fails_a_corner_that_does_not_follow():
+    # tt currents held at 85 C are 16.2% under the law, past the 10% row
+    deviation = post.mirror_deviation(dict(post.NOMINAL_MA), 85.0)
+    assert deviation == pytest.approx((1 - 300.15 / 358.15) * 100, abs=1e-6)
+    assert deviation > 10
+
+
+@pytest.mark.parametrize("first, second", [("pua_p", "drv_n"), ("drv_n", "pua_p")])
+def test_mirror_takes_the_worst_side(first, second):
+    # 3% over at one side, 8% under at another, at -20 C
+    scale = 253.15 / 300.15
+    currents = {stem: value * scale for stem, value in post.NOMINAL_MA.items()}
+    currents[first] *= 1.03
+    currents[second] *= 0.92
+    assert post.mirror_deviation(currents, -20.0) == pytest.approx(8.0, abs=1e-6)
+
+
+def test_mirror_from_the_operating_point():
+    # every side at 16 mA against nominal currents of 16 and 8 mA at tt
+    nominal = {stem: 16.0 for stem in post.sides()}
+    nominal["pre_n"] = 8.0
+    currents = {stem: 16.0 for stem in post.sides()}
+    assert post.mirror_deviation(currents, 27.0, nominal) == pytest.approx(100.0, abs=1e-6)
+    figures = figures_of(synthetic())
+    expected = max(abs(16.0 / value - 1) * 100 for value in post.NOMINAL_MA.values())
+    assert figures["mirror_pct"] == pytest.approx(expected, rel=1e-6)
+
+
+def test_mirror_needs_every_side():
+    currents = dict(post.NOMINAL_MA)
+    del currents["pub_n"]
+    with pytest.raises(post.MeasureError):
+        post.mirror_deviation(currents, 27.0)
+
+
+def test_corner_temperature_from_the_environment():
+    assert post.corner_temperature({"SIGNOFF_TEMP": "-20"}) == -20.0
+    with pytest.raises(post.MeasureError):
+        post.corner_temperature({})
+    with pytest.raises(post.MeasureError):
+        post.corner_temperature({"SIGNOFF_TEMP": "hot"})
+
+
+def test_missing_temperature_fails(tmp_path, monkeypatch):
+    table = synthetic()
+    write(tmp_path / "power.txt", table)
+    write(tmp_path / "power_op.txt", operating(table))
+    monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
+    assert post.main(["output_post.py", "power", str(tmp_path)]) == 1
+
+
+def test_file_round_trip(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
     table = synthetic()
     write(tmp_path / "power.txt", table)
     write(tmp_path / "power_op.txt", operating(table))
     assert post.main(["output_post.py", "power", str(tmp_path)]) == 0
     read = post.read_table(tmp_path / "power.txt")
     point = post.read_table(tmp_path / "power_op.txt", waveform=False)
-    assert post.power_figures(read, point)["pout_dbm"] == pytest.approx(10.0, abs=0.01)
+    assert post.power_figures(read, point, 27.0)["pout_dbm"] == pytest.approx(10.0, abs=0.01)
 
 
 def test_operating_point_file_must_be_one_row(tmp_path):

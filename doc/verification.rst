@@ -1,0 +1,351 @@
+Verification
+============
+
+Every figure of the amplifier comes from a plain ngspice deck in ``benches/``,
+run by ``signoff`` at the five corners, with a short post script where a deck
+writes waveforms instead of printing its figures. Every figure here is from the
+schematic, and every run named here used the netlists of commit 13a2a72 unless
+it says otherwise.
+
+Output power at 60 GHz
+----------------------
+
+The power and PAE benches write ``v(rfout)`` over the last two windows of 20
+periods, and ``benches/output_post.py`` takes the 60 GHz component of each
+window by a DFT over exactly those periods. A window that does not hold a whole
+number of periods is refused, because leakage from a broken period would move
+the fundamental. The output power is that component alone, so harmonics are
+left out. The mean of ``v(rfout)^2/50`` that came before counted them.
+
+At 0 dBm in the two readings are still close. The power bench at tt gave
+14.366 dBm as the fundamental against 14.368 dBm as the total (power bench, tt,
+schematic). The gap grows with drive, and at 6 dBm in it is 0.010 dB (16.672
+against 16.682 dBm, PAE bench, tt, schematic), where the PAE bench's peak is
+29.5%.
+
+Mismatch arms
+-------------
+
+Each power unit drives the balun as a transconductor into a load that both
+units share, so the mm bench takes each arm as that unit's differential RF
+collector current. It is read in the balun's primary half-windings, which run
+from vcc into the collectors, so an arm is ``i(lap1) - i(lap2)`` for unit a and
+``i(lbp1) - i(lbp2)`` for unit b. The collector voltages are a poor measure,
+because the shared secondary load ties each unit's voltage to the other's, and
+a unit that delivers less current still sees nearly the same swing. The bench
+also writes the voltage arms (``arms_voltage.dat``) for comparison.
+``benches/mm_post.py`` scales each current by 50 ohm so that the Touchstone
+files hold plain ratios, which changes neither the imbalance nor the
+efficiency.
+
+.. list-table:: Ten mismatch samples at 60 GHz (mm bench, tt, schematic, ``--samples 10``)
+   :header-rows: 1
+
+   * - Figure
+     - Collector currents (arms now)
+     - Collector voltages (arms before)
+   * - Amplitude imbalance, standard deviation
+     - 0.218 dB
+     - 0.105 dB
+   * - Phase imbalance, standard deviation
+     - 0.724 deg
+     - 0.100 deg
+   * - Amplitude imbalance, range
+     - -0.423 to 0.270 dB
+     - -0.201 to 0.130 dB
+   * - Phase imbalance, range
+     - -0.932 to 1.355 deg
+     - -0.138 to 0.202 deg
+   * - Combining efficiency, mean
+     - 0.99980
+     - 0.99996
+
+The voltages understate the phase spread about seven times. Even on the
+currents the combining loss over these samples is under 0.001 dB.
+
+Output power over mismatch
+--------------------------
+
+The power bench also runs over the same ten samples at tt. The stretch row
+``pout_mismatch`` holds the mean less three standard deviations of the output
+to the specification's 10 dBm, and ``active_mismatch`` holds every sample's
+supply power to 120 mW.
+
+.. list-table:: Power bench over ten mismatch samples (tt, schematic, ``--samples 10``)
+   :header-rows: 1
+
+   * - Figure
+     - Nominal
+     - Samples, least to greatest
+     - Mean
+     - Standard deviation
+   * - Output at 60 GHz
+     - 14.37 dBm
+     - 14.12 to 14.67 dBm
+     - 14.41 dBm
+     - 0.22 dB
+   * - RF-supply power
+     - 117.8 mW
+     - 110.3 to 131.1 mW
+     - 120.5 mW
+     - 7.2 mW
+   * - Undriven side current against tt (``mirror_pct``)
+     - 0.02%
+     - 6.8 to 37.3%
+     - 18.8%
+     - 10.0%
+   * - Driven against undriven side current (``ic_shift_pct``)
+     - 43.8%
+     - 31.8 to 65.4%
+     - 45.0%
+     - 10.5%
+
+The output holds with margin (13.75 dBm at the mean less three standard
+deviations), but the supply power does not. Five of the ten samples draw more
+than 120 mW. The cause is the mirror. The undriven current of a power-unit side
+ranges from 10.1 to 15.4 mA over the samples against 12.08 mA nominal. Within
+one sample the eight sides move together (sample 1 has every power-unit side
+between 14.9 and 15.4 mA, sample 3 between 9.9 and 10.3 mA), so the spread comes
+from the shared bias (the reference that every stage copies), not from the
+devices of a side. The specification's supply row is judged at the nominal tt
+point only, so this gates nothing yet, but any retune that spends the last few
+milliwatts of the 120 mW budget should keep this spread in mind.
+
+The ten-sample power run took 6 min 2 s of wall time on two workers (11 min 17 s
+of CPU for the nominal run and ten samples). One power run takes about 65 s.
+
+Kicks
+-----
+
+The kick bench injects 200 uA for 20 ps with current sources at one place at a
+time, 2 ns apart, and compares the peak deviation from 1.0 to 1.5 ns after each
+kick with the peak of its first 0.3 ns. The centre-tap kicks look at the bias
+network in common mode. The sp bench cannot see a mode in which the two sides
+of one unit, or the two units, ring against each other, so the base feeds are
+kicked as well. Each base kick is a floating source that pushes into one feed
+what it takes from another.
+
+.. list-table:: Ring-down ratios (kick bench, tt, schematic)
+   :header-rows: 1
+
+   * - Kick
+     - Read at
+     - Ratio
+   * - Centre tap of the input balun (``decay_in``)
+     - ctin
+     - 8.3e-4
+   * - Centre tap of the interstage (``decay_drv``)
+     - ctdrv
+     - 6.9e-4
+   * - Centre tap of unit a (``decay_a``)
+     - cta
+     - 6.0e-4
+   * - Centre tap of unit b (``decay_b``)
+     - ctb
+     - 5.2e-4
+   * - ap against an (``decay_a_pn``)
+     - ap - an
+     - 5.5e-10
+   * - bp against bn (``decay_b_pn``)
+     - bp - bn
+     - 9.0e-10
+   * - Unit a against unit b, differential (``decay_units_diff``)
+     - (ap - an) - (bp - bn)
+     - 1.2e-9
+   * - Unit a against unit b, each pair as one (``decay_units_pair``)
+     - (ap + an) - (bp + bn)
+     - 1.6e-6
+
+``kick_decay`` is the largest of the eight, 8.3e-4 at tt against the project's
+limit of 0.1. The base modes die out far faster than the centre-tap modes.
+
+Mirror row
+----------
+
+The bench reference is proportional to absolute temperature, 2 mA at 27 C, and
+every stage is a single-Vbe copy of it. The project row ``mirror`` holds each
+side's undriven DC collector current at every corner within 10% of its tt value
+scaled by the same law, I_tt (T + 273.15) / 300.15. ``benches/output_post.py``
+reads the currents from the power bench's operating point (``power_op.txt``)
+and the temperature from ``SIGNOFF_TEMP``, and prints the worst deviation of the
+eight sides (both sides of the two power units, the driver and the pre-driver)
+as ``mirror_pct``. Because benches share no results, the tt currents are
+constants in the post script. They came from the power bench at tt on commit
+13a2a72 (12.08 mA a power-unit side, 8.244 mA a driver side, 2.648 mA a
+pre-driver side) and must be taken again whenever a stage's bias or size
+changes.
+
+.. list-table:: ``mirror_pct`` (power bench at each corner, schematic, ``--samples 0``)
+   :header-rows: 1
+
+   * - Corner
+     - Worst side deviation
+   * - tt
+     - 0.02%
+   * - ss_hot
+     - 4.36%
+   * - ss_cold
+     - 2.30%
+   * - ff_hot
+     - 3.31%
+   * - ff_cold
+     - 2.39%
+
+The row is met at every corner with more than half its margin to spare. The
+mismatch runs above move the same currents much further than the corners do.
+
+Wake-up over mismatch
+---------------------
+
+One wake run at tt takes about 45 s, so ten samples fit in CI, and the stretch
+row ``wake_mismatch`` holds every sample's ``settle_ns`` to 25 ns. Over the ten
+samples at tt the twenty wake-ups (en just after and just before a clk edge in
+each) settled in 1.291 to 1.367 ns, against 1.338 to 1.341 ns nominal (wake
+bench, tt, schematic, ``--samples 10``). The reference's own vb settled in 4.9
+to 6.8 ns. The run took 5 min 20 s of wall time on two workers (9 min of CPU for
+the nominal run and ten samples).
+
+The ten-sample power and wake runs add about 20 min of CPU to a sign-off run,
+or under 3 min of wall time on 8 cores.
+
+Crossings
+---------
+
+``make crossings`` runs the sp, kick, sleep and power benches at the four
+crossings of process, supply, temperature and passives that the signed-off
+corners leave out, two runs at a time. The crossings are not in CI. Each deck
+gets the crossing's models, temperature, vdd and vlogic in place of its own
+hand-run values, and the script refuses a bench that does not set each of them
+once.
+
+.. list-table:: Crossings
+   :header-rows: 1
+
+   * - Crossing
+     - Process
+     - vdd
+     - Temperature
+     - Resistors and capacitors
+     - HBTs
+   * - ss_cold_highv
+     - ss
+     - 1.26 V
+     - -20 C
+     - wcs
+     - wcs
+   * - ff_hot_lowv
+     - ff
+     - 1.14 V
+     - 85 C
+     - bcs
+     - bcs
+   * - fast_hbt_slow_passives
+     - ff
+     - 1.2 V
+     - 27 C
+     - wcs
+     - bcs
+   * - slow_hbt_fast_passives
+     - ss
+     - 1.2 V
+     - 27 C
+     - bcs
+     - wcs
+
+The run below was made on the netlists of commit 13a2a72 with the power unit
+of a retune then in progress (``netlist/pu.spice`` with three groups of four
+one-emitter devices a side, not yet committed), so it shows that netlist and
+not the one behind the other figures on this page. It took 3 min 11 s of wall
+time on two workers (schematic, ``make crossings``).
+
+.. list-table:: Short benches at the crossings
+   :header-rows: 1
+
+   * - Crossing
+     - Gain (dB)
+     - Droop (dB)
+     - Least K
+     - Greatest delta
+     - Return loss (dB)
+     - kick_decay
+     - Sleep current (uA)
+   * - ss_cold_highv
+     - 16.46
+     - 1.68
+     - 2.47
+     - 0.953
+     - 14.85
+     - 8.5e-4
+     - 2.3e-4
+   * - ff_hot_lowv
+     - 17.85
+     - 4.24
+     - 1.93
+     - 0.953
+     - 8.66
+     - 7.8e-4
+     - 0.026
+   * - fast_hbt_slow_passives
+     - 20.42
+     - 1.79
+     - 1.28
+     - 0.953
+     - 10.57
+     - 8.1e-4
+     - 2.6e-3
+   * - slow_hbt_fast_passives
+     - 14.62
+     - 2.06
+     - 3.38
+     - 0.953
+     - 14.57
+     - 8.1e-4
+     - 2.7e-4
+
+.. list-table:: Power bench at the crossings, 0 dBm in
+   :header-rows: 1
+
+   * - Crossing
+     - Output (dBm)
+     - Supply (mW)
+     - Peak Vce (V)
+     - Least base current (uA)
+     - ic_shift_pct
+     - mirror_pct
+   * - ss_cold_highv
+     - 13.89
+     - 106.6
+     - 2.02
+     - 15.7
+     - 177.5
+     - 48.4
+   * - ff_hot_lowv
+     - 14.08
+     - 113.4
+     - 2.30
+     - 39.3
+     - 124.2
+     - 47.7
+   * - fast_hbt_slow_passives
+     - 15.66
+     - 132.4
+     - 2.49
+     - 35.3
+     - 207.9
+     - 47.6
+   * - slow_hbt_fast_passives
+     - 12.48
+     - 93.2
+     - 1.96
+     - 17.5
+     - 108.8
+     - 49.0
+
+Two rows of the specification are missed at a crossing on this netlist. At
+ff_hot_lowv the droop is 4.24 dB against 3 dB, and the return loss (a stretch
+row) is 8.66 dB against 10 dB. The output holds 10 dBm everywhere, with 12.48
+dBm at the least. The supply row is judged at tt only, but the fast HBTs with
+slow passives draw 132 mW at 1.2 V and 27 C. The ``mirror_pct`` column compares
+against tt currents taken on the committed power unit, so it measures the change
+of power unit and not the mirror. It must be read again once the retune lands
+and the tt currents in ``benches/output_post.py`` follow it.
