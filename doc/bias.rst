@@ -30,8 +30,10 @@ this page is from the schematic.
 Reference
 ---------
 
-The reference runs at 0.5 mA an emitter, the density of the RF devices, so the
-mirror ratio is the ratio of emitter counts, 140 in the core against 4. Its
+The reference runs at 1 mA an emitter, the density of the RF devices, so the
+mirror ratio is the ratio of emitter counts, 66 in the core against 2. The
+density was 0.5 mA an emitter in the first cut and was doubled, with every
+emitter count halved, for the gain margin at ss_hot (``doc/margin.rst``). Its
 emitter and base carry scaled copies of the power unit's emitter coil and base
 path, so that the mirror tracks their drops. The base resistor is larger than
 the copy alone. The reference's own base current through it lifts vb most
@@ -45,32 +47,33 @@ which take about 12% of the reference at ss_hot and under 2% at ff_cold.
      - Size
      - Reason
    * - Reference
-     - npn13G2 Nx = 4
-     - 2 mA gives 0.5 mA an emitter, and 1/gm of 13 ohm is the DC impedance at
-       every base that keeps breakdown near BVcer.
+     - npn13G2 Nx = 2
+     - 2 mA gives 1 mA an emitter, and 1/gm of about 13 ohm is the DC
+       impedance at every base that keeps breakdown near BVcer.
    * - Base resistor
      - rppd 2 x 5.5 um, 750 ohm
-     - 220 ohm copy the power unit's 80 ohm ballast and 5 ohm feed for four
-       emitters. The other 530 ohm are the beta compensation, sized at ss_hot
-       with self-heating on. The whole resistor adds only R/beta (2.7 ohm at
+     - About 190 ohm copy the power unit's 80 ohm ballast and 5 ohm feed,
+       scaled from a side's 12 emitters to the reference's two. The rest is
+       the beta compensation, sized at ss_hot with self-heating on in the
+       first cut and kept. The whole resistor adds only R/beta (2.7 ohm at
        ss_hot) to the impedance at vb.
    * - Emitter resistor
-     - Rparasitic 0.47 ohm
-     - The power unit's 10 pH emitter coil has 0.079 ohm of DC resistance for
-       24 emitters.
+     - Rparasitic 1.1 ohm
+     - The power unit's 24 pH emitter coil has 0.19 ohm of DC resistance for
+       12 emitters.
    * - vb bypass
      - cap_cmim 30 x 30 um, 1.35 pF
      - Low impedance at vb where the reference's 13 ohm rises, and small enough
        to charge in 0.2 ns.
 
-Without the compensation a power-unit side settles at 11.06 mA at ss_hot
-(``doc/failures/mirror_ratio_ss_hot.md``). The settled currents below are the
-values at the end of the first segment of ``benches/wake.sp``, run with the
-15 pH power-unit coils and the 0.71 ohm emitter resistor that preceded the
-present 10 pH and 0.47 ohm. The wake row of the latest sign-off run (README)
-is from the present netlist.
+Without the compensation a power-unit side settled at 11.06 mA at ss_hot in
+the first cut (``doc/failures/mirror_ratio_ss_hot.md``). The undriven currents
+below are the operating point of ``benches/power.sp`` (``ic0_*`` of the post
+script) on the netlist of margin attempt 1. The bench reference is
+proportional to absolute temperature, so the currents follow it: 1.19 times
+the tt value at 85 C and 0.84 times at -20 C.
 
-.. list-table:: Settled collector current a side (``benches/wake.sp``, schematic)
+.. list-table:: Undriven collector current a side (``benches/power.sp`` operating point, schematic)
    :header-rows: 1
 
    * - Corner
@@ -78,31 +81,30 @@ is from the present netlist.
      - Driver
      - Power unit
    * - tt
-     - 2.80 mA
-     - 8.41 mA
-     - 12.43 mA
+     - 2.96 mA
+     - 6.32 mA
+     - 12.09 mA
    * - ss_hot
-     - 2.72 mA
-     - 7.94 mA
-     - 11.75 mA
+     - 3.34 mA
+     - 7.08 mA
+     - 13.55 mA
    * - ss_cold
-     - 2.75 mA
-     - 8.22 mA
-     - 12.16 mA
+     - 2.44 mA
+     - 5.15 mA
+     - 9.92 mA
    * - ff_hot
-     - 2.87 mA
-     - 8.63 mA
-     - 12.77 mA
+     - 3.67 mA
+     - 7.94 mA
+     - 15.02 mA
    * - ff_cold
-     - 2.80 mA
-     - 8.71 mA
-     - 12.84 mA
+     - 2.56 mA
+     - 5.55 mA
+     - 10.52 mA
 
-The table was made with the pre-driver's emitter coils at 250 pH. The copies
-follow the power unit only, so a stage whose emitter coil drops more than the
-power unit's runs under its plan current. At 250 pH the pre-driver's coil drops
-5.9 mV at 3 mA against the reference's 1.4 mV, and the pre-driver settles at
-2.7 to 2.9 mA.
+Against the tt value scaled by the reference's law, the largest deviation is
+6.2% (driver, ss_hot). The copies follow the power unit only, so the
+pre-driver, whose 205 pH coil drops 4.8 mV at 3 mA against the reference's
+2.2 mV, runs a little under its plan current.
 
 Fast-charge
 -----------
@@ -116,7 +118,11 @@ vb. The replica is one npn13G2 emitter with its base on vb, fed 20 to 40 uA
 from vcc, and it compares vb with the reference's own Vbe at a known fraction
 of the reference's density. It trips 60 to 110 mV under the final vb at every
 corner (a DC sweep of the bias block alone with vb forced and fc high, not kept
-as a bench). A NAND of the comparator's output and fc drives the charge
+as a bench). That sweep was made in the first cut, with the reference at
+0.5 mA an emitter. At 1 mA an emitter the reference's Vbe, and so the final vb,
+is about VT ln 2 (18 mV) higher, so the trip now sits about that much further
+under the final vb; the sweep was not repeated, and the wake bench above is
+the check. A NAND of the comparator's output and fc drives the charge
 source's gate, and the gate inverter on vcc gives the comparator's feed its
 PMOS gate drive at vcc levels.
 
@@ -131,35 +137,32 @@ Wake-up
 -------
 
 The enable edge starts a fixed timeline. The figures are from
-``benches/wake.sp`` at tt (``signoff sim`` and a hand run with the same
-header).
+``benches/wake.sp`` (``signoff sim``, schematic) on the netlist of margin
+attempt 1, where every device runs at 1 mA an emitter.
 
-.. list-table:: Wake-up timeline at tt (``benches/wake.sp``, schematic)
+.. list-table:: Wake-up timeline at tt (``benches/wake.sp``, schematic; en after / before a clk edge)
    :header-rows: 1
 
    * - Event
      - Time after the en edge
-   * - fc at the bias, through the sequencer's path and an output cell
-     - 0.22 ns
-   * - vb at 0.75 V, 89% of its final value
-     - 0.98 ns
    * - every collector current within 5% of settled
-     - 1.32 to 1.33 ns
+     - 10.05 / 10.34 ns
    * - vb within 2 mV of its final value
-     - 5.1 to 5.3 ns
-   * - fc released, en 0.1 ns before and after a clk rising edge
-     - 10.3 and 15.1 ns
+     - 9.57 / 10.64 ns
+   * - fc released, en 0.1 ns after and before a clk rising edge
+     - 15.1 / 10.3 ns
 
 The reference self-heats with the same thermal time constant as the RF devices
-(about 5.5 ns), and its Vbe falls by about 5 mV as it warms. vb follows it
-down, which cancels most of the rise that the RF devices' own heating would
-give their currents at a fixed vb. That is why the currents settle in under 5
-ns while vb needs a little over 5 ns to come within 2 mV. In a run of the same
-bench at ss_cold with the reference's self-heating switched off (not kept in
-the project) vb is within 2 mV at 1.7 ns, but the currents need 7.3 to 7.5 ns.
-At the fast corners the RF devices warm more than the reference (their
-collectors sit at 1.26 V), so the currents start 6% low and settle in 3.3 to
-4.0 ns.
+(about 5.5 ns), and its Vbe falls as it warms. vb follows it down, which
+cancels part of the rise that the RF devices' own heating gives their currents
+at a fixed vb. In the first cut, at 0.5 mA an emitter, the currents were within
+5% in 1.3 to 4.0 ns over the corners. At 1 mA an emitter each emitter
+dissipates twice as much, in the RF devices at Vce near the supply and in the
+reference at its Vbe, so what the reference does not cancel is about twice as
+large, and at tt and at the fast corners the currents now reach the 5% window
+on the electrothermal tail (10 to 15 ns) rather than on the charge. This
+reading follows from the two runs; it was not separated by a run with
+self-heating switched off.
 
 The bench runs both enable cases in one transient, because Icarus can be
 started once in an ngspice process (``doc/failures/wake_icarus_rerun.md``).
@@ -172,32 +175,34 @@ started once in an ngspice process (``doc/failures/wake_icarus_rerun.md``).
      - vb within 2 mV
      - vb error at fc release
    * - tt
-     - 1.33 / 1.32 ns
-     - 5.32 / 5.13 ns
-     - 0.11 / 0.57 mV
+     - 10.05 / 10.34 ns
+     - 9.57 / 10.64 ns
+     - 0.42 / 1.42 mV
    * - ss_hot
-     - 1.43 / 1.42 ns
-     - 5.22 / 5.09 ns
-     - 0.10 / 0.57 mV
+     - 2.00 / 2.00 ns
+     - 9.88 / 12.19 ns
+     - 0.57 / 1.75 mV
    * - ss_cold
-     - 1.67 / 1.67 ns
-     - 5.66 / 5.65 ns
-     - 0.18 / 0.69 mV
+     - 1.96 / 1.96 ns
+     - 8.96 / 8.96 ns
+     - 0.42 / 1.36 mV
    * - ff_hot
-     - 3.32 / 3.33 ns
-     - 4.88 / 4.99 ns
-     - 0.08 / 0.52 mV
+     - 15.12 / 14.66 ns
+     - 10.20 / 10.96 ns
+     - 0.50 / 1.61 mV
    * - ff_cold
-     - 4.01 / 4.01 ns
-     - 5.29 / 5.25 ns
-     - 0.11 / 0.57 mV
+     - 15.11 / 14.90 ns
+     - 8.64 / 8.63 ns
+     - 0.32 / 1.16 mV
 
-The specification's limit is 25 ns. The vb error at release is what is left of
-the reference's thermal drift, and it is larger when fc is released earlier.
-Note that vb comes within 2 mV of its final value after 4.9 to 5.7 ns, so it
-misses the budget of under 5 ns at ss_cold in the Bilkora architecture (section
-Bias, wake-up and sleep), for the thermal reason above. With ff_hot devices and
-vlogic at 1.08 V the settle time is 3.34 ns (a hand run of the same bench).
+The specification's limit is 25 ns, met with about 10 ns to spare at the fast
+corners (15.1 ns at ff_hot and ff_cold, against 4.0 ns in the first cut). The
+vb error at release is what is left of the reference's thermal drift, and it
+is larger when fc is released earlier. vb comes within 2 mV of its final value
+after 8.6 to 12.2 ns, so it misses the architecture's budget of under 5 ns
+(section Bias, wake-up and sleep) at every corner; that budget is a stretch
+row (``wake_vb_settle``) and gates nothing, but the 14 ns budget of the
+electrothermal tail is now nearly used at the fast corners.
 
 Sleep
 -----

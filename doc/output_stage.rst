@@ -3,11 +3,13 @@ Output stage
 
 The output stage is two identical power units (``pu``) whose collectors drive
 the two primaries of a parallel combining balun (``balun``). Each power unit is
-a differential common-emitter pair. A side is three npn13G2 devices of Nx = 8,
-so 24 emitters carry the 12.4 mA of a side at tt at about 0.5 mA an emitter.
-Every device has its own rppd base ballast, bypassed by a cap_cmim, and the two
-emitter nodes of a unit leave the block so that the emitter coils (10 pH, from
-the stability search) can sit in ``bilkora_core`` with the other coils. Every
+a differential common-emitter pair. A side is three groups of four
+one-emitter npn13G2 (the kit's one-emitter cell is the one that passes DRC), so
+12 emitters carry the 12.1 mA of a side at tt at about 1 mA an emitter, the
+density of margin attempt 1 (``doc/margin.rst``). Every group has its own rppd
+base ballast, bypassed by a cap_cmim, and the two emitter nodes of a unit
+leave the block so that the emitter coils (24 pH, at or above the stability
+search's least value) can sit in ``bilkora_core`` with the other coils. Every
 figure on this page is from the schematic.
 
 The first cut had four devices a side (32 emitters at 16 mA) and 30 pH coils.
@@ -26,18 +28,17 @@ Power unit
      - Size
      - Reason
    * - Devices
-     - 3 x npn13G2 Nx = 8 a side
-     - 24 emitters at 0.5 mA keep the rcx and re drop at the current peak
-       under 0.1 V, and 24 rather than 32 raise the input impedance and the
-       gain by about 1 dB. Nx = 8 was taken over 8 x Nx = 4 because the model's
-       substrate capacitance per device falls with Nx (11 fF against 17 fF),
-       so a side of 32 emitters carries 44 fF instead of 136 fF, while fT and fmax per unit
-       of current hardly change.
-   * - Ballast
+     - 3 groups of 4 npn13G2 Nx = 1 a side
+     - 12 emitters at 1 mA: fT at ss_hot is 230 GHz against 184 GHz at
+       0.5 mA, and the device capacitance for the same current halves. The
+       knee at ss_hot rises from 0.16 to 0.21 V (``tables/knee_ss_hot.csv``),
+       within the ohmic allowance of 0.2 V of the plan. Earlier units had 32
+       and 24 emitters at 0.5 mA (first cut, with Nx = 8 devices).
+   * - Ballast, one a group
      - rppd w = 2.5 um, l = 0.5 um (80 ohm at tt, 86 ohm at ss_cold)
      - The base resistance must stay under 100 ohm so that breakdown stays
        near BVcer.
-   * - Ballast bypass
+   * - Ballast bypass, one a group
      - cap_cmim 20 x 20 um (0.6 pF, 4 ohm at 60 GHz)
      - The RF skips the ballast, so it costs no gain.
    * - Sleep switch
@@ -89,9 +90,10 @@ its own 153 pH secondary with k = 0.75 (0.605 from each half, 0.3 between the
 halves). The two secondaries run from rfout to ground in parallel, so each sees
 100 ohm when both units drive equal currents, and rfout is DC-grounded. The
 windings use the skin-effect ladder of the coil model with a Q of 12 at
-60 GHz. A 14 fF cap_cmim across each primary and 48 fF on rfout tune the
-network, and a 1.35 pF cap_cmim with 10 ohm of rppd in series bypasses the
-centre tap.
+60 GHz. A 16 fF cap_cmim across each primary and 56 fF on rfout tune the
+network for the 12-emitter unit (14 and 48 fF for the earlier 24-emitter
+unit, on which the table below was taken), and a 1.35 pF cap_cmim with 10 ohm
+of rppd in series bypasses the centre tap.
 
 Every half-winding is drawn from the centre tap outward, so
 ``i(l.xcore.xbalun.lap1)`` and its three siblings read the collector currents
@@ -196,9 +198,13 @@ have not yet traced which part of the difference matters. The power bench's
 ``ib_min_ua`` is the check at every corner, and a drive that pushes the peak
 Vce past about 2.3 V leaves little margin.
 
-Those figures are from the first cut. In the sign-off run named in the README
-(present unit, schematic) the least base current is 4.2 uA at ff_cold, and the
-peak Vce over the corners is 1.76 to 2.58 V.
+Those figures are from the first cut. With the unit of margin attempt 1
+(12 emitters a side at 1 mA, power bench, five corners, schematic) the least
+base current is 2.9 uA at ff_cold, against 6.9 uA at ff_cold for the
+24-emitter one-emitter unit before it, and the peak Vce over the corners is
+1.81 to 2.46 V (2.46 V at ff_cold, 2.31 V at ff_hot). The row holds, but with
+less margin, because the driven collector current at ff_cold rises to 19 mA a
+side and the avalanche current grows with it.
 
 Benches
 -------

@@ -25,7 +25,7 @@ condenses the matrix to the four ports by the determinant-ratio formula
 (Han, Compact Transformer Based Power Combination Techniques for
 Millimeter-Wave CMOS Power Amplifiers, Section 2.3), splits the four-port into
 its differential and common-mode two-ports, and checks Rollett K above 1 and
-|delta| below 1 at every frequency, corner and mode. The least candidate that
+\|delta\| below 1 at every frequency, corner and mode. The least candidate that
 passes is the answer. No candidate is smaller than 5 pH, because an emitter's
 own vias and ground return come to about that. When no candidate passes, the
 routine stops with the worst corner, mode and frequency of the best one.
@@ -49,34 +49,50 @@ chosen coil has the least margin.
      - Loss
      - Worst point
    * - pre
-     - 30 pH
-     - 350 pH
-     - 7.27 dB
-     - 3.54 dB
-     - K 1.047 at ff_cold, differential, 56 GHz
+     - 10 pH
+     - 205 pH
+     - 8.71 dB
+     - 1.11 dB
+     - K 1.071 at ff_cold, differential, 72 GHz
    * - driver
-     - 10 pH
-     - 22 pH
-     - 7.68 dB
-     - 3.39 dB
-     - |delta| 0.970 at ff_hot, differential, 1 GHz
+     - 15 pH
+     - 28 pH
+     - 8.96 dB
+     - 3.91 dB
+     - K 1.043 at ff_cold, differential, 63 GHz
    * - pu
-     - 10 pH
-     - 10 pH
-     - 4.86 dB
-     - 3.20 dB
-     - |delta| 0.963 at ff_hot, differential, 1 GHz
+     - 20 pH
+     - 24 pH
+     - 5.06 dB
+     - 4.53 dB
+     - \|delta\| 0.954 at ff_cold, differential, 1 GHz
 
-The power units carry the routine's value. The pre-driver and the driver carry
-more than the least stable coil, and the reason is the drive level. The input
-is 0 dBm, so with the least coils every stage runs deep in compression at tt,
-its DC current climbs, and the RF supply takes 135 mW against the 120 mW limit
-of the specification. A 350 pH coil turns the pre-driver into a linear buffer
-with little gain, and 22 pH on the driver trims the rest. We swept these two
-coils with the power and sp benches at tt and ss_hot (schematic) and took the
-pair that meets both the 120 mW at tt and the 12 dB small-signal gain at ss_hot.
-Both margins are thin (about 1 mW and 0.8 dB). See
-``doc/failures/overdrive_power.md``.
+This is the run on the netlist of margin attempt 1 (``doc/margin.rst``):
+devices at 1 mA an emitter, the pre-driver with its 382 ohm input shunt, the
+driver of two Nx = 3 a side, the power unit of 3 x 4 one-emitter devices a
+side, and the refitted windings. Every stage carries at least the routine's
+value. The pre-driver's least value fell from 30 to 10 pH with its input shunt
+and the refitted windings, and the power unit's rose from 10 to 20 pH with the
+12-emitter unit and the new splitter and balun; the sp-bench fit first chose 18 pH, and
+the routine refused it (``doc/failures/pu_coil_below_least.md``), so the fit
+was redone with 20.5 pH as its floor and the netlist carries 24 pH.
+
+The pre-driver and the driver carry more than the least stable coil, and the
+reason is the gain spread over the corners, not stability. A heavily
+degenerated pre-driver (gm w Le above 3) has a transconductance close to
+1/(w Le) at every corner, so it adds gain that hardly follows fT, and the
+205 pH and 28 pH were fitted with the windings for gain at ss_hot against the
+spread from ss_hot to tt, the input match at every corner and the supply
+power at tt (``doc/margin.rst``). The first cut's reason, the 120 mW at tt, is
+now met with about 11 mW to spare (108.7 mW, power bench, tt, schematic).
+
+With the coils of the netlist the sp bench holds K above 6.7 and \|delta\| under
+0.95 from 1 to 120 GHz at every corner (``signoff sim`` sp, five corners,
+schematic).
+
+The earlier table (first cut, 0.5 mA an emitter, power unit of 24 emitters a
+side) had 30, 10 and 10 pH as the least values and 350, 22 and 10 pH in the
+netlist.
 
 Why each stage is taken alone
 -----------------------------
@@ -87,5 +103,4 @@ stage look stable with the least candidate, while the whole amplifier was not
 (K of -30 in the sp bench with 5 pH everywhere). A second version took the power
 unit without its twin, and chose 10 pH at a time when the sp bench needed
 15 pH, because the two units ring against each other through the shared
-splitter and balun. The version above fixes both. With the present windings,
-the sp bench holds K above 2.4 at every corner with the coils of the netlist.
+splitter and balun. The version above fixes both.

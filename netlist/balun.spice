@@ -24,7 +24,7 @@ las_skin as_2 gnd 31.88p
 kap lap1 lap2 -0.300
 kas1 lap1 las -0.605
 kas2 lap2 las 0.605
-XCap ap an cap_cmim w=3.0e-6 l=3.0e-6 ; 14 fF trims the primary resonance to 60 GHz
+XCap ap an cap_cmim w=3.243e-6 l=3.243e-6 ; 16 fF trims the primary resonance to 60 GHz with the 12-emitter unit
 
 * power unit b
 * windings as for power unit a
@@ -43,7 +43,7 @@ lbs_skin bs_2 gnd 31.88p
 kbp lbp1 lbp2 -0.300
 kbs1 lbp1 lbs -0.605
 kbs2 lbp2 lbs 0.605
-XCbp bp bn cap_cmim w=3.0e-6 l=3.0e-6 ; 14 fF trims the primary resonance to 60 GHz
+XCbp bp bn cap_cmim w=3.243e-6 l=3.243e-6 ; 16 fF trims the primary resonance to 60 GHz with the 12-emitter unit
 
 * centre-tap bypass, damped
 * The 10 ohm in series keeps the supply feed and this 1.35 pF from ringing in common mode.
@@ -51,6 +51,6 @@ XCd vcc vd cap_cmim w=30e-6 l=30e-6
 XRd vd gnd gnd rppd w=20e-6 l=0.5e-6 b=0
 
 * secondary tuning
-XCs rfout gnd cap_cmim w=5.6e-6 l=5.6e-6 ; 48 fF with both secondaries sets the match to 50 ohm
+XCs rfout gnd cap_cmim w=6.053e-6 l=6.053e-6 ; 56 fF with both secondaries sets the match to 50 ohm
 
 .ends balun

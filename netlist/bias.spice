@@ -2,13 +2,14 @@
 .subckt bias iref fc pd vcc vb gnd
 
 * reference
-* Nx=4 at 2 mA runs 0.5 mA an emitter, the RF devices' own density, and its 1/gm of 13 ohm is the base impedance
-xqref iref bref eref gnd npn13G2 Nx=4
-* 750 ohm: the power unit's 80 ohm ballast and 5 ohm feed scaled to four emitters (220 ohm), plus beta
-* compensation that lifts vb by the reference's own base current, so a power-unit side keeps 11.7 mA at ss_hot
+* Nx=2 at 2 mA runs 1 mA an emitter, the RF devices' own density (doc/margin.rst), and its 1/gm of
+* about 13 ohm is the base impedance
+xqref iref bref eref gnd npn13G2 Nx=2
+* 750 ohm: the power unit's 80 ohm ballast and 5 ohm feed scaled from a side's 12 emitters to two
+* (about 190 ohm), plus beta compensation that lifts vb by the reference's own base current
 xrbref iref bref gnd rppd w=2e-6 l=5.5e-6 b=0
-* 0.47 ohm: DC resistance of the power unit's 10 pH emitter coil (0.079 ohm) scaled from 24 emitters to 4
-xreref eref gnd Rparasitic R=0.47
+* 1.1 ohm: DC resistance of the power unit's 24 pH emitter coil (0.19 ohm) scaled from 12 emitters to 2
+xreref eref gnd Rparasitic R=1.1
 * route from the iref pin, wire estimate
 xrroute iref vb Rparasitic R=0.5
 * 1.35 pF keeps vb low-impedance where the reference's 13 ohm rises, yet charges in 0.2 ns

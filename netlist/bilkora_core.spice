@@ -18,13 +18,13 @@ xinter prep pren vcc drvp drvn ctdrv gnd interstage
 xdrv drvp drvn dcp dcn gnd driver
 xsplit dcp dcn vcc ap an cta bp bn ctb gnd splitter
 
-* power units and their emitter coils (10 pH, the stability search's least value)
+* power units and their emitter coils (24 pH, at or above the stability search's least value)
 xpua ap an oap oan eap ean pd gnd pu
 xpub bp bn obp obn ebp ebn pd gnd pu
-xleap eap gnd coil l=10p
-xlean ean gnd coil l=10p
-xlebp ebp gnd coil l=10p
-xlebn ebn gnd coil l=10p
+xleap eap gnd coil l=24p
+xlean ean gnd coil l=24p
+xlebp ebp gnd coil l=24p
+xlebn ebn gnd coil l=24p
 
 * combiner
 xbalun oap oan obp obn vcc rfout gnd balun

@@ -1,11 +1,11 @@
-* driver: degenerated differential driver, 8 mA a side
-.subckt driver inp inn outp outn gnd le=22p
+* driver: degenerated differential driver, 6 mA a side
+.subckt driver inp inn outp outn gnd le=28p
 
-* devices, two Nx=8 a side, 16 emitters at 0.5 mA each (mirror density)
-xqp1 outp bp1 ep gnd npn13G2 Nx=8
-xqp2 outp bp2 ep gnd npn13G2 Nx=8
-xqn1 outn bn1 en gnd npn13G2 Nx=8
-xqn2 outn bn2 en gnd npn13G2 Nx=8
+* devices, two Nx=3 a side, 6 emitters at 1 mA each (mirror density, doc/margin.rst)
+xqp1 outp bp1 ep gnd npn13G2 Nx=3
+xqp2 outp bp2 ep gnd npn13G2 Nx=3
+xqn1 outn bn1 en gnd npn13G2 Nx=3
+xqn2 outn bn2 en gnd npn13G2 Nx=3
 
 * ballast, 75 ohm each (600 ohm-emitter rule), bypassed so RF skips it
 xrbp1 inp bp1 gnd rppd w=4e-6 l=0.88e-6 b=0
@@ -17,8 +17,8 @@ xcbp2 inp bp2 cap_cmim w=14e-6 l=14e-6
 xcbn1 inn bn1 cap_cmim w=14e-6 l=14e-6
 xcbn2 inn bn2 cap_cmim w=14e-6 l=14e-6
 
-* emitter degeneration, 22 pH against the search's least stable 10 pH, which
-* holds the RF supply under 120 mW at tt with 0 dBm in
+* emitter degeneration, 28 pH against the search's least stable value (doc/stability.rst),
+* fitted with the windings for gain at ss_hot against the spread to tt
 xlep ep gnd coil l={le}
 xlen en gnd coil l={le}
 

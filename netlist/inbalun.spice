@@ -1,7 +1,8 @@
 * inbalun: 50 ohm single-ended input to the pre-driver bases
-* Windings, coupling and tuning were fitted at tt, ss_hot and ff_cold for flat
-* gain from 57 to 64 GHz and 10 dB of input match; the loose k of 0.65 widens the match.
-.subckt inbalun rfin inp inn ct gnd lp=76.24p ls=248.8p k=0.645 cp=40.28f cs=18.67f
+* Windings, coupling and tuning were fitted at all five corners together with the other
+* networks (doc/margin.rst); the pre-driver's shunt resistor sets most of the input's real part,
+* so the match no longer follows fT, and the loose k of 0.73 widens it.
+.subckt inbalun rfin inp inn ct gnd lp=99.45p ls=242.4p k=0.727 cp=42.83f cs=19.85f
 
 * secondary halves and the cross coupling that gives k overall
 .param khalf = 0.4

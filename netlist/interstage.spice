@@ -1,8 +1,8 @@
 * interstage: pre-driver collectors to driver bases, double tuned
-* Windings, coupling and tuning were fitted at tt, ss_hot and ff_cold for flat
-* gain from 57 to 64 GHz; the small secondary steps the 100-ohm-class collector
-* load down to the driver's 30 ohm bases.
-.subckt interstage inp inn vcc outp outn ct gnd lp=136p ls=26.72p k=0.850 cp=24.24f cs=13.5f
+* Windings, coupling and tuning were fitted at all five corners together with the other
+* networks (doc/margin.rst); the small secondary steps the pre-driver's collector load down
+* to the driver's bases.
+.subckt interstage inp inn vcc outp outn ct gnd lp=168.7p ls=28.14p k=0.850 cp=23.55f cs=13.12f
 
 * winding halves: mutual of the halves and the cross coupling that gives k overall
 .param khalf = 0.4

@@ -1,9 +1,15 @@
 * pre: degenerated differential pre-driver, 3 mA a side
-.subckt pre inp inn outp outn gnd le=350p
+.subckt pre inp inn outp outn gnd le=205p
 
-* devices, 6 emitters at 0.5 mA each (tables, mirror density)
-xqp outp bp ep gnd npn13G2 Nx=6
-xqn outn bn en gnd npn13G2 Nx=6
+* input shunt, 382 ohm differential at tt (rppd, 2 um by 2.7 um)
+* The heavily degenerated stage's own input resistance is about wT*Le a side and follows fT,
+* so without the shunt the match fell to 8 dB at the fast corners; the shunt sets most of the
+* real part, and it carries no DC because both ends sit at the centre-tap bias.
+xrsh inp inn gnd rppd w=2e-6 l=2.7e-6 b=0
+
+* devices, 3 emitters at 1 mA each (tables, mirror density, doc/margin.rst)
+xqp outp bp ep gnd npn13G2 Nx=3
+xqn outn bn en gnd npn13G2 Nx=3
 
 * ballast, 100 ohm (600 ohm-emitter rule), bypassed so RF skips it
 xrbp inp bp gnd rppd w=4e-6 l=1.27e-6 b=0
@@ -11,8 +17,9 @@ xrbn inn bn gnd rppd w=4e-6 l=1.27e-6 b=0
 xcbp inp bp cap_cmim w=14e-6 l=14e-6
 xcbn inn bn cap_cmim w=14e-6 l=14e-6
 
-* emitter degeneration, 350 pH against the search's least stable 30 pH, so the
-* stage stays a linear buffer at 0 dBm in and the driver is not overdriven
+* emitter degeneration, 205 pH against the search's least stable value (doc/stability.rst);
+* gm*w*Le stays above 3 at every corner, so the stage's transconductance is close to 1/(w*Le)
+* and hardly follows fT
 xlep ep gnd coil l={le}
 xlen en gnd coil l={le}
 

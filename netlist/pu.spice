@@ -1,77 +1,53 @@
-* pu: differential power unit, three groups of eight one-emitter npn13G2 a side, base ballast a group, sleep switch
+* pu: differential power unit, three groups of four one-emitter npn13G2 a side, base ballast a group, sleep switch
 
 .subckt pu inp inn outp outn emp emn pd gnd
 
 * positive side
-* 24 emitters a side at about 0.5 mA each, as one-emitter devices because only the kit's
-* one-emitter cell passes DRC; 24 rather than 32 raise the input impedance and the gain by
-* about 1 dB, and the 12 mA a side still covers the 11 mA peak of the load line
+* 12 emitters a side at about 1 mA each (the reference's density, doc/margin.rst), as one-emitter
+* devices because only the kit's one-emitter cell passes DRC; at 1 mA an emitter fT at ss_hot is
+* about 25% above its value at 0.5 mA, and the 12 mA a side still covers the 11 mA peak of the load line
 XQp1_1 outp bp1 emp gnd npn13G2 Nx=1
 XQp1_2 outp bp1 emp gnd npn13G2 Nx=1
 XQp1_3 outp bp1 emp gnd npn13G2 Nx=1
 XQp1_4 outp bp1 emp gnd npn13G2 Nx=1
-XQp1_5 outp bp1 emp gnd npn13G2 Nx=1
-XQp1_6 outp bp1 emp gnd npn13G2 Nx=1
-XQp1_7 outp bp1 emp gnd npn13G2 Nx=1
-XQp1_8 outp bp1 emp gnd npn13G2 Nx=1
 XQp2_1 outp bp2 emp gnd npn13G2 Nx=1
 XQp2_2 outp bp2 emp gnd npn13G2 Nx=1
 XQp2_3 outp bp2 emp gnd npn13G2 Nx=1
 XQp2_4 outp bp2 emp gnd npn13G2 Nx=1
-XQp2_5 outp bp2 emp gnd npn13G2 Nx=1
-XQp2_6 outp bp2 emp gnd npn13G2 Nx=1
-XQp2_7 outp bp2 emp gnd npn13G2 Nx=1
-XQp2_8 outp bp2 emp gnd npn13G2 Nx=1
 XQp3_1 outp bp3 emp gnd npn13G2 Nx=1
 XQp3_2 outp bp3 emp gnd npn13G2 Nx=1
 XQp3_3 outp bp3 emp gnd npn13G2 Nx=1
 XQp3_4 outp bp3 emp gnd npn13G2 Nx=1
-XQp3_5 outp bp3 emp gnd npn13G2 Nx=1
-XQp3_6 outp bp3 emp gnd npn13G2 Nx=1
-XQp3_7 outp bp3 emp gnd npn13G2 Nx=1
-XQp3_8 outp bp3 emp gnd npn13G2 Nx=1
 * ballast of 80 ohm typical, 86 ohm at ss_cold, under the 100 ohm that keeps breakdown near BVcer
 XRp1 inp bp1 gnd rppd w=2.5e-6 l=0.5e-6 b=0
 XRp2 inp bp2 gnd rppd w=2.5e-6 l=0.5e-6 b=0
 XRp3 inp bp3 gnd rppd w=2.5e-6 l=0.5e-6 b=0
-* 0.6 pF bypass, 4 ohm at 60 GHz against the 30 ohm of a device's base
+* 0.6 pF bypass, 4 ohm at 60 GHz against the base of a group
 XCp1 inp bp1 cap_cmim w=20e-6 l=20e-6
 XCp2 inp bp2 cap_cmim w=20e-6 l=20e-6
 XCp3 inp bp3 cap_cmim w=20e-6 l=20e-6
 
 * negative side
-* 24 emitters a side at about 0.5 mA each, as one-emitter devices because only the kit's
-* one-emitter cell passes DRC; 24 rather than 32 raise the input impedance and the gain by
-* about 1 dB, and the 12 mA a side still covers the 11 mA peak of the load line
+* 12 emitters a side at about 1 mA each (the reference's density, doc/margin.rst), as one-emitter
+* devices because only the kit's one-emitter cell passes DRC; at 1 mA an emitter fT at ss_hot is
+* about 25% above its value at 0.5 mA, and the 12 mA a side still covers the 11 mA peak of the load line
 XQn1_1 outn bn1 emn gnd npn13G2 Nx=1
 XQn1_2 outn bn1 emn gnd npn13G2 Nx=1
 XQn1_3 outn bn1 emn gnd npn13G2 Nx=1
 XQn1_4 outn bn1 emn gnd npn13G2 Nx=1
-XQn1_5 outn bn1 emn gnd npn13G2 Nx=1
-XQn1_6 outn bn1 emn gnd npn13G2 Nx=1
-XQn1_7 outn bn1 emn gnd npn13G2 Nx=1
-XQn1_8 outn bn1 emn gnd npn13G2 Nx=1
 XQn2_1 outn bn2 emn gnd npn13G2 Nx=1
 XQn2_2 outn bn2 emn gnd npn13G2 Nx=1
 XQn2_3 outn bn2 emn gnd npn13G2 Nx=1
 XQn2_4 outn bn2 emn gnd npn13G2 Nx=1
-XQn2_5 outn bn2 emn gnd npn13G2 Nx=1
-XQn2_6 outn bn2 emn gnd npn13G2 Nx=1
-XQn2_7 outn bn2 emn gnd npn13G2 Nx=1
-XQn2_8 outn bn2 emn gnd npn13G2 Nx=1
 XQn3_1 outn bn3 emn gnd npn13G2 Nx=1
 XQn3_2 outn bn3 emn gnd npn13G2 Nx=1
 XQn3_3 outn bn3 emn gnd npn13G2 Nx=1
 XQn3_4 outn bn3 emn gnd npn13G2 Nx=1
-XQn3_5 outn bn3 emn gnd npn13G2 Nx=1
-XQn3_6 outn bn3 emn gnd npn13G2 Nx=1
-XQn3_7 outn bn3 emn gnd npn13G2 Nx=1
-XQn3_8 outn bn3 emn gnd npn13G2 Nx=1
 * ballast of 80 ohm typical, 86 ohm at ss_cold, under the 100 ohm that keeps breakdown near BVcer
 XRn1 inn bn1 gnd rppd w=2.5e-6 l=0.5e-6 b=0
 XRn2 inn bn2 gnd rppd w=2.5e-6 l=0.5e-6 b=0
 XRn3 inn bn3 gnd rppd w=2.5e-6 l=0.5e-6 b=0
-* 0.6 pF bypass, 4 ohm at 60 GHz against the 30 ohm of a device's base
+* 0.6 pF bypass, 4 ohm at 60 GHz against the base of a group
 XCn1 inn bn1 cap_cmim w=20e-6 l=20e-6
 XCn2 inn bn2 cap_cmim w=20e-6 l=20e-6
 XCn3 inn bn3 cap_cmim w=20e-6 l=20e-6

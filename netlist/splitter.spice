@@ -1,8 +1,8 @@
 * splitter: driver collectors to the two power units' bases
-* Windings, coupling and tuning were fitted at tt, ss_hot and ff_cold for flat
-* gain from 57 to 64 GHz; the two small secondaries step the driver's load down
-* to the power units' 25 ohm inputs.
-.subckt splitter inp inn vcc ap an act bp bn bct gnd lp=106.6p ls=16.98p k=0.698 kab=0.3 cp=12.99f cs=7.607f
+* Windings, coupling and tuning were fitted at all five corners together with the other
+* networks (doc/margin.rst); the two secondaries step the driver's load down to the
+* power units' inputs, which are twice the first cut's impedance at 12 emitters a side.
+.subckt splitter inp inn vcc ap an act bp bn bct gnd lp=169.9p ls=56.38p k=0.760 kab=0.3 cp=13.87f cs=8.12f
 
 * winding halves; each secondary couples to the primary by k overall
 .param khalf = 0.4
