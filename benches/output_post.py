@@ -21,11 +21,11 @@ DEVICES = len(re.findall(r"(?m)^XRp\d+ ", (Path(__file__).resolve().parent.paren
 FEEDS = {"pre": "xinter", "drv": "xsplit"}
 
 # Undriven DC collector current of each side at tt in mA, from the power bench's
-# operating point (signoff sim, tt, schematic, netlist of commit 13a2a72). They
+# operating point (signoff sim, tt, schematic, netlist of commit 6c3458f). They
 # follow the netlist, so take them again whenever a stage's bias or size changes.
 NOMINAL_MA = {
-    "pua_p": 12.08, "pua_n": 12.08, "pub_p": 12.08, "pub_n": 12.08,
-    "pre_p": 2.648, "pre_n": 2.648, "drv_p": 8.244, "drv_n": 8.244,
+    "pua_p": 12.085, "pua_n": 12.085, "pub_p": 12.085, "pub_n": 12.085,
+    "pre_p": 2.960, "pre_n": 2.960, "drv_p": 6.323, "drv_n": 6.323,
 }
 NOMINAL_KELVIN = 300.15
 

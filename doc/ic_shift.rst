@@ -53,7 +53,7 @@ and I_1 = 1.06 IQ needs x = 0.95 and 1.24 IQ. So the power unit reaches about
 24% at the edge of its linear swing, before any compression. At the 1 dB
 compression point the collector clips against the knee while the base drive
 keeps growing, and x of 1.2 to 1.5 gives 39 to 65%. The first cut's figures
-(25 to 65% at 0 dBm in, power bench, schematic) sit exactly in that range.
+(25 to 65% at 0 dBm in, power bench, schematic) sit in that range.
 
 DC degeneration
 ---------------
@@ -118,3 +118,21 @@ Attempts
        driver coil 15 to 22 pH, windings retuned
        (``doc/failures/overdrive_power.md``)
      - 262% to 42% at tt; 25.0 to 64.5% over the corners, worst at ff_cold
+   * - 2
+     - margin attempt 1 of ``doc/margin.rst``: 1 mA an emitter, driver of
+       six emitters a side, shunt-matched pre-driver, coils of 205, 28 and
+       24 pH, networks refitted; kept
+     - 81.3% at ff_cold; 38.9% at tt, 21.0% at ss_hot, 53.0% at ss_cold,
+       28.2% at ff_hot
+   * - 3
+     - margin attempt 2 of ``doc/margin.rst``: a DC tail resistor under each
+       pair's emitter coils, 40 and 100 mV of drop; not kept, because the
+       output at ss_hot falls under 12 dBm at 100 mV and the row is still
+       missed at the cold corners
+     - 72.4% (40 mV) and 56.1% (100 mV) at ff_cold
+
+The three attempts agree with the analysis. The shift follows the drive, and
+the drive at the cold and fast corners is set by the gain that the slow hot
+corner needs. Attempt 3 shows that DC degeneration lowers it at every corner,
+but it takes the headroom that the output row needs well before the cold
+corners come under 25%.

@@ -57,25 +57,39 @@ chosen coil has the least margin.
    * - driver
      - 15 pH
      - 28 pH
-     - 8.96 dB
-     - 3.91 dB
-     - K 1.043 at ff_cold, differential, 63 GHz
+     - 8.83 dB
+     - 4.04 dB
+     - \|delta\| 0.958 at ff_cold, differential, 1 GHz
    * - pu
-     - 20 pH
-     - 24 pH
-     - 5.06 dB
-     - 4.53 dB
-     - \|delta\| 0.954 at ff_cold, differential, 1 GHz
+     - 15 pH
+     - 14.1 pH coil plus 9.9 pH drawn
+     - 6.37 dB
+     - 6.33 dB
+     - K 1.028 at ff_cold, differential, 53 GHz
 
-This is the run on the netlist of margin attempt 1 (``doc/margin.rst``):
-devices at 1 mA an emitter, the pre-driver with its 382 ohm input shunt, the
-driver of two Nx = 3 a side, the power unit of 3 x 4 one-emitter devices a
-side, and the refitted windings. Every stage carries at least the routine's
-value. The pre-driver's least value fell from 30 to 10 pH with its input shunt
-and the refitted windings, and the power unit's rose from 10 to 20 pH with the
-12-emitter unit and the new splitter and balun; the sp-bench fit first chose 18 pH, and
-the routine refused it (``doc/failures/pu_coil_below_least.md``), so the fit
-was redone with 20.5 pH as its floor and the netlist carries 24 pH.
+This is the run (``python3 -m bilkora.stability --jobs 2``) on the networks
+refitted for the extracted power unit (``doc/margin.rst``, After extraction),
+with the splitter's base feeds, the balun's collector wiring and the drawn
+emitter path as parameters. The routine itself still takes the power unit from
+``netlist/pu.spice``, the one-emitter schematic. Run once more on a scratch
+copy of the netlists with the extracted Nx = 4 unit in place of
+``pu.spice``, it chose 15 pH as well (4.83 dB, loss 2.78 dB, K 1.047 at
+ff_cold, differential, 51 GHz).
+
+The power unit's emitter path is now the drawn bus and straps (``lemit`` in
+``bilkora_core``, 9.9 pH) in series with the lumped coil (14.1 pH). The
+routine reads only the coil from the ``xleap`` line and tries each candidate
+as the whole path from emitter to ground, so it is the coil plus ``lemit``
+(24 pH) that must stay at or above its answer. The stage's chosen value fell
+from 20 to 15 pH with the refitted splitter and balun.
+
+Every stage carries at least the routine's value. The earlier run, on the
+netlist of margin attempt 1 with the schematic unit, chose 10, 15 and 20 pH.
+The sp-bench fit of that attempt first chose 18 pH for the power unit, and the
+routine refused it (``doc/failures/pu_coil_below_least.md``), so that fit was
+redone with 20.5 pH as its floor and the netlist carried 24 pH. The
+pre-driver's least value fell from 30 to 10 pH with its input shunt and the
+refitted windings.
 
 The pre-driver and the driver carry more than the least stable coil, and the
 reason is the gain spread over the corners, not stability. A heavily
@@ -84,11 +98,12 @@ degenerated pre-driver (gm w Le above 3) has a transconductance close to
 205 pH and 28 pH were fitted with the windings for gain at ss_hot against the
 spread from ss_hot to tt, the input match at every corner and the supply
 power at tt (``doc/margin.rst``). The first cut's reason, the 120 mW at tt, is
-now met with about 11 mW to spare (108.7 mW, power bench, tt, schematic).
+now met with about 15 mW to spare (104.9 mW, power bench, tt, power unit
+extracted, ``build/work/retune/final_power``).
 
-With the coils of the netlist the sp bench holds K above 6.7 and \|delta\| under
+With the coils of the netlist the sp bench holds K above 6.8 and \|delta\| under
 0.95 from 1 to 120 GHz at every corner (``signoff sim`` sp, five corners,
-schematic).
+power unit extracted, ``build/work/retune/final_sp``).
 
 The earlier table (first cut, 0.5 mA an emitter, power unit of 24 emitters a
 side) had 30, 10 and 10 pH as the least values and 350, 22 and 10 pH in the

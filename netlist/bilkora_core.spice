@@ -9,7 +9,7 @@
 .include balun.spice
 .include bias.spice
 
-.subckt bilkora_core rfin rfout vcc gnd iref fc pd
+.subckt bilkora_core rfin rfout vcc gnd iref fc pd lemit=9.9p remit=0.30
 
 * input chain
 xin rfin inp inn ctin gnd inbalun
@@ -18,13 +18,27 @@ xinter prep pren vcc drvp drvn ctdrv gnd interstage
 xdrv drvp drvn dcp dcn gnd driver
 xsplit dcp dcn vcc ap an cta bp bn ctb gnd splitter
 
-* power units and their emitter coils (24 pH, at or above the stability search's least value)
+* power units
 xpua ap an oap oan eap ean pd gnd pu
 xpub bp bn obp obn ebp ebn pd gnd pu
-xleap eap gnd coil l=24p
-xlean ean gnd coil l=24p
-xlebp ebp gnd coil l=24p
-xlebn ebn gnd coil l=24p
+
+* emitter returns
+* The drawn emitter bus and group straps (lemit, remit, estimated in doc/layout.rst) are not in
+* the extraction, so they sit here in series with each lumped coil. The coil plus lemit must stay
+* at or above the stability search's least value (doc/stability.rst). Keep the coil's value a
+* plain number, because bilkora.stability reads it from the xleap line.
+lweap eap weap {lemit}
+rweap weap ceap {remit}
+lwean ean wean {lemit}
+rwean wean cean {remit}
+lwebp ebp webp {lemit}
+rwebp webp cebp {remit}
+lwebn ebn webn {lemit}
+rwebn webn cebn {remit}
+xleap ceap gnd coil l=14.1p
+xlean cean gnd coil l=14.1p
+xlebp cebp gnd coil l=14.1p
+xlebn cebn gnd coil l=14.1p
 
 * combiner
 xbalun oap oan obp obn vcc rfout gnd balun

@@ -1,8 +1,9 @@
 * splitter: driver collectors to the two power units' bases
-* Windings, coupling and tuning were fitted at all five corners together with the other
-* networks (doc/margin.rst); the two secondaries step the driver's load down to the
-* power units' inputs, which are twice the first cut's impedance at 12 emitters a side.
-.subckt splitter inp inn vcc ap an act bp bn bct gnd lp=169.9p ls=56.38p k=0.760 kab=0.3 cp=13.87f cs=8.12f
+* Windings, coupling and tuning were refitted at all five corners with the power unit extracted
+* and its base feeds in series (doc/margin.rst). The two secondaries step the driver's load down
+* to the power units' inputs.
+.subckt splitter inp inn vcc ap an act bp bn bct gnd lp=160.4p ls=48.53p k=0.720 kab=0.3 cp=11.94f cs=5.797f
++ lfeed=5.0p rfeed=0.105
 
 * winding halves; each secondary couples to the primary by k overall
 .param khalf = 0.4
@@ -23,24 +24,24 @@ rp2s p2b inn {w0*lph/14.4}
 lp2s p2b inn {w0*lph/(14.4*2*3.14159265*20e9)}
 
 * secondary a, centre tap to the bias
-la1 ap a1a {lsh*47/48}
+la1 sap a1a {lsh*47/48}
 ra1 a1a a1b {w0*lsh/48}
 ra1s a1b act {w0*lsh/14.4}
 la1s a1b act {w0*lsh/(14.4*2*3.14159265*20e9)}
 la2 act a2a {lsh*47/48}
 ra2 a2a a2b {w0*lsh/48}
-ra2s a2b an {w0*lsh/14.4}
-la2s a2b an {w0*lsh/(14.4*2*3.14159265*20e9)}
+ra2s a2b san {w0*lsh/14.4}
+la2s a2b san {w0*lsh/(14.4*2*3.14159265*20e9)}
 
 * secondary b, centre tap to the bias
-lb1 bp b1a {lsh*47/48}
+lb1 sbp b1a {lsh*47/48}
 rb1 b1a b1b {w0*lsh/48}
 rb1s b1b bct {w0*lsh/14.4}
 lb1s b1b bct {w0*lsh/(14.4*2*3.14159265*20e9)}
 lb2 bct b2a {lsh*47/48}
 rb2 b2a b2b {w0*lsh/48}
-rb2s b2b bn {w0*lsh/14.4}
-lb2s b2b bn {w0*lsh/(14.4*2*3.14159265*20e9)}
+rb2s b2b sbn {w0*lsh/14.4}
+lb2s b2b sbn {w0*lsh/(14.4*2*3.14159265*20e9)}
 
 kp lp1 lp2 {khalf}
 kaa la1 la2 {khalf}
@@ -60,8 +61,20 @@ kab22 la2 lb2 {kab4}
 
 * tuning
 xcp inp inn cap_cmim w={sqrt(cp/1.5e-3)} l={sqrt(cp/1.5e-3)}
-xcsa ap an cap_cmim w={sqrt(cs/1.5e-3)} l={sqrt(cs/1.5e-3)}
-xcsb bp bn cap_cmim w={sqrt(cs/1.5e-3)} l={sqrt(cs/1.5e-3)}
+xcsa sap san cap_cmim w={sqrt(cs/1.5e-3)} l={sqrt(cs/1.5e-3)}
+xcsb sbp sbn cap_cmim w={sqrt(cs/1.5e-3)} l={sqrt(cs/1.5e-3)}
+
+* base feeds
+* The power unit's extraction holds no wire inductance or resistance, so its port strip
+* (lfeed, rfeed, estimated in doc/layout.rst) sits here in series with each secondary's outer end.
+lfap sap fap {lfeed}
+rfap fap ap {rfeed}
+lfan san fan {lfeed}
+rfan fan an {rfeed}
+lfbp sbp fbp {lfeed}
+rfbp fbp bp {rfeed}
+lfbn sbn fbn {lfeed}
+rfbn fbn bn {rfeed}
 
 * centre-tap bypasses, damped against common-mode ringing
 xcvp vcc cvp cap_cmim w=20e-6 l=20e-6
