@@ -5,15 +5,20 @@ export PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TT_BENCHES := sp power sleep wake
 
-.PHONY: all rtl typical test pytest signoff tables stability datasheet crossings clean
+.PHONY: all rtl layout typical test pytest signoff tables stability datasheet crossings clean
 
-all: rtl typical
+all: rtl layout typical
 
 rtl: build/rtl/sequencer.vvp
 
 build/rtl/sequencer.vvp: rtl/sequencer.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+layout: build/gds/pu.gds
+
+build/gds/pu.gds: layout/pu.py layout/pcell.py
+	$(PYTHON) layout/pu.py $@
 
 # A missed row is printed here and gated by make test; a bench that cannot run fails.
 typical: rtl

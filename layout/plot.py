@@ -1,0 +1,50 @@
+"""Plot the drawn power unit's main layers to a small PNG."""
+import sys
+
+import gdstk
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+from matplotlib.collections import PolyCollection  # noqa: E402
+
+# drawn in this order, lowest first
+LAYERS = [
+    ((1, 0), "Activ", "#2e8b57"),
+    ((5, 0), "GatPoly", "#cc3333"),
+    ((8, 0), "Metal1", "#3366cc"),
+    ((10, 0), "Metal2", "#cc9933"),
+    ((30, 0), "Metal3", "#33aa99"),
+    ((67, 0), "Metal5", "#996633"),
+    ((36, 0), "MIM", "#999999"),
+    ((126, 0), "TopMetal1", "#cc6699"),
+    ((134, 0), "TopMetal2", "#ddaa00"),
+]
+
+
+def main(gds, png):
+    library = gdstk.read_gds(gds)
+    top = next(cell for cell in library.top_level() if cell.name == "pu")
+    figure, axes = plt.subplots(figsize=(5.6, 4.4), dpi=110)
+    for (layer, datatype), name, colour in LAYERS:
+        polygons = top.get_polygons(layer=layer, datatype=datatype)
+        if not polygons:
+            raise SystemExit(f"no {name} in {gds}")
+        axes.add_collection(PolyCollection([p.points for p in polygons], facecolors=colour,
+                                           edgecolors="none", alpha=0.45, label=name))
+    for label in top.labels:
+        if label.texttype == 2:
+            axes.annotate(label.text, label.origin, fontsize=6, ha="center", va="center")
+    (x0, y0), (x1, y1) = top.bounding_box()
+    axes.set_xlim(x0, x1)
+    axes.set_ylim(y0, y1)
+    axes.set_aspect("equal")
+    axes.set_xlabel("x (um)", fontsize=7)
+    axes.tick_params(labelsize=6)
+    axes.legend(loc="upper center", bbox_to_anchor=(0.5, -0.16), ncol=5, fontsize=6, frameon=False)
+    figure.tight_layout()
+    figure.savefig(png)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1], sys.argv[2])
