@@ -8,8 +8,8 @@ import gdstk
 # sizes, kept equal to netlist/pu.spice
 # EMITTERS = 1 places the kit's fixed npn13G2 cell; more emitters take IHP's PCell.
 GROUPS = 3
-DEVICES_PER_GROUP = 4
-EMITTERS = 1
+DEVICES_PER_GROUP = 1
+EMITTERS = 4
 BALLAST_W = 2.5
 BALLAST_L = 0.5
 BYPASS_W = 20.0
