@@ -26,6 +26,14 @@ def strip_inductance_ph(length_um, width_um, thickness_um):
     return 1000 * 0.2 * length * (math.log(2 * length / cross) + 0.5 + cross / (3 * length))
 
 
+def collinear_mutual_ph(first_um, second_um):
+    """Mutual inductance of two straight filaments end to end on one line, in pH."""
+    if min(first_um, second_um) <= 0:
+        raise ValueError("lengths must be positive")
+    total = first_um + second_um
+    return 0.1 * (total * math.log(total) - first_um * math.log(first_um) - second_um * math.log(second_um))
+
+
 def strip_resistance(length_um, width_um, layers):
     """DC resistance of a strip drawn on several metals in parallel, in ohm."""
     if length_um < 0 or width_um <= 0 or not layers:
@@ -35,50 +43,69 @@ def strip_resistance(length_um, width_um, layers):
 
 
 def parts():
-    """Rows of (part, metals, length, width, count in parallel) for one side."""
-    first = pu.device_x(0)
-    last = pu.device_x(pu.DEVICES_PER_GROUP - 1)
-    middle = (first + last) / 2
-    column_left = pu.FIRST_BLOCK_X + pu.CAP_X + 0.55
-    rail_left = pu.FIRST_BLOCK_X + pu.CAP_X + pu.BYPASS_W + 0.6
-    feed_width = pu.FEED_PAD[1] - pu.FEED_PAD[0]
-    rows = [
-        ("base feed, port to bypass column", ("TopMetal1",), column_left - 1.0, feed_width, 1),
-        ("base feed, column to an outer group", ("TopMetal1",), pu.ROW_PITCH, pu.BYPASS_W - 1.1, 1),
-        ("base rail, bypass to the group's middle", ("Metal1", "Metal2"), middle - rail_left,
-         pu.BASE_RAIL[1] - pu.BASE_RAIL[0], 1),
+    """Rows of (part, metals, length, width) for one side, in um."""
+    trunk_width = pu.TRUNK[1] - pu.TRUNK[0]
+    plate_width = pu.BYPASS_L - 2 * pu.PLATE_INSET
+    return [
+        ("base feed, inp to the middle group", ("TopMetal1",), pu.MIDDLE - 1.0, trunk_width),
+        ("base feed, up into the middle plate", ("TopMetal1",),
+         pu.CAP_BOTTOM + pu.PLATE_INSET - (pu.TRUNK[0] + pu.TRUNK[1]) / 2, 2 * pu.JOINT),
+        ("base feed, middle plate to an outer plate", ("TopMetal1",), pu.PITCH, plate_width),
+        ("base stub, bypass rim to the base", ("Metal1", "Metal2"), -1.1 - (pu.CAP_TOP + 0.6), 2 * pu.STUB),
+        ("emitter bus, middle device to an outer one", ("Metal3", "Metal4", "Metal5"), pu.PITCH,
+         pu.BUS[1] - pu.BUS[0]),
+        ("collector band, middle device to an outer one", ("TopMetal2",), pu.PITCH, pu.BAND[1] - pu.BAND[0]),
+        ("ground ring, gnd label to the far side", ("Metal1",), (pu.TOP - pu.BOTTOM) / 2 + pu.WIDTH, pu.RING_WIDTH),
     ]
-    for group in range(pu.GROUPS):
-        rows.append((f"emitter straps, group {group + 1} to bus", ("Metal4", "Metal5"),
-                     pu.row_y(group) - pu.BUS[1], pu.STRAP, pu.DEVICES_PER_GROUP))
-    rows.append(("emitter bus, middle to end", ("Metal3", "Metal4", "Metal5"),
-                 (pu.SIDE_RIGHT - 0.4 - (first - 1.0)) / 2, pu.BUS[1] - pu.BUS[0], 1))
-    for group in range(pu.GROUPS):
-        rows.append((f"collector strips, group {group + 1} to band", ("TopMetal2",),
-                     pu.BAND[0] - (pu.row_y(group) + pu.COLLECTOR_PAD[0]), pu.COLLECTOR_STRIP + pu.SPAN,
-                     pu.DEVICES_PER_GROUP))
-    rows.append(("collector band, middle to end", ("TopMetal2",), (last - first + 3.0) / 2,
-                 pu.BAND[1] - pu.BAND[0], 1))
-    rows.append(("ground ring, gnd label to the far side", ("Metal1",),
-                 (pu.TOP - pu.BOTTOM) / 2 + pu.WIDTH, pu.RING_WIDTH, 1))
-    return rows
 
 
 def table(rows):
     lines = []
-    for name, layers, length, width, count in rows:
+    for name, layers, length, width in rows:
         thickness = sum(METALS[layer][1] for layer in layers)
-        inductance = strip_inductance_ph(length, width, thickness) if length > 0 else 0.0
-        resistance = strip_resistance(length, width, layers)
-        lines.append((name, "+".join(layers), length, width, count, inductance, resistance))
+        lines.append((name, "+".join(layers), length, width, strip_inductance_ph(length, width, thickness),
+                      strip_resistance(length, width, layers)))
     return lines
 
 
+def folded(arm_ph, arm_ohm, common_ph=0.0, common_ohm=0.0, branch_ph=0.0, branch_ohm=0.0, mutual_ph=0.0):
+    """Series L and R that one side's three groups present together, for equal group currents.
+
+    The common part carries all three currents, each outer arm one of them, and each group's own
+    branch one. The stored energy gives L = common + (2 arm - 2 M) / 9 + branch / 3, where M is the
+    coupling of the two outer arms, whose currents run in opposite directions along one line.
+    """
+    groups = pu.GROUPS
+    if groups != 3:
+        raise ValueError("the folding assumes three groups fed at the middle one")
+    inductance = common_ph + (2 * arm_ph - 2 * mutual_ph) / groups**2 + branch_ph / groups
+    resistance = common_ohm + 2 * arm_ohm / groups**2 + branch_ohm / groups
+    return inductance, resistance
+
+
+def lumped(lines):
+    """Folded values for the splitter (lfeed, rfeed), the balun (lbus, rbus) and bilkora_core (lemit, remit)."""
+    values = {name: (inductance, resistance) for name, _, _, _, inductance, resistance in lines}
+    trunk, joint, arm, stub, emitter, collector = (values[name] for name, *_ in parts()[:6])
+    mutual = collinear_mutual_ph(pu.PITCH, pu.PITCH)
+    return {
+        "feed": folded(arm[0], arm[1], trunk[0] + joint[0], trunk[1] + joint[1], stub[0], stub[1], mutual),
+        "bus": folded(collector[0], collector[1], mutual_ph=mutual),
+        "emit": folded(emitter[0], emitter[1], mutual_ph=mutual),
+    }
+
+
 def main():
-    print("| Part | Metal | Length (um) | Width (um) | In parallel | L of one (pH) | R of one (ohm) |")
-    print("|---|---|---|---|---|---|---|")
-    for name, layers, length, width, count, inductance, resistance in table(parts()):
-        print(f"| {name} | {layers} | {length:.1f} | {width:.1f} | {count} | {inductance:.1f} | {resistance:.3f} |")
+    lines = table(parts())
+    print("| Part | Metal | Length (um) | Width (um) | L (pH) | R (ohm) |")
+    print("|---|---|---|---|---|---|")
+    for name, layers, length, width, inductance, resistance in lines:
+        print(f"| {name} | {layers} | {length:.1f} | {width:.1f} | {inductance:.1f} | {resistance:.3f} |")
+    print()
+    print("| Folded into | L (pH) | R (ohm) |")
+    print("|---|---|---|")
+    for name, (inductance, resistance) in lumped(lines).items():
+        print(f"| l{name}, r{name} | {inductance:.1f} | {resistance:.3f} |")
 
 
 if __name__ == "__main__":

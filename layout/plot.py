@@ -25,7 +25,8 @@ LAYERS = [
 def main(gds, png):
     library = gdstk.read_gds(gds)
     top = next(cell for cell in library.top_level() if cell.name == "pu")
-    figure, axes = plt.subplots(figsize=(5.6, 4.4), dpi=110)
+    (x0, y0), (x1, y1) = top.bounding_box()
+    figure, axes = plt.subplots(figsize=(6.4, 1.7 + 5.0 * (y1 - y0) / (x1 - x0)), dpi=110)
     for (layer, datatype), name, colour in LAYERS:
         polygons = top.get_polygons(layer=layer, datatype=datatype)
         if not polygons:
@@ -35,13 +36,12 @@ def main(gds, png):
     for label in top.labels:
         if label.texttype == 2:
             axes.annotate(label.text, label.origin, fontsize=6, ha="center", va="center")
-    (x0, y0), (x1, y1) = top.bounding_box()
     axes.set_xlim(x0, x1)
     axes.set_ylim(y0, y1)
     axes.set_aspect("equal")
     axes.set_xlabel("x (um)", fontsize=7)
     axes.tick_params(labelsize=6)
-    axes.legend(loc="upper center", bbox_to_anchor=(0.5, -0.16), ncol=5, fontsize=6, frameon=False)
+    axes.legend(loc="upper center", bbox_to_anchor=(0.5, -0.25), ncol=5, fontsize=6, frameon=False)
     figure.tight_layout()
     figure.savefig(png)
 

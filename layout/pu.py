@@ -1,4 +1,4 @@
-"""Draw the power unit pu: two mirrored sides of npn13G2 groups with their ballast, bypass and sleep switch."""
+"""Draw the power unit pu: two mirrored rows of three npn13G2 groups, each with its ballast and bypass."""
 import os
 import subprocess
 import sys
@@ -6,9 +6,7 @@ import sys
 import gdstk
 
 # sizes, kept equal to netlist/pu.spice
-# EMITTERS = 1 places the kit's fixed npn13G2 cell; more emitters take IHP's PCell.
 GROUPS = 3
-DEVICES_PER_GROUP = 1
 EMITTERS = 4
 BALLAST_W = 2.5
 BALLAST_L = 0.5
@@ -17,8 +15,6 @@ BYPASS_L = 20.0
 SWITCH_W = 1.0
 SWITCH_L = 0.13
 
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
-KIT_GDS = os.path.join(PDK_ROOT, "ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds")
 HERE = os.path.dirname(os.path.abspath(__file__))
 PCELL_SCRIPT = os.path.join(HERE, "pcell.py")
 
@@ -55,45 +51,39 @@ CUTS = {
 }
 STACK = [METAL1, VIA1, METAL2, VIA2, METAL3, VIA3, METAL4, VIA4, METAL5, TOPVIA1, TOPMETAL1, TOPVIA2, TOPMETAL2]
 
-# floor plan of one side, um; group rows are stacked downward from y = 0
+# floor plan of one side, um, with the emitters of the device row on y = 0
+# Each group is a column of device, emitter bus, ballast and bypass, so every device sees the
+# same wiring; the pitch is set by the bypass and its Metal5 rim.
 EMITTER_PITCH = 1.85
 SPAN = (EMITTERS - 1) * EMITTER_PITCH
-DEVICE_PITCH = 7.2 + SPAN  # the cell's 6.7 um of pSD and 0.5 um between cells
-ROW_PITCH = BYPASS_L + 5.0  # a bypass with its Metal5 rim, and room for the next one's
-FIRST_BLOCK_X = 7.0
-RESISTOR_X = 0.5
-CAP_X = RESISTOR_X + BALLAST_W + 1.4
-ARRAY_X = CAP_X + BYPASS_W + 8.2
-STRAP = 2.0  # Metal4 and Metal5 carry 8 mA, a column's three devices at their peak
-STRAP_OFFSET = 3.6
+PITCH = BYPASS_W + 2.0
+FIRST_CENTRE = 14.0
 COLLECTOR_PAD = (1.6, 4.0)
 COLLECTOR_TAB = (1.01, 2.5)
-BAND = (4.4, 12.4)
-COLLECTOR_STRIP = 2.4  # as wide as the via stacks, so TopMetal2 has no notches
-BASE_RAIL = (-6.6, -4.6)
-RESISTOR_Y = 1.0
-BASE_PAD = (RESISTOR_Y + BALLAST_L + 1.1, RESISTOR_Y + BALLAST_L + 3.5)
-FEED_PAD = (-2.0, 0.2)
-EMITTER_BUS = 8.0
+BAND = (1.6, 9.6)
+BUS = (-6.0, 0.8)
+STUB = 1.0
+RESISTOR_Y = -8.0
+PAD = (RESISTOR_Y - 3.0, RESISTOR_Y - 0.8)
+CAP_TOP = RESISTOR_Y - 4.0
+CAP_BOTTOM = CAP_TOP - BYPASS_L
+PLATE_INSET = 0.55
+TRUNK = (CAP_BOTTOM + PLATE_INSET - 2.0 - 6.0, CAP_BOTTOM + PLATE_INSET - 2.0)
+JOINT = 2.5
 SWITCH_X = 3.0
+SWITCH_Y = TRUNK[0] - 2.0
+PD_LINE = (SWITCH_Y - 3.0, SWITCH_Y - 2.0)
 RING_WIDTH = 1.0
 CENTRE_GAP = 3.0
 
 
-def row_y(group):
-    return -group * ROW_PITCH
+def centre_x(group):
+    return FIRST_CENTRE + group * PITCH
 
 
-def device_x(index):
-    return FIRST_BLOCK_X + ARRAY_X + index * DEVICE_PITCH
-
-
-LAST_ROW = row_y(GROUPS - 1)
-MIDDLE_ROW = row_y((GROUPS - 1) // 2)
-BUS = (LAST_ROW - 8.0 - EMITTER_BUS, LAST_ROW - 8.0)
-PD_LINE = (BUS[0] - 3.5, BUS[0] - 2.5)
-SWITCH_Y = MIDDLE_ROW - 6.0
-SIDE_RIGHT = device_x(DEVICES_PER_GROUP - 1) + SPAN + STRAP_OFFSET + STRAP / 2 + 0.4
+MIDDLE = centre_x((GROUPS - 1) // 2)
+ROW = (centre_x(0) - SPAN / 2 - 1.0, centre_x(GROUPS - 1) + SPAN / 2 + 1.0)
+SIDE_RIGHT = centre_x(GROUPS - 1) + BYPASS_W / 2 + 1.0
 CENTRE = SIDE_RIGHT + CENTRE_GAP / 2
 WIDTH = 2 * CENTRE
 BOTTOM = PD_LINE[0] - 2.5
@@ -177,18 +167,8 @@ def pcell(device, name, **params):
     return cell
 
 
-def hbt_cells():
-    kit = gdstk.read_gds(KIT_GDS)
-    cells = {cell.name: cell for cell in kit.cells}
-    hbt = cells["npn13G2"]
-    return hbt, hbt.dependencies(True)
-
-
 def draw_side(side, hbt, resistor, capacitor, switch, names):
     inp, outp, emp, bases = names
-    block = FIRST_BLOCK_X
-    first = device_x(0)
-    last = device_x(DEVICES_PER_GROUP - 1) + SPAN
 
     # substrate ring
     side.rect(ACTIV, 0.5, BOTTOM + 0.5, 0.5 + RING_WIDTH, TOP - 0.5)
@@ -201,81 +181,61 @@ def draw_side(side, hbt, resistor, capacitor, switch, names):
         side.rect(METAL1, 0.5, y0, CENTRE, y0 + RING_WIDTH)
         side.cuts(CONT, 0.5 + RING_WIDTH + 0.2, y0, CENTRE - 0.3, y0 + RING_WIDTH, pitch=0.5)
 
-    # collector band along the top, one TopMetal2 strip down each column
-    side.rect(TOPMETAL2, first - 1.5, BAND[0], last + 1.5, BAND[1])
-    side.label(outp, TOPMETAL2, (first + last) / 2, BAND[1] - 1.0)
-    for index in range(DEVICES_PER_GROUP):
-        centre = device_x(index)
-        side.rect(TOPMETAL2, centre - COLLECTOR_STRIP / 2, LAST_ROW + COLLECTOR_PAD[0],
-                  centre + SPAN + COLLECTOR_STRIP / 2, BAND[0])
+    # collector band and emitter bus
+    # The bus reaches up over the emitters, so a device's emitter path is its own Via2 cuts and nothing more.
+    side.rect(TOPMETAL2, ROW[0] - 0.2, BAND[0], ROW[1] + 0.2, BAND[1])
+    side.label(outp, TOPMETAL2, MIDDLE, BAND[1] - 1.0)
+    side.stack(METAL3, METAL5, ROW[0], BUS[0], ROW[1], BUS[1], pitch=1.5)
+    side.label(emp, METAL5, MIDDLE, BUS[0] + 1.0)
 
-    # emitter straps between the columns, down to the bus along the bottom
-    side.stack(METAL3, METAL5, first - 1.0, BUS[0], SIDE_RIGHT - 0.4, BUS[1], pitch=1.5)
-    side.label(emp, METAL5, (first + last) / 2, BUS[0] + 1.0)
-    for index in range(DEVICES_PER_GROUP):
-        strap = device_x(index) + SPAN + STRAP_OFFSET
-        side.rect(METAL4, strap - STRAP / 2, BUS[1], strap + STRAP / 2, 0.8)
-        side.rect(METAL5, strap - STRAP / 2, BUS[1], strap + STRAP / 2, 0.8)
-        side.cuts(VIA4, strap - STRAP / 2, BUS[1] + 0.5, strap + STRAP / 2, 0.8, pitch=1.0)
-
-    # base feed: the bypass top plates form one TopMetal1 column, fed at its middle
-    cap_left = block + CAP_X
-    side.rect(TOPMETAL1, cap_left + 0.55, LAST_ROW - BYPASS_L / 2 + 0.55,
-              cap_left + BYPASS_W - 0.55, BYPASS_L / 2 - 0.55)
-    side.rect(TOPMETAL1, 0.5, MIDDLE_ROW + FEED_PAD[0], block + RESISTOR_X + 0.1, MIDDLE_ROW + FEED_PAD[1])
-    side.label(inp, TOPMETAL1, 1.0, MIDDLE_ROW + (FEED_PAD[0] + FEED_PAD[1]) / 2)
+    # bypass top plates joined into one TopMetal1 strip, fed from inp at the middle group
+    left_plate = centre_x(0) - BYPASS_W / 2 + PLATE_INSET
+    right_plate = centre_x(GROUPS - 1) + BYPASS_W / 2 - PLATE_INSET
+    side.rect(TOPMETAL1, left_plate, CAP_BOTTOM + PLATE_INSET, right_plate, CAP_TOP - PLATE_INSET)
+    side.rect(TOPMETAL1, 0.5, TRUNK[0], MIDDLE + JOINT, TRUNK[1])
+    side.rect(TOPMETAL1, MIDDLE - JOINT, TRUNK[0], MIDDLE + JOINT, CAP_BOTTOM + 1.5)
+    side.label(inp, TOPMETAL1, 1.0, (TRUNK[0] + TRUNK[1]) / 2)
 
     for group in range(GROUPS):
-        y = row_y(group)
+        centre = centre_x(group)
+        first = centre - SPAN / 2
 
-        # devices, all in the kit's orientation
-        for index in range(DEVICES_PER_GROUP):
-            centre = device_x(index)
-            side.place(hbt, centre, y, SPAN)
-            # The collector's via stack stands on the cell, so only a short tab of Metal1 is added.
-            tab = 1.2 if EMITTERS == 1 else 0.9
-            side.rect(METAL1, centre - tab, y + COLLECTOR_TAB[0], centre + SPAN + tab, y + COLLECTOR_TAB[1])
-            side.cuts(VIA1, centre - tab, y + COLLECTOR_PAD[0], centre + SPAN + tab, y + COLLECTOR_TAB[1])
-            side.stack(METAL2, TOPMETAL2, centre - 1.2, y + COLLECTOR_PAD[0], centre + SPAN + 1.2, y + COLLECTOR_PAD[1])
-            side.rect(METAL1, centre - 0.9, y + BASE_RAIL[1] - 0.5, centre + SPAN + 0.9, y - 1.1)
-            for emitter in range(EMITTERS):
-                middle = centre + emitter * EMITTER_PITCH
-                side.cuts(VIA2, middle - 0.7, y - 0.75, middle + 0.7, y + 0.74, pitch=0.45)
-            side.rect(METAL3, centre - 0.8, y - 0.8, centre + SPAN + STRAP_OFFSET + STRAP / 2, y + 0.8)
-            strap = centre + SPAN + STRAP_OFFSET
-            side.cuts(VIA3, strap - STRAP / 2, y - 0.8, strap + STRAP / 2, y + 0.8)
+        # device, in the PCell's own orientation
+        side.place(hbt, first, 0.0, SPAN)
+        side.rect(METAL1, first - 0.9, COLLECTOR_TAB[0], first + SPAN + 0.9, COLLECTOR_TAB[1])
+        side.cuts(VIA1, first - 0.9, COLLECTOR_PAD[0], first + SPAN + 0.9, COLLECTOR_TAB[1])
+        side.stack(METAL2, TOPMETAL2, first - 1.2, COLLECTOR_PAD[0], first + SPAN + 1.2, COLLECTOR_PAD[1])
+        for emitter in range(EMITTERS):
+            middle = first + emitter * EMITTER_PITCH
+            side.cuts(VIA2, middle - 0.7, -0.75, middle + 0.7, 0.74, pitch=0.45)
 
-        # base rail from the bypass's bottom plate to the last device
-        rail_left = cap_left + BYPASS_W + 0.6
-        side.rect(METAL5, cap_left + BYPASS_W, y + BASE_RAIL[0], rail_left + 1.6, y + BASE_RAIL[1])
-        side.stack(METAL1, METAL4, rail_left, y + BASE_RAIL[0], rail_left + 1.6, y + BASE_RAIL[1])
-        side.cuts(VIA4, rail_left, y + BASE_RAIL[0], rail_left + 1.6, y + BASE_RAIL[1])
-        side.rect(METAL1, rail_left, y + BASE_RAIL[0], last + 0.9, y + BASE_RAIL[1])
-        side.rect(METAL2, rail_left, y + BASE_RAIL[0], last + 0.9, y + BASE_RAIL[1])
-        side.cuts(VIA1, rail_left + 2.0, y + BASE_RAIL[0], last + 0.9, y + BASE_RAIL[1])
-        side.label(bases[group], METAL2, (first + last) / 2, y + (BASE_RAIL[0] + BASE_RAIL[1]) / 2, port=False)
+        # base stub under the emitter bus, from the base contact down to the bypass rim
+        side.rect(METAL1, centre - STUB, PAD[1], centre + STUB, -1.1)
+        side.rect(METAL2, centre - STUB, PAD[1], centre + STUB, -1.6)
+        side.cuts(VIA1, centre - STUB, PAD[1] + 0.5, centre + STUB, -1.6)
+        side.label(bases[group], METAL2, centre, BUS[0] - 0.5, port=False)
+        side.stack(METAL1, METAL5, centre - 1.2, PAD[0], centre + 1.2, PAD[1])
+        side.rect(METAL5, centre - 1.2, CAP_TOP, centre + 1.2, PAD[0])
 
-        # bypass, centred on its row
-        side.place_mirrored(capacitor, cap_left, y - BYPASS_L / 2)
+        # ballast left of the stub: upper head to the stub, lower head up to the top plate
+        resistor_left = centre - 4.5
+        side.place_mirrored(resistor, resistor_left, RESISTOR_Y)
+        head_left, head_right = resistor_left + 0.02, resistor_left + BALLAST_W - 0.02
+        side.rect(METAL1, head_right - 0.5, RESISTOR_Y + BALLAST_L + 0.13, centre, RESISTOR_Y + BALLAST_L + 0.43)
+        side.rect(METAL1, head_left, PAD[0], head_right, RESISTOR_Y - 0.13)
+        side.stack(METAL1, TOPMETAL1, head_left, PAD[0], head_right, PAD[1])
+        side.rect(TOPMETAL1, head_left, CAP_TOP - PLATE_INSET - 1.0, head_right, PAD[1])
 
-        # ballast: top head up to the bottom plate, bottom head up to the feed
-        side.place_mirrored(resistor, block + RESISTOR_X, y + RESISTOR_Y)
-        head_left = block + RESISTOR_X + 0.02
-        head_right = block + RESISTOR_X + BALLAST_W - 0.02
-        side.rect(METAL1, head_left, y + RESISTOR_Y + BALLAST_L + 0.13, head_right, y + BASE_PAD[1])
-        side.stack(METAL1, METAL5, head_left, y + BASE_PAD[0], head_right, y + BASE_PAD[1])
-        side.rect(METAL5, head_right, y + BASE_PAD[0], cap_left, y + BASE_PAD[1])
-        side.rect(METAL1, head_left, y + FEED_PAD[0], head_right, y + RESISTOR_Y - 0.13)
-        side.stack(METAL1, TOPMETAL1, head_left, y + FEED_PAD[0], head_right, y + FEED_PAD[1])
-        side.rect(TOPMETAL1, head_right, y + FEED_PAD[0], cap_left + 1.0, y + FEED_PAD[1])
+        # bypass, bottom plate on the stub
+        side.place_mirrored(capacitor, centre - BYPASS_W / 2, CAP_BOTTOM)
 
-    # sleep switch: source to the ring, drain up to the feed, gate down to pd
+    # sleep switch under the feed: source to the ring, drain up to the feed, gate down to pd
     side.place_mirrored(switch, SWITCH_X, SWITCH_Y)
     side.rect(METAL1, 0.5, SWITCH_Y + 0.3, SWITCH_X + 0.23, SWITCH_Y + 0.7)
     pad_left, pad_right = SWITCH_X + 1.3, SWITCH_X + 3.7
     side.rect(METAL1, SWITCH_X + 0.58, SWITCH_Y + 0.3, pad_left + 0.5, SWITCH_Y + 0.7)
-    side.rect(METAL1, pad_left, SWITCH_Y + 0.3, pad_right, MIDDLE_ROW + FEED_PAD[1])
-    side.stack(METAL1, TOPMETAL1, pad_left, MIDDLE_ROW + FEED_PAD[0] - 2.0, pad_right, MIDDLE_ROW + FEED_PAD[1])
+    side.rect(METAL1, pad_left, SWITCH_Y + 0.3, pad_right, TRUNK[0] + 4.2)
+    side.stack(METAL1, TOPMETAL1, pad_left, TRUNK[0], pad_right, TRUNK[0] + 4.2)
     gate = SWITCH_X + 0.405
     side.rect(POLY, gate - 0.18, SWITCH_Y - 1.0, gate + 0.18, SWITCH_Y - 0.18)
     side.rect(CONT, gate - 0.08, SWITCH_Y - 0.9, gate + 0.08, SWITCH_Y - 0.74)
@@ -287,10 +247,7 @@ def draw_side(side, hbt, resistor, capacitor, switch, names):
 
 def build(out):
     library = gdstk.Library("bilkora_pu", unit=1e-6, precision=1e-9)
-    if EMITTERS == 1:
-        hbt, kit_cells = hbt_cells()
-    else:
-        hbt, kit_cells = pcell("npn13G2", "pu_device", Nx=str(EMITTERS)), []
+    hbt = pcell("npn13G2", "pu_device", Nx=str(EMITTERS))
     resistor = pcell("rppd", "pu_ballast", w=f"{BALLAST_W}u", l=f"{BALLAST_L}u", b="0")
     capacitor = pcell("cmim", "pu_bypass", w=f"{BYPASS_W}u", l=f"{BYPASS_L}u")
     switch = pcell("nmos", "pu_switch", w=f"{SWITCH_W}u", l=f"{SWITCH_L}u")
@@ -304,7 +261,7 @@ def build(out):
     left.label("pd", METAL2, SWITCH_X + 0.405, (PD_LINE[0] + PD_LINE[1]) / 2)
     left.label("gnd", METAL1, 1.0, 0.0)
 
-    library.add(top, hbt, *kit_cells, resistor, capacitor, switch)
+    library.add(top, hbt, resistor, capacitor, switch)
     os.makedirs(os.path.dirname(out), exist_ok=True)
     library.write_gds(out)
     return top
