@@ -21,7 +21,7 @@ build/gds/pu.gds: layout/pu.py layout/pcell.py
 	$(PYTHON) layout/pu.py $@
 
 # A missed row is printed here and gated by make test; a bench that cannot run fails.
-typical: rtl
+typical: rtl layout
 	@mkdir -p build/typical; status=0; for bench in $(TT_BENCHES); do \
 	  echo "== $$bench at tt"; \
 	  signoff sim signoff/bilkora.toml $$bench --corner tt 2>&1 | tee build/typical/$$bench.log; \
@@ -29,7 +29,7 @@ typical: rtl
 	    echo "bench $$bench did not run"; status=1; fi; \
 	done; exit $$status
 
-test: rtl pytest signoff
+test: rtl layout pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -43,8 +43,15 @@ signoff:
 tables:
 	$(PYTHON) -m bilkora.tables
 
-stability:
+# The search runs on the schematic, then again with the drawn power unit's
+# extracted netlist in place of netlist/pu.spice.
+stability: layout
 	$(PYTHON) -m bilkora.stability
+	signoff extract signoff/pu.toml pu
+	rm -rf build/stability/extracted_netlist && mkdir -p build/stability/extracted_netlist
+	cp netlist/*.spice build/stability/extracted_netlist/
+	cp build/extracted/pu.spice build/stability/extracted_netlist/pu.spice
+	$(PYTHON) -m bilkora.stability --netlist $(CURDIR)/build/stability/extracted_netlist --folder $(CURDIR)/build/stability/extracted
 
 clean:
 	rm -rf build

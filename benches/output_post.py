@@ -21,11 +21,11 @@ DEVICES = len(re.findall(r"(?m)^XRp\d+ ", (Path(__file__).resolve().parent.paren
 FEEDS = {"pre": "xinter", "drv": "xsplit"}
 
 # Undriven DC collector current of each side at tt in mA, from the power bench's
-# operating point (signoff sim, tt, schematic, netlist of commit 6c3458f). They
+# operating point (signoff sim, tt, power unit extracted, netlist of this revision). They
 # follow the netlist, so take them again whenever a stage's bias or size changes.
 NOMINAL_MA = {
-    "pua_p": 12.085, "pua_n": 12.085, "pub_p": 12.085, "pub_n": 12.085,
-    "pre_p": 2.960, "pre_n": 2.960, "drv_p": 6.323, "drv_n": 6.323,
+    "pua_p": 12.376, "pua_n": 12.376, "pub_p": 12.376, "pub_n": 12.376,
+    "pre_p": 2.954, "pre_n": 2.954, "drv_p": 6.309, "drv_n": 6.309,
 }
 NOMINAL_KELVIN = 300.15
 

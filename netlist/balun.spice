@@ -1,6 +1,6 @@
 * balun: two-way parallel combining output balun, lumped, Q of 12 at 60 GHz
 
-.subckt balun ap an bp bn vcc rfout gnd lbus=6p rbus=0.05
+.subckt balun ap an bp bn vcc rfout gnd lbus=1.3p rbus=0.009
 
 * Every half-winding runs from the centre tap outward, so i(lap1) and i(lap2) read
 * the collector currents directly. The negative K restore the series-aiding sense.
@@ -25,7 +25,7 @@ las_skin as_2 gnd 31.88p
 kap lap1 lap2 -0.300
 kas1 lap1 las -0.6215
 kas2 lap2 las 0.6215
-XCap wap wan cap_cmim w=4.236e-6 l=4.236e-6 ; 27 fF trim
+XCap wap wan cap_cmim w=3.646e-6 l=3.646e-6 ; 20 fF trim
 
 * power unit b
 * windings as for power unit a
@@ -44,7 +44,7 @@ lbs_skin bs_2 gnd 31.88p
 kbp lbp1 lbp2 -0.300
 kbs1 lbp1 lbs -0.6215
 kbs2 lbp2 lbs 0.6215
-XCbp wbp wbn cap_cmim w=4.236e-6 l=4.236e-6 ; 27 fF trim
+XCbp wbp wbn cap_cmim w=3.646e-6 l=3.646e-6 ; 20 fF trim
 
 * collector wiring of the drawn power unit
 * The extraction holds no wire inductance or resistance, so the collector band and strips

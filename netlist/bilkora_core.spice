@@ -9,7 +9,7 @@
 .include balun.spice
 .include bias.spice
 
-.subckt bilkora_core rfin rfout vcc gnd iref fc pd lemit=9.9p remit=0.30
+.subckt bilkora_core rfin rfout vcc gnd iref fc pd lemit=1.6p remit=0.025
 
 * input chain
 xin rfin inp inn ctin gnd inbalun
@@ -35,10 +35,10 @@ lwebp ebp webp {lemit}
 rwebp webp cebp {remit}
 lwebn ebn webn {lemit}
 rwebn webn cebn {remit}
-xleap ceap gnd coil l=14.1p
-xlean cean gnd coil l=14.1p
-xlebp cebp gnd coil l=14.1p
-xlebn cebn gnd coil l=14.1p
+xleap ceap gnd coil l=22.4p
+xlean cean gnd coil l=22.4p
+xlebp cebp gnd coil l=22.4p
+xlebn cebn gnd coil l=22.4p
 
 * combiner
 xbalun oap oan obp obn vcc rfout gnd balun

@@ -2,8 +2,8 @@
 * Windings, coupling and tuning were refitted at all five corners with the power unit extracted
 * and its base feeds in series (doc/margin.rst). The two secondaries step the driver's load down
 * to the power units' inputs.
-.subckt splitter inp inn vcc ap an act bp bn bct gnd lp=160.4p ls=48.53p k=0.720 kab=0.3 cp=11.94f cs=5.797f
-+ lfeed=5.0p rfeed=0.105
+.subckt splitter inp inn vcc ap an act bp bn bct gnd lp=216.5p ls=35.95p k=0.780 kab=0.3 cp=13.06f cs=9.092f
++ lfeed=23.2p rfeed=0.249
 
 * winding halves; each secondary couples to the primary by k overall
 .param khalf = 0.4
