@@ -1,13 +1,17 @@
 Bias, wake-up and sleep
 =======================
 
-The bias is a single-Vbe mirror. The bench drives 2 mA into a diode-connected
-npn13G2 reference whose collector is vb, and vb reaches every RF base through
+The bias is a single-Vbe mirror. The bench drives a reference current
+proportional to absolute temperature (2 mA at 27 C, 1.69 mA at -20 C and
+2.39 mA at 85 C) into a diode-connected npn13G2 reference whose collector is
+vb, and vb reaches every RF base through
 the centre tap of the winding that drives it and then through that device's
 rppd ballast. A fast-charge circuit brings vb up within about a nanosecond of
 the enable edge, and power-down switches hold vb and every base at ground in
-sleep. The sequencer in ``rtl/sequencer.sv`` drives fc and pd. Every figure on
-this page is from the schematic.
+sleep. The sequencer in ``rtl/sequencer.sv`` drives fc and pd. The reference's
+law holds gm, and so the gain, over temperature at a fixed device density, and
+it is part of the macro's interface. Every figure on this page is from the
+schematic unless a run names the extracted power unit.
 
 .. list-table:: Ports of ``bias``
    :header-rows: 1
@@ -15,7 +19,8 @@ this page is from the schematic.
    * - Port
      - Function
    * - iref
-     - 2 mA from the bench into the reference, off in sleep
+     - from the bench into the reference, proportional to absolute temperature
+       (2 mA at 27 C), off in sleep
    * - fc
      - fast-charge, high from the enable edge until the count has run out (vlogic levels)
    * - pd
@@ -59,8 +64,8 @@ which take about 12% of the reference at ss_hot and under 2% at ff_cold.
        ss_hot) to the impedance at vb.
    * - Emitter resistor
      - Rparasitic 1.1 ohm
-     - The power unit's 24 pH emitter coil has 0.19 ohm of DC resistance for
-       12 emitters.
+     - The power unit's emitter path (a 22.4 pH coil and the drawn bus) has
+       about 0.20 ohm of DC resistance for 12 emitters.
    * - vb bypass
      - cap_cmim 30 x 30 um, 1.35 pF
      - Low impedance at vb where the reference's 13 ohm rises, and small enough
@@ -69,11 +74,12 @@ which take about 12% of the reference at ss_hot and under 2% at ff_cold.
 Without the compensation a power-unit side settled at 11.06 mA at ss_hot in
 the first cut (``doc/failures/mirror_ratio_ss_hot.md``). The undriven currents
 below are the operating point of ``benches/power.sp`` (``ic0_*`` of the post
-script) on the netlist of margin attempt 1. The bench reference is
-proportional to absolute temperature, so the currents follow it: 1.19 times
-the tt value at 85 C and 0.84 times at -20 C.
+script, ``signoff sim`` power at the five corners with the power unit
+extracted). The bench reference is proportional to absolute temperature, so
+the currents follow it: 1.19 times the tt value at 85 C and 0.84 times at
+-20 C.
 
-.. list-table:: Undriven collector current a side (``benches/power.sp`` operating point, schematic)
+.. list-table:: Undriven collector current a side (``benches/power.sp`` operating point, power unit extracted)
    :header-rows: 1
 
    * - Corner
@@ -81,30 +87,38 @@ the tt value at 85 C and 0.84 times at -20 C.
      - Driver
      - Power unit
    * - tt
-     - 2.96 mA
-     - 6.32 mA
-     - 12.09 mA
+     - 2.95 mA
+     - 6.31 mA
+     - 12.38 mA
    * - ss_hot
-     - 3.34 mA
-     - 7.08 mA
-     - 13.55 mA
+     - 3.33 mA
+     - 7.05 mA
+     - 13.76 mA
    * - ss_cold
-     - 2.44 mA
-     - 5.15 mA
-     - 9.92 mA
+     - 2.43 mA
+     - 5.14 mA
+     - 10.11 mA
    * - ff_hot
-     - 3.67 mA
-     - 7.94 mA
-     - 15.02 mA
+     - 3.66 mA
+     - 7.92 mA
+     - 15.50 mA
    * - ff_cold
      - 2.56 mA
-     - 5.55 mA
-     - 10.52 mA
+     - 5.54 mA
+     - 10.87 mA
 
 Against the tt value scaled by the reference's law, the largest deviation is
-6.2% (driver, ss_hot). The copies follow the power unit only, so the
-pre-driver, whose 205 pH coil drops 4.8 mV at 3 mA against the reference's
-2.2 mV, runs a little under its plan current.
+6.9% (power unit, ss_hot), inside the 10% of the project row ``mirror``. The
+copies follow the power unit only, so the pre-driver, whose 205 pH coil drops
+4.8 mV at 3 mA against the reference's 2.2 mV, runs a little under its plan
+current.
+
+Every stage copies the one reference device, so the reference's own mismatch
+moves every side together. Over ten mismatch samples at tt the RF-supply power
+spreads over about 20 mW (power bench, stretch row ``active_mismatch``). The
+reference's area is fixed by the 2 mA of the port and the density of the RF
+devices, so only emitter degeneration in every stage would shrink the spread,
+at the cost of headroom (``doc/ic_shift.rst``).
 
 Fast-charge
 -----------
@@ -155,54 +169,58 @@ attempt 1, where every device runs at 1 mA an emitter.
 The reference self-heats with the same thermal time constant as the RF devices
 (about 5.5 ns), and its Vbe falls as it warms. vb follows it down, which
 cancels part of the rise that the RF devices' own heating gives their currents
-at a fixed vb. In the first cut, at 0.5 mA an emitter, the currents were within
-5% in 1.3 to 4.0 ns over the corners. At 1 mA an emitter each emitter
-dissipates twice as much, in the RF devices at Vce near the supply and in the
-reference at its Vbe, so what the reference does not cancel is about twice as
-large, and at tt and at the fast corners the currents now reach the 5% window
-on the electrothermal tail (10 to 15 ns) rather than on the charge. This
-reading follows from the two runs; it was not separated by a run with
-self-heating switched off.
+at a fixed vb. With the power unit of one-emitter devices (margin attempt 1,
+schematic) the currents at tt and at the fast corners reached the 5% window
+only on that electrothermal tail, after 10 to 15 ns. With the drawn Nx = 4
+unit extracted they settle in 2.0 to 4.4 ns at every corner. We have not
+separated the cause by a run with self-heating switched off. The Nx = 4 device
+heats as one body, where the model gives four one-emitter cells four separate
+thermal networks, so the likely reading is that its tail is smaller.
 
 The bench runs both enable cases in one transient, because Icarus can be
 started once in an ngspice process (``doc/failures/wake_icarus_rerun.md``).
 
-.. list-table:: Wake-up at every corner (``benches/wake.sp``, schematic; en after / before a clk edge)
+.. list-table:: Wake-up at every corner (``benches/wake.sp``, power unit extracted; least and greatest of the two enable cases)
    :header-rows: 1
 
    * - Corner
      - settle_ns
+     - fc length
      - vb within 2 mV
      - vb error at fc release
    * - tt
-     - 10.05 / 10.34 ns
-     - 9.57 / 10.64 ns
-     - 0.42 / 1.42 mV
+     - 2.15 to 2.48 ns
+     - 10.3 to 15.1 ns
+     - 9.15 ns
+     - 0.27 to 1.27 mV
    * - ss_hot
-     - 2.00 / 2.00 ns
-     - 9.88 / 12.19 ns
-     - 0.57 / 1.75 mV
+     - 2.00 ns
+     - 10.4 to 15.2 ns
+     - 9.07 to 10.87 ns
+     - 0.16 to 1.30 mV
    * - ss_cold
-     - 1.96 / 1.96 ns
-     - 8.96 / 8.96 ns
-     - 0.42 / 1.36 mV
+     - 2.01 to 2.02 ns
+     - 10.4 to 15.2 ns
+     - 8.60 to 8.61 ns
+     - 0.29 to 1.21 mV
    * - ff_hot
-     - 15.12 / 14.66 ns
-     - 10.20 / 10.96 ns
-     - 0.50 / 1.61 mV
+     - 4.40 to 4.41 ns
+     - 10.3 to 15.1 ns
+     - 9.81 to 10.62 ns
+     - 0.33 to 1.43 mV
    * - ff_cold
-     - 15.11 / 14.90 ns
-     - 8.64 / 8.63 ns
-     - 0.32 / 1.16 mV
+     - 3.67 ns
+     - 10.3 to 15.1 ns
+     - 8.51 to 8.52 ns
+     - 0.28 to 1.11 mV
 
-The specification's limit is 25 ns, met with about 10 ns to spare at the fast
-corners (15.1 ns at ff_hot and ff_cold, against 4.0 ns in the first cut). The
-vb error at release is what is left of the reference's thermal drift, and it
-is larger when fc is released earlier. vb comes within 2 mV of its final value
-after 8.6 to 12.2 ns, so it misses the architecture's budget of under 5 ns
-(section Bias, wake-up and sleep) at every corner; that budget is a stretch
-row (``wake_vb_settle``) and gates nothing, but the 14 ns budget of the
-electrothermal tail is now nearly used at the fast corners.
+The specification's limit is 25 ns, met with more than 20 ns to spare. The vb
+error at release is what is left of the reference's thermal drift, and it is
+larger when fc is released earlier. vb comes within 2 mV of its final value
+after 8.5 to 10.9 ns, so it misses the architecture's budget of under 5 ns
+(section Bias, wake-up and sleep) at every corner. That budget is a stretch
+row (``wake_vb_settle``) and gates nothing, and the collector currents, which
+are what the specification judges, are within 5% well before it.
 
 Sleep
 -----
@@ -214,7 +232,7 @@ Most of it is the charge source's off-current, about 22 nA at ff_hot, which is
 why that device has a length of 0.2 um. The figure is the mean RF-supply
 current over the second microsecond of a 2 us transient.
 
-.. list-table:: RF-supply current in sleep (``benches/sleep.sp``, schematic)
+.. list-table:: RF-supply current in sleep (``benches/sleep.sp``, power unit extracted)
    :header-rows: 1
 
    * - Corner

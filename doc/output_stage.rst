@@ -3,14 +3,15 @@ Output stage
 
 The output stage is two identical power units (``pu``) whose collectors drive
 the two primaries of a parallel combining balun (``balun``). Each power unit is
-a differential common-emitter pair. A side is three groups of four
-one-emitter npn13G2 (the kit's one-emitter cell is the one that passes DRC), so
-12 emitters carry the 12.1 mA of a side at tt at about 1 mA an emitter, the
-density of margin attempt 1 (``doc/margin.rst``). Every group has its own rppd
-base ballast, bypassed by a cap_cmim, and the two emitter nodes of a unit
-leave the block so that the emitter coils (24 pH, at or above the stability
-search's least value) can sit in ``bilkora_core`` with the other coils. Every
-figure on this page is from the schematic.
+a differential common-emitter pair. A side is three npn13G2 of Nx = 4 (IHP's
+PCell, ``doc/layout.rst``), so 12 emitters carry the 12.4 mA of a side at tt at
+about 1 mA an emitter, the density of margin attempt 1 (``doc/margin.rst``).
+Every device has its own rppd base ballast, bypassed by a cap_cmim, and the two
+emitter nodes of a unit leave the block so that the emitter coils (22.4 pH
+lumped plus 1.6 pH drawn, at or above the stability search's least value) can
+sit in ``bilkora_core`` with the other coils. The unit is drawn, and every
+bench of the amplifier simulates it extracted. The sizing figures on this page
+are from the schematic unless a run says otherwise.
 
 The first cut had four devices a side (32 emitters at 16 mA) and 30 pH coils.
 It gave too little gain (see ``doc/failures/power_unit_gain.md``), and the
@@ -28,17 +29,19 @@ Power unit
      - Size
      - Reason
    * - Devices
-     - 3 groups of 4 npn13G2 Nx = 1 a side
+     - 3 npn13G2 Nx = 4 a side
      - 12 emitters at 1 mA: fT at ss_hot is 230 GHz against 184 GHz at
        0.5 mA, and the device capacitance for the same current halves. The
        knee at ss_hot rises from 0.16 to 0.21 V (``tables/knee_ss_hot.csv``),
        within the ohmic allowance of 0.2 V of the plan. Earlier units had 32
-       and 24 emitters at 0.5 mA (first cut, with Nx = 8 devices).
-   * - Ballast, one a group
+       and 24 emitters at 0.5 mA (first cut, with Nx = 8 devices), and the
+       first drawing repeated the kit's one-emitter cell, whose wiring cost
+       1.2 to 1.8 dB after extraction.
+   * - Ballast, one a device
      - rppd w = 2.5 um, l = 0.5 um (80 ohm at tt, 86 ohm at ss_cold)
      - The base resistance must stay under 100 ohm so that breakdown stays
        near BVcer.
-   * - Ballast bypass, one a group
+   * - Ballast bypass, one a device
      - cap_cmim 20 x 20 um (0.6 pF, 4 ohm at 60 GHz)
      - The RF skips the ballast, so it costs no gain.
    * - Sleep switch
@@ -204,14 +207,18 @@ base current is 2.9 uA at ff_cold, against 6.9 uA at ff_cold for the
 24-emitter one-emitter unit before it, and the peak Vce over the corners is
 1.81 to 2.46 V (2.46 V at ff_cold, 2.31 V at ff_hot). The row holds, but with
 less margin, because the driven collector current at ff_cold rises to 19 mA a
-side and the avalanche current grows with it.
+side and the avalanche current grows with it. With the drawn Nx = 4 unit
+extracted and the networks refitted, the least base current is 3.0 uA at
+ff_cold and the peak Vce 1.82 to 2.37 V over the corners (power bench, five
+corners, ``signoff sim`` with the power unit extracted).
 
 Benches
 -------
 
 ``benches/power.sp`` runs the whole amplifier at 0 dBm available from 50 ohm
 and ``benches/pae.sp`` at -10, -4, 0, 3 and 6 dBm. Both hold fc and pd low
-through 200 ohm, feed 2 mA into iref, and write their waveforms for
+through 200 ohm, feed iref from the bench reference proportional to absolute
+temperature (2 mA at 27 C), and write their waveforms for
 ``benches/output_post.py``, which prints the figures.
 
 The power bench runs 8 ns from the operating point and keeps only the last

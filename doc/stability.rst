@@ -34,10 +34,13 @@ Results
 -------
 
 The table is the output of ``make stability`` on the netlists of this
-revision (schematic, all five corners). The gain is the maximum available or
-stable gain of the stage at 60 GHz at ss_hot with the chosen coil, and the loss
-is what the coil costs against grounded emitters. The worst point is where the
-chosen coil has the least margin.
+revision, at all five corners. ``make stability`` runs the search twice: on
+the schematic, and again with the drawn power unit's extracted netlist
+(``signoff extract signoff/pu.toml pu``) in place of ``netlist/pu.spice``.
+The gain is the maximum available or stable gain of the stage at 60 GHz at
+ss_hot with the chosen coil, and the loss is what the coil costs against
+grounded emitters. The worst point is where the chosen coil has the least
+margin.
 
 .. list-table::
    :header-rows: 1
@@ -57,39 +60,44 @@ chosen coil has the least margin.
    * - driver
      - 15 pH
      - 28 pH
-     - 8.83 dB
-     - 4.04 dB
-     - \|delta\| 0.958 at ff_cold, differential, 1 GHz
-   * - pu
+     - 9.16 dB
+     - 3.71 dB
+     - K 1.017 at ff_cold, differential, 62 GHz
+   * - pu, schematic
      - 15 pH
-     - 14.1 pH coil plus 9.9 pH drawn
-     - 6.37 dB
-     - 6.33 dB
-     - K 1.028 at ff_cold, differential, 53 GHz
+     - 22.4 pH coil plus 1.6 pH drawn
+     - 6.04 dB
+     - 2.34 dB
+     - K 1.021 at ff_cold, differential, 53 GHz
+   * - pu, extracted
+     - 15 pH
+     - 22.4 pH coil plus 1.6 pH drawn
+     - 2.84 dB
+     - -2.52 dB
+     - \|delta\| 0.947 at ff_cold, differential, 1 GHz
 
-This is the run (``python3 -m bilkora.stability --jobs 2``) on the networks
-refitted for the extracted power unit (``doc/margin.rst``, After extraction),
-with the splitter's base feeds, the balun's collector wiring and the drawn
-emitter path as parameters. The routine itself still takes the power unit from
-``netlist/pu.spice``, the one-emitter schematic. Run once more on a scratch
-copy of the netlists with the extracted Nx = 4 unit in place of
-``pu.spice``, it chose 15 pH as well (4.83 dB, loss 2.78 dB, K 1.047 at
-ff_cold, differential, 51 GHz).
-
-The power unit's emitter path is now the drawn bus and straps (``lemit`` in
-``bilkora_core``, 9.9 pH) in series with the lumped coil (14.1 pH). The
+The power unit's emitter path is the drawn bus (``lemit`` in
+``bilkora_core``, 1.6 pH) in series with the lumped coil (22.4 pH). The
 routine reads only the coil from the ``xleap`` line and tries each candidate
 as the whole path from emitter to ground, so it is the coil plus ``lemit``
-(24 pH) that must stay at or above its answer. The stage's chosen value fell
-from 20 to 15 pH with the refitted splitter and balun.
+(24 pH) that must stay at or above its answer.
 
-Every stage carries at least the routine's value. The earlier run, on the
-netlist of margin attempt 1 with the schematic unit, chose 10, 15 and 20 pH.
-The sp-bench fit of that attempt first chose 18 pH for the power unit, and the
-routine refused it (``doc/failures/pu_coil_below_least.md``), so that fit was
-redone with 20.5 pH as its floor and the netlist carried 24 pH. The
-pre-driver's least value fell from 30 to 10 pH with its input shunt and the
-refitted windings.
+The extracted power unit gives the same least coil as the schematic. Its gain
+and loss columns read oddly, and the likely reason is the embedding. The routine
+takes the power unit with the splitter and the balun, and unit b stays in the
+circuit, so the matrix at unit a's ports also holds the path through the
+splitter, unit b and the balun. That path is resonant near 60 GHz. With the
+extracted capacitors the transadmittance from ap to oap at 60 GHz is about
+half the schematic's, and with them left out it matches the schematic to
+0.3%, while no single group of capacitors (base side or collector and emitter
+side) accounts for it alone. We have not traced it further. K and delta are
+judged on the same matrices, so the answer holds for the stage as the routine
+embeds it, and the sp bench of the whole amplifier (K above 6.6) agrees.
+
+Every stage carries at least the routine's value. The runs of margin attempt 1
+(one-emitter power unit, schematic) chose 10, 15 and 20 pH, and the sp-bench
+fit of that attempt first chose 18 pH for the power unit, which the routine
+refused (``doc/failures/pu_coil_below_least.md``).
 
 The pre-driver and the driver carry more than the least stable coil, and the
 reason is the gain spread over the corners, not stability. A heavily
@@ -98,12 +106,12 @@ degenerated pre-driver (gm w Le above 3) has a transconductance close to
 205 pH and 28 pH were fitted with the windings for gain at ss_hot against the
 spread from ss_hot to tt, the input match at every corner and the supply
 power at tt (``doc/margin.rst``). The first cut's reason, the 120 mW at tt, is
-now met with about 15 mW to spare (104.9 mW, power bench, tt, power unit
-extracted, ``build/work/retune/final_power``).
+now met with about 10 mW to spare (110.3 mW, power bench, tt, power unit
+extracted).
 
-With the coils of the netlist the sp bench holds K above 6.8 and \|delta\| under
+With the coils of the netlist the sp bench holds K above 6.6 and \|delta\| under
 0.95 from 1 to 120 GHz at every corner (``signoff sim`` sp, five corners,
-power unit extracted, ``build/work/retune/final_sp``).
+power unit extracted).
 
 The earlier table (first cut, 0.5 mA an emitter, power unit of 24 emitters a
 side) had 30, 10 and 10 pH as the least values and 350, 22 and 10 pH in the

@@ -252,11 +252,9 @@ once.
      - bcs
      - wcs
 
-The run below was made on the netlists of commit 13a2a72 with the power unit
-of a retune then in progress (``netlist/pu.spice`` with three groups of four
-one-emitter devices a side, not yet committed), so it shows that netlist and
-not the one behind the other figures on this page. It took 3 min 11 s of wall
-time on two workers (schematic, ``make crossings``).
+The run below was made on the netlists of this revision (``make crossings``,
+two workers). Its decks take the power unit from ``netlist/pu.spice``, so every
+figure here is from the schematic, not the extracted unit.
 
 .. list-table:: Short benches at the crossings
    :header-rows: 1
@@ -270,37 +268,37 @@ time on two workers (schematic, ``make crossings``).
      - kick_decay
      - Sleep current (uA)
    * - ss_cold_highv
-     - 16.46
-     - 1.68
-     - 2.47
-     - 0.953
-     - 14.85
-     - 8.5e-4
-     - 2.3e-4
+     - 16.27
+     - 0.45
+     - 7.67
+     - 0.946
+     - 12.79
+     - 2.2e-3
+     - 9.7e-5
    * - ff_hot_lowv
-     - 17.85
-     - 4.24
-     - 1.93
-     - 0.953
-     - 8.66
-     - 7.8e-4
+     - 16.87
+     - 1.47
+     - 7.08
+     - 0.946
+     - 13.14
+     - 1.2e-3
      - 0.026
    * - fast_hbt_slow_passives
-     - 20.42
-     - 1.79
-     - 1.28
-     - 0.953
-     - 10.57
-     - 8.1e-4
-     - 2.6e-3
+     - 20.05
+     - 0.28
+     - 6.25
+     - 0.946
+     - 11.97
+     - 1.2e-3
+     - 2.5e-3
    * - slow_hbt_fast_passives
-     - 14.62
-     - 2.06
-     - 3.38
-     - 0.953
-     - 14.57
-     - 8.1e-4
-     - 2.7e-4
+     - 13.05
+     - 1.57
+     - 9.02
+     - 0.946
+     - 14.70
+     - 1.3e-3
+     - 1.4e-4
 
 .. list-table:: Power bench at the crossings, 0 dBm in
    :header-rows: 1
@@ -313,39 +311,39 @@ time on two workers (schematic, ``make crossings``).
      - ic_shift_pct
      - mirror_pct
    * - ss_cold_highv
-     - 13.89
-     - 106.6
-     - 2.02
-     - 15.7
-     - 177.5
-     - 48.4
+     - 13.78
+     - 121.8
+     - 2.26
+     - 16.9
+     - 86.6
+     - 1.8
    * - ff_hot_lowv
-     - 14.08
-     - 113.4
-     - 2.30
-     - 39.3
-     - 124.2
-     - 47.7
+     - 13.91
+     - 142.1
+     - 2.41
+     - 11.1
+     - 64.5
+     - 2.6
    * - fast_hbt_slow_passives
-     - 15.66
-     - 132.4
-     - 2.49
-     - 35.3
-     - 207.9
-     - 47.6
+     - 15.60
+     - 170.3
+     - 2.83
+     - 4.7
+     - 124.4
+     - 3.7
    * - slow_hbt_fast_passives
-     - 12.48
-     - 93.2
-     - 1.96
-     - 17.5
-     - 108.8
-     - 49.0
+     - 11.73
+     - 103.1
+     - 1.97
+     - 20.5
+     - 41.1
+     - 4.5
 
-Two rows of the specification are missed at a crossing on this netlist. At
-ff_hot_lowv the droop is 4.24 dB against 3 dB, and the return loss (a stretch
-row) is 8.66 dB against 10 dB. The output holds 10 dBm everywhere, with 12.48
-dBm at the least. The supply row is judged at tt only, but the fast HBTs with
-slow passives draw 132 mW at 1.2 V and 27 C. The ``mirror_pct`` column compares
-against tt currents taken on the committed power unit, so it measures the change
-of power unit and not the mirror. It must be read again once the retune lands
-and the tt currents in ``benches/output_post.py`` follow it.
+Every row of the specification that the short benches judge holds at the four
+crossings: the gain is at least 13.05 dB, the droop at most 1.57 dB, K at
+least 6.25, the return loss at least 11.97 dB, the output at least 11.73 dBm
+and the sleep current at most 0.026 uA. The supply row is judged at tt only,
+but the fast HBTs with slow passives draw 170 mW at 1.2 V and 27 C, and the
+project's ic_shift row is missed at every crossing, as it is at the corners
+(``doc/ic_shift.rst``). The peak Vce of 2.83 V at that crossing is the largest
+seen on any run, and its least base current (4.7 uA) is still positive.
