@@ -56,7 +56,7 @@ stability: layout
 clean:
 	rm -rf build
 
-datasheet:
+datasheet: layout
 	$(PYTHON) -m bilkora.datasheet
 
 crossings:

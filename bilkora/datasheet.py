@@ -2,6 +2,8 @@
 
 import importlib.util
 import re
+import shutil
+import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -18,12 +20,24 @@ CORNERS = tuple(spice.corners())
 BENCHES = spice.ROOT / "benches"
 PLOTS = spice.ROOT / "doc" / "plots"
 BUILD = spice.ROOT / "build" / "datasheet"
+NETLIST = BUILD / "netlist"
+
+
+def extracted_netlist():
+    """The netlists with the drawn power unit's extraction in place of its schematic."""
+    subprocess.run(["signoff", "extract", "signoff/pu.toml", "pu"], cwd=spice.ROOT, check=True)
+    extracted = spice.ROOT / "build" / "extracted" / "pu.spice"
+    if not extracted.is_file():
+        raise spice.SimulationError(f"{extracted} was not written")
+    shutil.rmtree(NETLIST, ignore_errors=True)
+    shutil.copytree(spice.ROOT / "netlist", NETLIST)
+    shutil.copy(extracted, NETLIST / "pu.spice")
 
 
 def deck(bench, corner):
     """A bench deck with the corner's models in place of its hand-run defaults."""
     text = (BENCHES / f"{bench}.sp").read_text()
-    text = text.replace("../netlist/", f"{spice.ROOT}/netlist/")
+    text = text.replace("../netlist/", f"{NETLIST}/")
     text = re.sub(r"(?m)^\.lib .*$", "", text)
     return text.replace(".param vdd=1.2", spice.header(corner), 1)
 
@@ -52,6 +66,7 @@ def drive():
 
 def main():
     PLOTS.mkdir(parents=True, exist_ok=True)
+    extracted_netlist()
     with ThreadPoolExecutor(2) as pool:
         curves = dict(zip(CORNERS, pool.map(gain, CORNERS)))
 
@@ -61,7 +76,7 @@ def main():
     axis.axvspan(57, 64, color="0.9")
     axis.axhline(12, color="k", linewidth=0.8, linestyle="--")
     axis.set(xlabel="frequency (GHz)", ylabel="S21 (dB)", xlim=(1, 120), ylim=(-30, 25),
-             title="Small-signal gain, schematic, sp bench")
+             title="Small-signal gain, power unit extracted, sp bench")
     axis.grid(True, linewidth=0.3)
     axis.legend(fontsize=8)
     figure.tight_layout()
@@ -72,7 +87,7 @@ def main():
     axis.plot(levels, pout, "o-", label="output power (dBm)")
     axis.plot(levels, pae, "s-", label="PAE (%)")
     axis.axhline(10, color="k", linewidth=0.8, linestyle="--")
-    axis.set(xlabel="available input power (dBm)", title="60 GHz drive at tt, schematic, pae bench")
+    axis.set(xlabel="available input power (dBm)", title="60 GHz drive at tt, power unit extracted, pae bench")
     axis.grid(True, linewidth=0.3)
     axis.legend(fontsize=8)
     figure.tight_layout()

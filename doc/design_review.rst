@@ -127,9 +127,12 @@ every fix, and no requirement was eased.
    * - One-emitter device cells: the kit's npn13G2 cell has one emitter, so
        an Nx = 8 schematic device cannot match it in LVS.
      - serious
-     - the power unit repeats one-emitter devices, and the corners were
-       closed again on that schematic
-     - drc and lvs of signoff/pu.toml
+     - the kit's one-emitter cell was drawn first, and its array's wiring
+       cost 1.2 to 1.8 dB after extraction; IHP's PCell for Nx = 4 passes the
+       kit's DRC deck when its texts are kept, so the power unit has one
+       Nx = 4 device a ballast group, and the corners were closed again on
+       that schematic and its extraction
+     - drc and lvs of signoff/pu.toml; ``doc/layout.rst``
    * - The model's fault cannot fail the model row, because the fit follows
        the faulty transistors.
      - serious
