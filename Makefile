@@ -59,5 +59,5 @@ clean:
 datasheet: layout
 	$(PYTHON) -m bilkora.datasheet
 
-crossings:
+crossings: layout
 	$(PYTHON) -m bilkora.crossings

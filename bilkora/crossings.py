@@ -1,4 +1,5 @@
-"""The short benches and the power bench at the crossings that the specification's ranges allow, outside CI."""
+"""The short benches and the power bench at the crossings that the specification's ranges allow, outside CI,
+with the drawn power unit extracted."""
 
 import importlib.util
 import re
@@ -6,7 +7,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 
 from bilkora import spice
-from bilkora.datasheet import BENCHES, BUILD
+from bilkora.datasheet import BENCHES, BUILD, NETLIST, extracted_netlist
 
 # process, supply, temperature and passives crossed against the signed-off corners
 CROSSINGS = {
@@ -23,7 +24,7 @@ POWER_FIGURES = ("pout_dbm", "prf_mw", "vce_peak_v", "ib_min_ua", "ic_shift_pct"
 def deck(bench, corner):
     """A bench deck with the crossing's models, supply and parameters in place of its hand-run defaults."""
     text = (BENCHES / f"{bench}.sp").read_text()
-    text = text.replace("../netlist/", f"{spice.ROOT}/netlist/")
+    text = text.replace("../netlist/", f"{NETLIST}/")
     text = re.sub(r"(?m)^\.lib .*$", "", text)
 
     # The deck's own .param lines would follow the header and win, so they go.
@@ -56,6 +57,7 @@ def run(job):
 
 
 def main():
+    extracted_netlist()
     jobs = [(name, bench) for name in CROSSINGS for bench in BENCH_NAMES]
     found = {name: {} for name in CROSSINGS}
     with ThreadPoolExecutor(2) as pool:

@@ -3,9 +3,34 @@ Verification
 
 Every figure of the amplifier comes from a plain ngspice deck in ``benches/``,
 run by ``signoff`` at the five corners, with a short post script where a deck
-writes waveforms instead of printing its figures. Every figure here is from the
-schematic, and every run named here used the netlists of commit 13a2a72 unless
-it says otherwise.
+writes waveforms instead of printing its figures. The sections below were
+written when each bench was repaired, on the netlists of commit 13a2a72 with
+the power unit as a schematic, and their figures are from those runs unless
+they say otherwise. Since then the power unit has been drawn, and every bench
+simulates it extracted. The CI run of commit 4a804cb (README) gave these
+figures for the same rows, with the power unit extracted:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+   * - ``amplitude_imbalance``, standard deviation over ten samples at tt
+     - 0.49 dB
+   * - ``phase_imbalance``, standard deviation over ten samples at tt
+     - 2.22 deg
+   * - ``combining_efficiency``, mean over ten samples at tt
+     - 0.99886
+   * - ``pout_mismatch``, mean less three standard deviations at tt
+     - 13.27 dBm
+   * - ``active_mismatch``, every sample at tt
+     - 107.3 to 126.0 mW, one sample over 120 mW (missed, stretch)
+   * - ``wake_mismatch``, every sample at tt
+     - 2.13 to 2.69 ns
+   * - ``kick_decay``, five corners
+     - at most 0.0028 (ss_cold)
+   * - ``mirror``, five corners
+     - at most 6.86% (ss_hot)
 
 Output power at 60 GHz
 ----------------------
