@@ -35,12 +35,12 @@ lchn ct inn 1u
 xdut inp inn outp outn emp emn pd 0 pu
 
 * emitter returns as in bilkora_core, the drawn bus estimate in series with the coil
-lwep emp wep 9.9p
-rwep wep cep 0.30
-xlep cep 0 coil l=14.1p
-lwen emn wen 9.9p
-rwen wen cen 0.30
-xlen cen 0 coil l=14.1p
+lwep emp wep 1.6p
+rwep wep cep 0.025
+xlep cep 0 coil l=22.4p
+lwen emn wen 1.6p
+rwen wen cen 0.025
+xlen cen 0 coil l=22.4p
 
 * the balun on its 50 ohm load
 * The second primary draws copies of this unit's collector currents, so the secondary

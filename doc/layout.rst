@@ -357,49 +357,49 @@ base net.
      - Extracted transducer gain (dB)
      - Side current (mA)
    * - tt
-     - 8.80
-     - 8.97
-     - 6.40
-     - 12.30
+     - 8.72
+     - 8.75
+     - 6.00
+     - 12.86
    * - ss_hot
-     - 7.63
-     - 7.78
-     - 5.63
-     - 14.62
+     - 7.60
+     - 7.61
+     - 5.36
+     - 15.16
    * - ss_cold
-     - 8.14
-     - 8.41
-     - 5.96
-     - 10.14
+     - 8.16
+     - 8.29
+     - 5.69
+     - 10.53
    * - ff_hot
-     - 9.40
-     - 9.44
-     - 6.67
-     - 15.18
+     - 9.21
+     - 9.14
+     - 6.17
+     - 16.04
    * - ff_cold
-     - 9.85
-     - 10.03
-     - 6.90
-     - 10.43
+     - 9.71
+     - 9.78
+     - 6.40
+     - 11.02
 
-The extracted column and the currents are from ``signoff run
-signoff/pu.toml``. The schematic column is the same bench on
-``netlist/pu.spice``, run through a copy of ``signoff/pu.toml`` whose layout
-key is empty. The layout costs 0.16 dB at tt and 0.15 dB at ss_hot. The
-earlier floor plan, with the three groups in stacked rows, gave 8.59 and
-7.44 dB extracted on the same bench and balun, so it cost 0.38 and 0.34 dB
-(``signoff run`` on a copy of ``signoff/pu.toml`` that names its GDS). Both columns
-use the emitter and collector wiring values that ``bilkora_core`` and the
-balun hold now, which are the estimates of that earlier floor plan.
+The extracted column, the transducer gain and the currents are from
+``signoff run signoff/pu.toml``, and the schematic column from ``signoff sim
+signoff/pu.toml pu_unit --schematic``. The bench's emitter returns and balun
+are those of ``bilkora_core`` and ``netlist/balun.spice`` with the folded
+values above. The layout costs 0.03 dB at tt and under 0.01 dB at ss_hot on
+this bench, because the unit is matched to neither its source nor its load
+here. In the amplifier, where the splitter and the balun resonate with the
+unit, the same extraction cost about 1.4 dB before the networks were refitted
+(``doc/margin.rst``). The earlier floor plan, with the three groups in stacked
+rows, cost 0.34 dB at ss_hot on the same bench
+(``doc/failures/pu_layout_unequal_rows.md``).
 
 Open items
 ----------
 
-- ``lfeed``, ``lbus`` and ``lemit`` and their resistances in the splitter, the
-  balun and ``bilkora_core`` still hold the estimates of the stacked-row floor
-  plan (5.0 pH, 6 pH and 9.9 pH). The folded values above replace them, and
-  the coil plus ``lemit`` must then be checked again against the stability
-  search's least value. The bench's copy follows ``bilkora_core``.
 - The emitter ports are on the buses under the device rows, with the bypass
-  rows between them and the cell's lower edge, so the coils reach them from
-  above on the top metals. That lead belongs to the coil.
+  row between them and the cell's lower edge, so the coils reach them from
+  above on the top metals. That lead belongs to the coil, and no estimate
+  holds it yet. A floor plan with the bus on the lower edge was drawn and
+  passed DRC and LVS, but it cost 0.34 dB at ss_hot on the unit bench
+  (``doc/failures/pu_layout_edge_bus.md``), so it was not kept.

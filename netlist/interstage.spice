@@ -2,7 +2,7 @@
 * Windings, coupling and tuning were fitted at all five corners together with the other
 * networks (doc/margin.rst); the small secondary steps the pre-driver's collector load down
 * to the driver's bases.
-.subckt interstage inp inn vcc outp outn ct gnd lp=168.7p ls=28.14p k=0.850 cp=23.55f cs=13.12f
+.subckt interstage inp inn vcc outp outn ct gnd lp=168.7p ls=29.70p k=0.850 cp=23.55f cs=13.12f
 
 * winding halves: mutual of the halves and the cross coupling that gives k overall
 .param khalf = 0.4

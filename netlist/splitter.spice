@@ -2,7 +2,7 @@
 * Windings, coupling and tuning were refitted at all five corners with the power unit extracted
 * and its base feeds in series (doc/margin.rst). The two secondaries step the driver's load down
 * to the power units' inputs.
-.subckt splitter inp inn vcc ap an act bp bn bct gnd lp=216.5p ls=35.95p k=0.780 kab=0.3 cp=13.06f cs=9.092f
+.subckt splitter inp inn vcc ap an act bp bn bct gnd lp=228.5p ls=35.95p k=0.780 kab=0.3 cp=11.24f cs=9.092f
 + lfeed=23.2p rfeed=0.249
 
 * winding halves; each secondary couples to the primary by k overall
