@@ -150,11 +150,11 @@ every base to ground, and the RF supply draws 27 nA at ff_hot.
 Crossings
 ---------
 
-The short benches were also run once, outside CI, at the crossings that the
-specification's ranges allow (``make crossings``). Its decks take the power
-unit's schematic, so these figures are from the schematic. Every row of the
-specification that these benches judge held; ``doc/verification.rst`` has the
-power bench's figures too.
+The short benches and the power bench were also run once, outside CI, at the
+crossings that the specification's ranges allow (``make crossings``, power
+unit extracted). Every row of the specification that these benches judge held.
+The crossing of slow bipolars and fast passives binds the gain, with 0.27 dB
+to spare. ``doc/verification.rst`` has the rest of the figures.
 
 .. list-table::
    :header-rows: 1
@@ -167,30 +167,30 @@ power bench's figures too.
      - Output (dBm)
      - Sleep (uA)
    * - ss, 1.26 V, -20 C
-     - 16.27
-     - 0.45
-     - 7.67
-     - 12.8
-     - 13.78
-     - 0.0001
+     - 15.65
+     - 0.94
+     - 8.64
+     - 12.49
+     - 13.71
+     - 9.7e-5
    * - ff, 1.14 V, 85 C
-     - 16.87
-     - 1.47
-     - 7.08
-     - 13.1
-     - 13.91
+     - 15.79
+     - 1.79
+     - 7.78
+     - 12.87
+     - 14.13
      - 0.026
    * - fast bipolars, slow passives, 1.2 V, 27 C
-     - 20.05
-     - 0.28
-     - 6.25
-     - 12.0
-     - 15.60
-     - 0.0025
+     - 19.14
+     - 0.77
+     - 6.98
+     - 11.56
+     - 16.02
+     - 2.5e-3
    * - slow bipolars, fast passives, 1.2 V, 27 C
-     - 13.05
-     - 1.57
-     - 9.02
-     - 14.7
-     - 11.73
-     - 0.0001
+     - 12.27
+     - 2.10
+     - 9.98
+     - 14.43
+     - 11.36
+     - 1.4e-4

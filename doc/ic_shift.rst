@@ -131,6 +131,10 @@ Attempts
        missed at the cold corners
      - 72.4% (40 mV) and 56.1% (100 mV) at ff_cold
 
+On the drawn amplifier of this revision, with the power unit extracted and the
+networks refitted for it and for the crossings, the row reads 18.9 to 88.1%
+(power bench, five corners), worst at ff_cold.
+
 The three attempts agree with the analysis. The shift follows the drive, and
 the drive at the cold and fast corners is set by the gain that the slow hot
 corner needs. Attempt 3 shows that DC degeneration lowers it at every corner,

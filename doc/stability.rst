@@ -54,26 +54,26 @@ margin.
    * - pre
      - 10 pH
      - 205 pH
-     - 8.71 dB
-     - 1.11 dB
-     - K 1.071 at ff_cold, differential, 72 GHz
+     - 8.72 dB
+     - 1.12 dB
+     - K 1.070 at ff_cold, differential, 72 GHz
    * - driver
      - 15 pH
      - 28 pH
-     - 9.16 dB
-     - 3.71 dB
-     - K 1.017 at ff_cold, differential, 62 GHz
+     - 9.25 dB
+     - 3.62 dB
+     - K 1.005 at ff_cold, differential, 61 GHz
    * - pu, schematic
      - 15 pH
      - 22.4 pH coil plus 1.6 pH drawn
-     - 6.04 dB
-     - 2.34 dB
-     - K 1.021 at ff_cold, differential, 53 GHz
+     - 6.32 dB
+     - 3.92 dB
+     - K 1.026 at ff_cold, differential, 54 GHz
    * - pu, extracted
      - 15 pH
      - 22.4 pH coil plus 1.6 pH drawn
-     - 2.84 dB
-     - -2.52 dB
+     - 3.31 dB
+     - -3.52 dB
      - \|delta\| 0.947 at ff_cold, differential, 1 GHz
 
 The power unit's emitter path is the drawn bus (``lemit`` in
@@ -92,7 +92,7 @@ half the schematic's, and with them left out it matches the schematic to
 0.3%, while no single group of capacitors (base side or collector and emitter
 side) accounts for it alone. We have not traced it further. K and delta are
 judged on the same matrices, so the answer holds for the stage as the routine
-embeds it, and the sp bench of the whole amplifier (K above 6.6) agrees.
+embeds it, and the sp bench of the whole amplifier (K above 6.5) agrees.
 
 Every stage carries at least the routine's value. The runs of margin attempt 1
 (one-emitter power unit, schematic) chose 10, 15 and 20 pH, and the sp-bench
@@ -106,10 +106,10 @@ degenerated pre-driver (gm w Le above 3) has a transconductance close to
 205 pH and 28 pH were fitted with the windings for gain at ss_hot against the
 spread from ss_hot to tt, the input match at every corner and the supply
 power at tt (``doc/margin.rst``). The first cut's reason, the 120 mW at tt, is
-now met with about 10 mW to spare (110.3 mW, power bench, tt, power unit
+now met with about 7 mW to spare (113.0 mW, power bench, tt, power unit
 extracted).
 
-With the coils of the netlist the sp bench holds K above 6.6 and \|delta\| under
+With the coils of the netlist the sp bench holds K above 6.5 and \|delta\| under
 0.95 from 1 to 120 GHz at every corner (``signoff sim`` sp, five corners,
 power unit extracted).
 

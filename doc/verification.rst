@@ -278,8 +278,9 @@ once.
      - wcs
 
 The run below was made on the netlists of this revision (``make crossings``,
-two workers). Its decks take the power unit from ``netlist/pu.spice``, so every
-figure here is from the schematic, not the extracted unit.
+two workers). The script extracts the drawn power unit (``signoff extract``)
+and puts that netlist in place of ``netlist/pu.spice``, so every figure here
+is from the amplifier with the power unit extracted.
 
 .. list-table:: Short benches at the crossings
    :header-rows: 1
@@ -293,36 +294,36 @@ figure here is from the schematic, not the extracted unit.
      - kick_decay
      - Sleep current (uA)
    * - ss_cold_highv
-     - 16.27
-     - 0.45
-     - 7.67
+     - 15.65
+     - 0.94
+     - 8.64
      - 0.946
-     - 12.79
-     - 2.2e-3
+     - 12.49
+     - 2.7e-3
      - 9.7e-5
    * - ff_hot_lowv
-     - 16.87
-     - 1.47
-     - 7.08
+     - 15.79
+     - 1.79
+     - 7.78
      - 0.946
-     - 13.14
-     - 1.2e-3
+     - 12.87
+     - 1.3e-3
      - 0.026
    * - fast_hbt_slow_passives
-     - 20.05
-     - 0.28
-     - 6.25
+     - 19.14
+     - 0.77
+     - 6.98
      - 0.946
-     - 11.97
-     - 1.2e-3
+     - 11.56
+     - 1.3e-3
      - 2.5e-3
    * - slow_hbt_fast_passives
-     - 13.05
-     - 1.57
-     - 9.02
+     - 12.27
+     - 2.10
+     - 9.98
      - 0.946
-     - 14.70
-     - 1.3e-3
+     - 14.43
+     - 1.4e-3
      - 1.4e-4
 
 .. list-table:: Power bench at the crossings, 0 dBm in
@@ -336,39 +337,42 @@ figure here is from the schematic, not the extracted unit.
      - ic_shift_pct
      - mirror_pct
    * - ss_cold_highv
-     - 13.78
-     - 121.8
-     - 2.26
-     - 16.9
-     - 86.6
+     - 13.71
+     - 107.2
+     - 2.05
+     - 12.9
+     - 55.2
      - 1.8
    * - ff_hot_lowv
-     - 13.91
-     - 142.1
-     - 2.41
-     - 11.1
-     - 64.5
+     - 14.13
+     - 119.5
+     - 2.19
+     - 9.6
+     - 30.2
      - 2.6
    * - fast_hbt_slow_passives
-     - 15.60
-     - 170.3
-     - 2.83
-     - 4.7
-     - 124.4
+     - 16.02
+     - 139.0
+     - 2.50
+     - 10.1
+     - 71.2
      - 3.7
    * - slow_hbt_fast_passives
-     - 11.73
-     - 103.1
-     - 1.97
-     - 20.5
-     - 41.1
-     - 4.5
+     - 11.36
+     - 91.2
+     - 1.85
+     - 15.6
+     - 18.3
+     - 4.6
 
 Every row of the specification that the short benches judge holds at the four
-crossings: the gain is at least 13.05 dB, the droop at most 1.57 dB, K at
-least 6.25, the return loss at least 11.97 dB, the output at least 11.73 dBm
-and the sleep current at most 0.026 uA. The supply row is judged at tt only,
-but the fast HBTs with slow passives draw 170 mW at 1.2 V and 27 C, and the
-project's ic_shift row is missed at every crossing, as it is at the corners
-(``doc/ic_shift.rst``). The peak Vce of 2.83 V at that crossing is the largest
-seen on any run, and its least base current (4.7 uA) is still positive.
+crossings: the gain is at least 12.27 dB, the droop at most 2.10 dB, K at
+least 6.98, the return loss at least 11.56 dB, the output at least 11.36 dBm
+and the sleep current at most 0.026 uA. The crossing of slow bipolars and fast
+passives binds the gain. It read 11.76 dB before the splitter and interstage
+were refitted with it as a sixth case (``doc/margin.rst``, Crossing fit), and
+it has 0.27 dB to spare now. The supply row is judged at tt only, but the fast
+HBTs with slow passives draw 139 mW at 1.2 V and 27 C, and the project's
+ic_shift row is missed at every crossing, as it is at the corners
+(``doc/ic_shift.rst``). The peak Vce of 2.50 V at that crossing is the largest
+seen at a crossing, and its least base current (10.1 uA) is positive.
