@@ -115,8 +115,8 @@ current.
 
 Every stage copies the one reference device, so the reference's own mismatch
 moves every side together. Over ten mismatch samples at tt the RF-supply power
-spreads from 107.3 to 126.0 mW (power bench, power unit extracted, stretch row
-``active_mismatch``, one sample of ten over 120 mW). The
+spreads from 110.1 to 127.5 mW (power bench, power unit extracted, stretch row
+``active_mismatch``, two samples of ten over 120 mW). The
 reference's area is fixed by the 2 mA of the port and the density of the RF
 devices, so only emitter degeneration in every stage would shrink the spread,
 at the cost of headroom (``doc/ic_shift.rst``).

@@ -72,7 +72,7 @@ Main figures
 ------------
 
 The README's table is the full set from the latest CI run (``signoff run`` on
-a clean clone of commit 4a804cb). The short list below is from the same run
+a clean clone of commit 9e99ff9). The short list below is from the same run
 (five corners: tt at 1.2 V and 27 C, ss at 1.14 V and ff at 1.26 V, each at
 -20 and 85 C).
 
@@ -85,23 +85,23 @@ a clean clone of commit 4a804cb). The short list below is from the same run
      - Range over corners
    * - Small-signal gain at 60 GHz
      - at least 12 dB
-     - 13.87 dB (ss_hot)
-     - 13.87 to 16.30 dB
+     - 14.30 dB (ss_hot)
+     - 14.30 to 16.87 dB
    * - Gain droop, 57 to 64 GHz
      - at most 3 dB
-     - 2.08 dB (ff_hot)
-     - 1.12 to 2.08 dB
+     - 1.78 dB (ff_hot)
+     - 0.91 to 1.78 dB
    * - Rollett K, 1 to 120 GHz
      - above 1
-     - 6.70 (ff_cold)
-     - 6.70 to 11.46
+     - 6.51 (ff_cold)
+     - 6.51 to 11.02
    * - Output at 0 dBm in
      - at least 10 dBm
-     - 12.55 dBm (ss_hot)
-     - 12.55 to 14.60 dBm
+     - 12.81 dBm (ss_hot)
+     - 12.81 to 14.92 dBm
    * - RF-supply power at 0 dBm in, tt
      - at most 120 mW
-     - 110.3 mW
+     - 113.0 mW
      -
    * - Enable to collector currents within 5%
      - at most 25 ns
@@ -113,12 +113,12 @@ a clean clone of commit 4a804cb). The short list below is from the same run
      -
    * - Peak PAE, tt (stretch)
      - at least 10%
-     - 23.6%
+     - 24.2%
      -
    * - Input return loss, 57 to 64 GHz (stretch)
      - at least 10 dB
-     - 12.23 dB (ff_cold)
-     - 12.23 to 13.20 dB
+     - 12.34 dB (ff_cold)
+     - 12.34 to 13.38 dB
 
 .. image:: plots/gain_corners.png
 
@@ -133,10 +133,10 @@ Operation
 
 In normal operation en is high, fc is low and pd is low. At tt a power-unit
 side carries 12.4 mA undriven, the driver 6.3 mA and the pre-driver 3.0 mA,
-and the RF supply draws 110 mW with 0 dBm in (power bench). The gain moves
-1.4 dB from tt to ss_hot, most of it with the npn13G2's fT. With 0 dBm in the
+and the RF supply draws 113 mW with 0 dBm in (power bench). The gain moves
+1.5 dB from tt to ss_hot, most of it with the npn13G2's fT. With 0 dBm in the
 driver and the power units run close to compression, so their DC currents rise
-under drive (up to 81% at ff_cold). That is a miss of the project's own row on
+under drive (up to 88% at ff_cold). That is a miss of the project's own row on
 the driven current, and it is on the pending list with its analysis
 (``doc/ic_shift.rst``).
 

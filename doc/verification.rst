@@ -7,7 +7,7 @@ writes waveforms instead of printing its figures. The sections below were
 written when each bench was repaired, on the netlists of commit 13a2a72 with
 the power unit as a schematic, and their figures are from those runs unless
 they say otherwise. Since then the power unit has been drawn, and every bench
-simulates it extracted. The CI run of commit 4a804cb (README) gave these
+simulates it extracted. The CI run of commit 9e99ff9 (README) gave these
 figures for the same rows, with the power unit extracted:
 
 .. list-table::
@@ -22,13 +22,13 @@ figures for the same rows, with the power unit extracted:
    * - ``combining_efficiency``, mean over ten samples at tt
      - 0.99886
    * - ``pout_mismatch``, mean less three standard deviations at tt
-     - 13.27 dBm
+     - 13.60 dBm
    * - ``active_mismatch``, every sample at tt
-     - 107.3 to 126.0 mW, one sample over 120 mW (missed, stretch)
+     - 110.1 to 127.5 mW, two samples over 120 mW (missed, stretch)
    * - ``wake_mismatch``, every sample at tt
-     - 2.13 to 2.69 ns
+     - 2.12 to 2.70 ns
    * - ``kick_decay``, five corners
-     - at most 0.0028 (ss_cold)
+     - at most 0.0027 (ss_cold)
    * - ``mirror``, five corners
      - at most 6.86% (ss_hot)
 

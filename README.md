@@ -14,50 +14,50 @@ rfin -[inbalun]=[pre]=[interstage]=[driver]=[splitter]=+=[pu a]=+=[balun]- rfout
 
 ## Results
 
-The tables are the ones printed by `signoff run` in `.ci/run` on a clean clone of commit 4a804cb (2026-12-21). CI took 2 min 42 s of wall time on 8 cores, with 146 pytest tests passed. Every transistor row was simulated with the drawn power unit extracted (capacitance only, with the drawn wiring's inductance and resistance folded into the lumped parts outside the core, doc/layout.rst) and every other block as its schematic. signoff/bilkora.toml ended SIGNOFF OPEN, with everything that failed on signoff/pending, and signoff/pu.toml ended SIGNOFF PASS. Rows marked stretch gate nothing.
+The tables are the ones printed by `signoff run` in `.ci/run` on a clean clone of commit 9e99ff9 (2026-12-21). CI took 2 min 31 s of wall time on 8 cores, with 146 pytest tests passed. Every transistor row was simulated with the drawn power unit extracted (capacitance only, with the drawn wiring's inductance and resistance folded into the lumped parts outside the core, doc/layout.rst) and every other block as its schematic. signoff/bilkora.toml ended SIGNOFF OPEN, with everything that failed on signoff/pending, and signoff/pu.toml ended SIGNOFF PASS. Rows marked stretch gate nothing.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
-| Small-signal gain at 60 GHz | at least 12 | 13.874 | dB | ss_hot | 13.874 | 16.303 | met | extracted power unit |
-| Peak gain less the least gain from 57 to 64 GHz | at most 3 | 2.0771 | dB | ff_hot | 1.1167 | 2.0771 | met | extracted power unit |
-| Rollett K, least from 1 to 120 GHz | at least 1 | 6.698 |  | ff_cold | 6.698 | 11.456 | met | extracted power unit |
+| Small-signal gain at 60 GHz | at least 12 | 14.298 | dB | ss_hot | 14.298 | 16.869 | met | extracted power unit |
+| Peak gain less the least gain from 57 to 64 GHz | at most 3 | 1.7848 | dB | ff_hot | 0.91113 | 1.7848 | met | extracted power unit |
+| Rollett K, least from 1 to 120 GHz | at least 1 | 6.513 |  | ff_cold | 6.513 | 11.023 | met | extracted power unit |
 | \|delta\|, greatest from 1 to 120 GHz | at most 1 | 0.94573 |  | ss_cold | 0.94572 | 0.94573 | met | extracted power unit |
-| Output at 60 GHz with 0 dBm input, slow, 1.14 V, 85 C | at least 10 | 12.548 | dBm | ss_hot | 12.548 | 12.548 | met | extracted power unit |
-| Output at 60 GHz with 0 dBm input, typical | at least 10 | 13.79 | dBm | tt | 13.79 | 13.79 | met | extracted power unit |
-| Output at 60 GHz with 0 dBm input, every corner | at least 10 | 12.548 | dBm | ss_hot | 12.548 | 14.601 | met | extracted power unit |
-| Enable edge to every RF collector current within 5% of settled | at most 25 | 4.4122 | ns | ff_hot | 1.997 | 4.4122 | met | extracted power unit |
+| Output at 60 GHz with 0 dBm input, slow, 1.14 V, 85 C | at least 10 | 12.812 | dBm | ss_hot | 12.812 | 12.812 | met | extracted power unit |
+| Output at 60 GHz with 0 dBm input, typical | at least 10 | 14.103 | dBm | tt | 14.103 | 14.103 | met | extracted power unit |
+| Output at 60 GHz with 0 dBm input, every corner | at least 10 | 12.812 | dBm | ss_hot | 12.812 | 14.921 | met | extracted power unit |
+| Enable edge to every RF collector current within 5% of settled | at most 25 | 4.41 | ns | ff_hot | 1.9957 | 4.41 | met | extracted power unit |
 | RF-supply sleep current, bench reference off | at most 1 | 0.027026 | uA | ff_hot | 0.027026 | 0.027026 | met | extracted power unit |
-| Active RF-supply power with 0 dBm input | at most 120 | 110.34 | mW | tt | 110.34 | 110.34 | met | extracted power unit |
-| Small-signal gain at 60 GHz over mismatch | at least 12 | 14.998 | dB | tt sample 3 | 14.998 | 15.767 | met | extracted power unit |
+| Active RF-supply power with 0 dBm input | at most 120 | 113.03 | mW | tt | 113.03 | 113.03 | met | extracted power unit |
+| Small-signal gain at 60 GHz over mismatch | at least 12 | 15.509 | dB | tt sample 3 | 15.509 | 16.259 | met | extracted power unit |
 | Envelope model's 60 GHz gain against the transistors | at most 0.5 |  | dB |  |  |  | not measured | not built |
 | Failures of the sequencer's self-checking bench | at most 0 |  |  |  |  |  | not measured | not built |
 | Unknown outputs of the sequencer in the reset test | at most 0 |  |  |  |  |  | not measured | not built |
 | Routing and DRC violations of the sequencer's flow | at most 0 |  |  |  |  |  | not measured | not built |
 | Worst setup or hold slack of the sequencer, slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured | not built |
 | Worst setup or hold slack of the sequencer, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured | not built |
-| Peak power-added efficiency at 60 GHz, typical | at least 10 | 23.58 | % | tt | 23.58 | 23.58 | met (stretch) | extracted power unit |
-| Input return loss, least from 57 to 64 GHz | at least 10 | 12.226 | dB | ff_cold | 12.226 | 13.198 | met (stretch) | extracted power unit |
-| Peak collector-emitter voltage with 0 dBm input | no limit | 2.0899 | V | tt | 1.8207 | 2.3678 | measured (stretch) | extracted power unit |
-| Power units' amplitude imbalance at 60 GHz, standard deviation | no limit | 0.4899 | dB | tt, sigma of 10 samples | 0.4899 | 0.4899 | measured (stretch) | extracted power unit |
+| Peak power-added efficiency at 60 GHz, typical | at least 10 | 24.218 | % | tt | 24.218 | 24.218 | met (stretch) | extracted power unit |
+| Input return loss, least from 57 to 64 GHz | at least 10 | 12.345 | dB | ff_cold | 12.345 | 13.382 | met (stretch) | extracted power unit |
+| Peak collector-emitter voltage with 0 dBm input | no limit | 2.1433 | V | tt | 1.8464 | 2.4424 | measured (stretch) | extracted power unit |
+| Power units' amplitude imbalance at 60 GHz, standard deviation | no limit | 0.48991 | dB | tt, sigma of 10 samples | 0.48991 | 0.48991 | measured (stretch) | extracted power unit |
 | Power units' phase imbalance at 60 GHz, standard deviation | no limit | 2.2212 | deg | tt, sigma of 10 samples | 2.2212 | 2.2212 | measured (stretch) | extracted power unit |
 | Combining efficiency of the two power units at 60 GHz, mean | no limit | 0.99886 |  | tt, mean of 10 samples | 0.99886 | 0.99886 | measured (stretch) | extracted power unit |
-| Ring-down 1 ns after a kick against its first 0.3 ns, at each centre tap, each unit's p against n base, and unit a's bases against unit b's | at most 0.1 | 0.0027552 |  | ss_cold | 0.0012904 | 0.0027552 | met | extracted power unit |
-| Output of the last 20-period window less the one before | at least -0.05, at most 0.05 | 0.00058954 | dB | ff_cold | -0.00025824 | 0.00058954 | met | extracted power unit |
-| Least DC base current of a power-unit device under drive | at least 0 | 2.9989 | uA | ff_cold | 2.9989 | 26.701 | met | extracted power unit |
-| Largest shift of a side's DC collector current under drive | at most 25 | 81.463 | % | ff_cold | 18.484 | 81.463 | missed | extracted power unit |
-| Largest deviation of a side's undriven DC collector current from its tt value scaled with the reference (proportional to absolute temperature) | at most 10 | 6.8562 | % | ss_hot | 0.0073916 | 6.8562 | met | extracted power unit |
-| Output at 60 GHz with 0 dBm input over mismatch, mean less three standard deviations | at least 10 | 13.265 | dBm | tt, 3sigma of 10 samples | 13.265 | 14.556 | met (stretch) | extracted power unit |
-| Active RF-supply power with 0 dBm input over mismatch, every sample | at most 120 | 126 | mW | tt sample 7 | 107.34 | 126 | missed (stretch) | extracted power unit |
-| Enable edge to every RF collector current within 5% of settled, over mismatch | at most 25 | 2.6935 | ns | tt sample 5 | 2.1314 | 2.6935 | met (stretch) | extracted power unit |
-| Fast-charge length, count tied to 0, en just before and just after a clk edge | no limit | 15.118 | ns | tt | 10.287 | 15.156 | measured (stretch) | extracted power unit |
-| vb less its settled value when fast-charge is released | no limit | 0.2664 | mV | tt | 0.1571 | 1.4335 | measured (stretch) | extracted power unit |
-| Enable edge to vb within 2 mV of its settled value | no limit | 9.1523 | ns | tt | 8.5105 | 10.869 | measured (stretch) | extracted power unit |
+| Ring-down 1 ns after a kick against its first 0.3 ns, at each centre tap, each unit's p against n base, and unit a's bases against unit b's | at most 0.1 | 0.0027271 |  | ss_cold | 0.0013054 | 0.0027271 | met | extracted power unit |
+| Output of the last 20-period window less the one before | at least -0.05, at most 0.05 | 0.00077083 | dB | ss_cold | -0.00025885 | 0.00077083 | met | extracted power unit |
+| Least DC base current of a power-unit device under drive | at least 0 | 2.649 | uA | ff_cold | 2.649 | 27.579 | met | extracted power unit |
+| Largest shift of a side's DC collector current under drive | at most 25 | 88.131 | % | ff_cold | 18.942 | 88.131 | missed | extracted power unit |
+| Largest deviation of a side's undriven DC collector current from its tt value scaled with the reference (proportional to absolute temperature) | at most 10 | 6.8561 | % | ss_hot | 0.0074668 | 6.8561 | met | extracted power unit |
+| Output at 60 GHz with 0 dBm input over mismatch, mean less three standard deviations | at least 10 | 13.604 | dBm | tt, 3sigma of 10 samples | 13.604 | 14.816 | met (stretch) | extracted power unit |
+| Active RF-supply power with 0 dBm input over mismatch, every sample | at most 120 | 127.47 | mW | tt sample 7 | 110.13 | 127.47 | missed (stretch) | extracted power unit |
+| Enable edge to every RF collector current within 5% of settled, over mismatch | at most 25 | 2.7038 | ns | tt sample 5 | 2.1238 | 2.7038 | met (stretch) | extracted power unit |
+| Fast-charge length, count tied to 0, en just before and just after a clk edge | no limit | 15.112 | ns | tt | 10.286 | 15.158 | measured (stretch) | extracted power unit |
+| vb less its settled value when fast-charge is released | no limit | 0.2744 | mV | tt | 0.17 | 1.4351 | measured (stretch) | extracted power unit |
+| Enable edge to vb within 2 mV of its settled value | no limit | 9.1513 | ns | tt | 8.5238 | 10.87 | measured (stretch) | extracted power unit |
 
 The power unit alone (signoff/pu.toml, drawn and extracted): DRC zero errors, LVS a match, 8206 um2, 202.8 fF of extracted wiring, and the project row on the unit between its drive and its share of the balun:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
-| 60 GHz operating power gain of one power unit into its share of the balun, the budget's 7 dB a stage | at least 7 | 7.5887 | dB | ss_hot | 7.5887 | 9.6946 | met | extracted power unit |
+| 60 GHz operating power gain of one power unit into its share of the balun, the budget's 7 dB a stage | at least 7 | 7.6037 | dB | ss_hot | 7.6037 | 9.7077 | met | extracted power unit |
 
 Both planted faults of this revision were caught in that run: a wrong phase of fc on the bias block's charge gate (sleep row) and an unconnected base in the power unit's layout (LVS).
 
