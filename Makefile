@@ -47,11 +47,7 @@ tables:
 # extracted netlist in place of netlist/pu.spice.
 stability: layout
 	$(PYTHON) -m bilkora.stability
-	signoff extract signoff/pu.toml pu
-	rm -rf build/stability/extracted_netlist && mkdir -p build/stability/extracted_netlist
-	cp netlist/*.spice build/stability/extracted_netlist/
-	cp build/extracted/pu.spice build/stability/extracted_netlist/pu.spice
-	$(PYTHON) -m bilkora.stability --netlist $(CURDIR)/build/stability/extracted_netlist --folder $(CURDIR)/build/stability/extracted
+	$(PYTHON) -m bilkora.stability --extracted --folder build/stability/extracted
 
 clean:
 	rm -rf build

@@ -1,13 +1,12 @@
 """The short benches and the power bench at the crossings that the specification's ranges allow, outside CI,
 with the drawn power unit extracted."""
 
-import importlib.util
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
 from bilkora import spice
-from bilkora.datasheet import BENCHES, BUILD, NETLIST, extracted_netlist
+from bilkora.datasheet import BUILD, NETLIST, deck
 
 # process, supply, temperature and passives crossed against the signed-off corners
 CROSSINGS = {
@@ -21,35 +20,12 @@ FIGURES = ("gain_db", "droop_db", "k_min", "delta_max", "rl_min_db", "kick_decay
 POWER_FIGURES = ("pout_dbm", "prf_mw", "vce_peak_v", "ib_min_ua", "ic_shift_pct", "mirror_pct")
 
 
-def deck(bench, corner):
-    """A bench deck with the crossing's models, supply and parameters in place of its hand-run defaults."""
-    text = (BENCHES / f"{bench}.sp").read_text()
-    text = text.replace("../netlist/", f"{NETLIST}/")
-    text = re.sub(r"(?m)^\.lib .*$", "", text)
-
-    # The deck's own .param lines would follow the header and win, so they go.
-    names = ["vdd", *corner.get("params", {})]
-    for name in names:
-        text, count = re.subn(rf"(?m)^\.param\s+{name}\s*=.*$", "", text)
-        if count != 1:
-            raise spice.SimulationError(f"benches/{bench}.sp sets .param {name} {count} times, expected once")
-    title, rest = text.split("\n", 1)
-    return f"{title}\n{spice.header(corner)}{rest}"
-
-
-def output_post():
-    spec = importlib.util.spec_from_file_location("output_post", BENCHES / "output_post.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
 def run(job):
     name, bench = job
     folder = BUILD / f"crossing_{name}_{bench}"
     log = spice.run(deck(bench, CROSSINGS[name]), folder, bench)
     if bench == "power":
-        post = output_post()
+        post = spice.output_post()
         figures = post.power_figures(post.read_table(folder / "power.txt"),
                                      post.read_table(folder / "power_op.txt", False), CROSSINGS[name]["temp"])
         return name, {figure: figures[figure] for figure in POWER_FIGURES}
@@ -57,7 +33,7 @@ def run(job):
 
 
 def main():
-    extracted_netlist()
+    spice.extracted_netlist(NETLIST)
     jobs = [(name, bench) for name in CROSSINGS for bench in BENCH_NAMES]
     found = {name: {} for name in CROSSINGS}
     with ThreadPoolExecutor(2) as pool:

@@ -1,9 +1,5 @@
 """Plots of the datasheet: gain over frequency at every corner, output and PAE over drive at tt."""
 
-import importlib.util
-import re
-import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -17,29 +13,13 @@ import numpy as np  # noqa: E402
 from bilkora import spice  # noqa: E402
 
 CORNERS = tuple(spice.corners())
-BENCHES = spice.ROOT / "benches"
 PLOTS = spice.ROOT / "doc" / "plots"
 BUILD = spice.ROOT / "build" / "datasheet"
 NETLIST = BUILD / "netlist"
 
 
-def extracted_netlist():
-    """The netlists with the drawn power unit's extraction in place of its schematic."""
-    subprocess.run(["signoff", "extract", "signoff/pu.toml", "pu"], cwd=spice.ROOT, check=True)
-    extracted = spice.ROOT / "build" / "extracted" / "pu.spice"
-    if not extracted.is_file():
-        raise spice.SimulationError(f"{extracted} was not written")
-    shutil.rmtree(NETLIST, ignore_errors=True)
-    shutil.copytree(spice.ROOT / "netlist", NETLIST)
-    shutil.copy(extracted, NETLIST / "pu.spice")
-
-
 def deck(bench, corner):
-    """A bench deck with the corner's models in place of its hand-run defaults."""
-    text = (BENCHES / f"{bench}.sp").read_text()
-    text = text.replace("../netlist/", f"{NETLIST}/")
-    text = re.sub(r"(?m)^\.lib .*$", "", text)
-    return text.replace(".param vdd=1.2", spice.header(corner), 1)
+    return spice.bench_deck(bench, corner, NETLIST)
 
 
 def gain(corner):
@@ -53,9 +33,7 @@ def gain(corner):
 def drive():
     folder = BUILD / "pae_tt"
     spice.run(deck("pae", "tt"), folder, "pae")
-    spec = importlib.util.spec_from_file_location("output_post", BENCHES / "output_post.py")
-    post = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(post)
+    post = spice.output_post()
     tables = post.pae_tables(folder)
     figures = post.pae_figures(tables)
     levels = sorted(tables)
@@ -66,7 +44,7 @@ def drive():
 
 def main():
     PLOTS.mkdir(parents=True, exist_ok=True)
-    extracted_netlist()
+    spice.extracted_netlist(NETLIST)
     with ThreadPoolExecutor(2) as pool:
         curves = dict(zip(CORNERS, pool.map(gain, CORNERS)))
 

@@ -1,13 +1,16 @@
 """Running ngspice on the SG13G2 models from the project's own scripts."""
 
+import importlib.util
 import os
 import re
+import shutil
 import subprocess
 import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "bilkora.limits.toml"
+BENCHES = ROOT / "benches"
 
 
 class SimulationError(RuntimeError):
@@ -49,6 +52,44 @@ def header(corner="tt", mismatch=False):
     lines += [f".temp {entry['temp']}", f".param vdd={entry['vdd']}"]
     lines += [f".param {name}={value}" for name, value in entry.get("params", {}).items()]
     return "\n".join(lines) + "\n"
+
+
+def bench_deck(bench, corner, netlist):
+    """A bench deck with the corner's models, supply and parameters in place of its hand-run
+    defaults, and its netlist taken from the folder netlist."""
+    entry = corners()[corner] if isinstance(corner, str) else corner
+    text = (BENCHES / f"{bench}.sp").read_text()
+    text = text.replace("../netlist/", f"{netlist}/")
+    text = re.sub(r"(?m)^\.lib .*$", "", text)
+
+    # The deck's own .param lines would follow the header and win, so they go.
+    for name in ["vdd", *entry.get("params", {})]:
+        text, count = re.subn(rf"(?m)^\.param\s+{name}\s*=.*$", "", text)
+        if count != 1:
+            raise SimulationError(f"benches/{bench}.sp sets .param {name} {count} times, expected once")
+    title, rest = text.split("\n", 1)
+    return f"{title}\n{header(entry)}{rest}"
+
+
+def output_post():
+    """benches/output_post.py as a module."""
+    spec = importlib.util.spec_from_file_location("output_post", BENCHES / "output_post.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def extracted_netlist(folder):
+    """A copy of netlist/ with the drawn power unit's extraction in place of its schematic."""
+    subprocess.run(["signoff", "extract", "signoff/pu.toml", "pu"], cwd=ROOT, check=True)
+    extracted = ROOT / "build" / "extracted" / "pu.spice"
+    if not extracted.is_file():
+        raise SimulationError(f"{extracted} was not written")
+    folder = Path(folder).resolve()
+    shutil.rmtree(folder, ignore_errors=True)
+    shutil.copytree(ROOT / "netlist", folder)
+    shutil.copy(extracted, folder / "pu.spice")
+    return folder
 
 
 def spiceinit(folder):

@@ -110,7 +110,11 @@ def main(arguments=None):
     parser.add_argument("--folder", default=str(spice.ROOT / "build" / "stability"))
     parser.add_argument("--jobs", type=int, default=3)
     parser.add_argument("--netlist", default=str(NETLIST))
+    parser.add_argument("--extracted", action="store_true",
+                        help="take the drawn power unit's extraction in place of netlist/pu.spice")
     options = parser.parse_args(arguments)
+    if options.extracted:
+        options.netlist = str(spice.extracted_netlist(Path(options.folder) / "netlist"))
 
     jobs = [(stage, corner, options.folder, options.netlist) for stage in options.stages for corner in options.corners]
     with ProcessPoolExecutor(options.jobs) as pool:

@@ -19,6 +19,6 @@ def test_deck_sets_the_crossing_once(bench):
 
 def test_deck_without_the_parameter_fails(tmp_path, monkeypatch):
     (tmp_path / "bare.sp").write_text("bare\n.param vdd=1.2\nv1 a 0 {vdd}\n.end\n")
-    monkeypatch.setattr(crossings, "BENCHES", tmp_path)
+    monkeypatch.setattr(spice, "BENCHES", tmp_path)
     with pytest.raises(spice.SimulationError):
         crossings.deck("bare", crossings.CROSSINGS["ss_cold_highv"])
