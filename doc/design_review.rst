@@ -164,7 +164,7 @@ every fix, and no requirement was eased.
      - a project row on each side's undriven current against its tt value
        scaled by the reference's law; ic_shift stays pending with its
        analysis and attempts
-     - project row undriven at every corner; ``doc/ic_shift.rst``
+     - project row mirror at every corner; ``doc/ic_shift.rst``
    * - Density cap: 2.5 mA an emitter drops 0.46 V in re and rcx at ss_hot.
      - moderate
      - density capped near 1 mA an emitter

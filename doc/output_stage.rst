@@ -208,9 +208,9 @@ base current is 2.9 uA at ff_cold, against 6.9 uA at ff_cold for the
 1.81 to 2.46 V (2.46 V at ff_cold, 2.31 V at ff_hot). The row holds, but with
 less margin, because the driven collector current at ff_cold rises to 19 mA a
 side and the avalanche current grows with it. With the drawn Nx = 4 unit
-extracted and the networks refitted, the least base current is 3.0 uA at
-ff_cold and the peak Vce 1.82 to 2.37 V over the corners (power bench, five
-corners, ``signoff sim`` with the power unit extracted).
+extracted and the networks refitted, the least base current is 2.65 uA at
+ff_cold and the peak Vce 1.85 to 2.44 V over the corners (power bench, five
+corners, CI run of commit 9e99ff9 with the power unit extracted).
 
 Benches
 -------

@@ -6,4 +6,4 @@ Cause: the extraction adds about 15 fF from each collector to ground, 6.6 fF fro
 
 Fix: the balun (primary halves 47 to 34.8 pH, trim 16 to 27 fF, output 55 to 40 fF, k 0.75 to 0.77) and the splitter (lp 160.4 pH, ls 48.53 pH, k 0.720, cp 11.94 fF, cs 5.797 fF) were refitted at the five corners with the unit extracted and the wiring folded. The sp bench now gives 13.80 dB at ss_hot with 1.45 dB of spread to tt, droop at most 2.19 dB and return loss at least 12.20 dB (`build/work/retune/final_sp`). The wiring values are parameters (`lfeed`, `lbus`, `lemit` and their resistances), so a changed floor plan needs only a new estimate and another fit.
 
-Note that `signoff/bilkora.toml` still simulates the one-emitter schematic unit, because it does not yet name the drawn one. On that configuration the refitted networks miss the droop row at ff_hot and ff_cold (3.55 and 3.65 dB, `build/work/retune/final_sp_onemitter_schematic`), so the configuration has to name the drawn unit together with these networks.
+On the one-emitter schematic unit these refitted networks missed the droop row at ff_hot and ff_cold (3.55 and 3.65 dB, `build/work/retune/final_sp_onemitter_schematic`), so they were committed together with the layout key of the drawn unit in `signoff/bilkora.toml`. The values above were refitted twice more, for the one-row floor plan and for the crossing of slow bipolars and fast passives (doc/margin.rst).
