@@ -3,17 +3,23 @@
 PYTHON ?= python3
 export PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-TT_BENCHES := sp power sleep wake
+TT_BENCHES := sp power sleep wake model rtl flow
 
-.PHONY: all rtl layout typical test pytest signoff tables stability datasheet crossings clean
+.PHONY: all rtl model layout typical test pytest signoff tables stability datasheet crossings clean
 
-all: rtl layout typical
+all: rtl model layout typical
 
 rtl: build/rtl/sequencer.vvp
 
 build/rtl/sequencer.vvp: rtl/sequencer.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+model: build/model/bilkora_pa.osdi
+
+build/model/bilkora_pa.osdi: model/bilkora_pa.va
+	mkdir -p build/model
+	openvaf $< -o $@
 
 layout: build/gds/pu.gds
 
@@ -29,7 +35,7 @@ typical: rtl layout
 	    echo "bench $$bench did not run"; status=1; fi; \
 	done; exit $$status
 
-test: rtl layout pytest signoff
+test: rtl model layout pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -52,7 +58,8 @@ stability: layout
 clean:
 	rm -rf build
 
-datasheet: layout
+# Plots of the amplifier, and the mismatch samples and model cards of the latest signoff run
+datasheet: rtl model layout
 	$(PYTHON) -m bilkora.datasheet
 
 crossings: layout

@@ -6,7 +6,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 
 from bilkora import spice
-from bilkora.datasheet import BUILD, NETLIST, deck
+from bilkora.datasheet import BUILD, NETLIST
 
 # process, supply, temperature and passives crossed against the signed-off corners
 CROSSINGS = {
@@ -18,6 +18,10 @@ CROSSINGS = {
 BENCH_NAMES = ("sp", "kick", "sleep", "power")
 FIGURES = ("gain_db", "droop_db", "k_min", "delta_max", "rl_min_db", "kick_decay", "irf_ua")
 POWER_FIGURES = ("pout_dbm", "prf_mw", "vce_peak_v", "ib_min_ua", "ic_shift_pct", "mirror_pct")
+
+
+def deck(bench, corner):
+    return spice.bench_deck(bench, corner, NETLIST)
 
 
 def run(job):

@@ -54,9 +54,10 @@ def header(corner="tt", mismatch=False):
     return "\n".join(lines) + "\n"
 
 
-def bench_deck(bench, corner, netlist):
+def bench_deck(bench, corner, netlist, head=None):
     """A bench deck with the corner's models, supply and parameters in place of its hand-run
-    defaults, and its netlist taken from the folder netlist."""
+    defaults, and its netlist taken from the folder netlist. head, where given, replaces the
+    corner's own model and parameter lines (signoff's header for a command bench)."""
     entry = corners()[corner] if isinstance(corner, str) else corner
     text = (BENCHES / f"{bench}.sp").read_text()
     text = text.replace("../netlist/", f"{netlist}/")
@@ -68,7 +69,7 @@ def bench_deck(bench, corner, netlist):
         if count != 1:
             raise SimulationError(f"benches/{bench}.sp sets .param {name} {count} times, expected once")
     title, rest = text.split("\n", 1)
-    return f"{title}\n{header(entry)}{rest}"
+    return f"{title}\n{header(entry) if head is None else head}{rest}"
 
 
 def output_post():
@@ -92,8 +93,8 @@ def extracted_netlist(folder):
     return folder
 
 
-def spiceinit(folder):
-    osdi = sorted((kit() / "osdi").glob("*.osdi"))
+def spiceinit(folder, extra=()):
+    osdi = sorted((kit() / "osdi").glob("*.osdi")) + [Path(path) for path in extra]
     lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
     lines += [f"osdi {path}" for path in osdi]
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
@@ -103,11 +104,11 @@ FATAL = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too sm
                    r"no such command|too (few|many) parameters", re.I | re.M)
 
 
-def run(deck, folder, name="run", timeout=1800):
+def run(deck, folder, name="run", timeout=1800, osdi=()):
     """Run a deck in its own folder and return the log. Any ngspice error raises."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    spiceinit(folder)
+    spiceinit(folder, osdi)
     path = folder / f"{name}.sp"
     path.write_text(deck)
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OPENBLAS_NUM_THREADS="1")

@@ -23,8 +23,9 @@ case. Where that run does not yet pass, signoff/pending says so.
        wraps, pd released with en at once, fast-charge as a clamp onto the
        reference's own voltage so its release changes nothing
      - wake bench with en just after and just before a clk edge, at every
-       corner (row wake); the sequencer's own bench with count 0 and 15 and
-       en dropping mid-sequence is listed as not built in signoff/pending
+       corner (row wake); the sequencer's testbench with every count, count
+       changed and en dropped mid-sequence (row sequencer_bench,
+       ``doc/sequencer.rst``)
    * - Output power at ss_hot: 0.74 V a side into 150 ohm gives 10.14 dBm
        before the emitter, coil and balun drops, 9.2 to 9.6 dBm after them.
      - serious
@@ -137,7 +138,8 @@ every fix, and no requirement was eased.
        the faulty transistors.
      - serious
      - a project row on the model's own 60 GHz gain
-     - not built yet; listed in signoff/pending with the envelope model
+     - project row model_gain at every corner; the [[fault]]
+       pre_ballast_bypass, which it catches (``doc/envelope_model.rst``)
    * - Mismatch arms taken as collector voltages, which the shared balun load
        ties together (0.17 degrees against 3.9 degrees of phase spread).
      - moderate
@@ -178,7 +180,8 @@ every fix, and no requirement was eased.
        level, so the model's gain reads 0.67 to 2.41 dB high.
      - moderate
      - the lag is driven from a smooth unit step of en centred at vlogic / 2
-     - not built yet; listed in signoff/pending with the envelope model
+     - model row at every corner; pytest of the compiled model's gain with
+       en at 1.08 and 1.32 V
 
 This round also found sound the sequencer's listed sequences and reset test
 against the first cut's RTL, the flow at a 5 ns clock, and the CPU time of the

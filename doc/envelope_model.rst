@@ -1,0 +1,128 @@
+Envelope model
+==============
+
+``model/bilkora_pa.va`` describes Bilkora by the amplitude of its 60 GHz signal
+rather than by the signal itself, so a system simulation can run bursts of
+microseconds where the transistors take minutes for a few nanoseconds. It is
+continuous-time Verilog-A, compiled by OpenVAF (``make model``) for ngspice.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Function
+   * - in
+     - incident amplitude of the 60 GHz input, volts peak across a 50 ohm input
+   * - out
+     - output amplitude, a Norton source behind 50 ohm, so a matched load sees
+       vout
+   * - vcc
+     - RF supply, which carries the model's supply current
+   * - en
+     - enable from the logic, in its own supply's levels
+
+The model is three equations. With vin the incident amplitude and w the wake
+state between 0 and 1,
+
+.. code-block:: text
+
+   x     = G w vin
+   vout  = x / (1 + (x / vsat)^(2p))^(1/(2p))
+   i     = w i0 + i1 (vout / vsat)^2
+   u     = (1 + tanh((v(en) - vlogic/2) / (0.05 vlogic))) / 2
+   delay d'(t) = u - d
+   tau   w'(t) = d - w
+
+G is the small-signal voltage gain into 50 ohm, which is |S21|, so
+20 log10(G) compares directly with the sp bench's gain. vsat is the output
+amplitude at saturation and p sets how sharp the knee is. The supply current
+is i0 undriven and grows with the square of the output. The wake-up is two
+cascaded lags from a smooth step of en. Because the step is a tanh about half
+the logic supply, u settles at 1 whether vlogic is 1.08 V or 1.32 V. A lag
+driven by v(en) itself would settle at the logic level and read the gain 0.67
+to 2.41 dB high at the ss and ff corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Unit
+     - Meaning
+   * - G
+     -
+     - small-signal voltage gain, |S21| at 60 GHz
+   * - vsat
+     - V
+     - saturated output amplitude into 50 ohm
+   * - p
+     -
+     - sharpness of compression
+   * - i0
+     - A
+     - RF-supply current undriven
+   * - i1
+     - A
+     - supply current added at an output of vsat
+   * - tau
+     - s
+     - the slower lag of the wake-up
+   * - delay
+     - s
+     - the second lag, which stands in for the delay
+   * - vlogic
+     - V
+     - logic supply, for the step of en
+
+Parameters
+----------
+
+The parameters come from the transistors at each corner, by one command
+bench (``model`` in ``signoff/bilkora.toml``, ``bilkora/envelope.py``). It
+simulates the amplifier with the corner's models and the drawn power unit's
+extraction, as every other bench does.
+
+1. The sp bench gives the transistors' gain at 60 GHz, which is only compared,
+   never fitted.
+2. The PAE bench's deck is run at eight available input levels, -30, -20,
+   -10, -6, -3, 0, 3 and 6 dBm. Its 60 GHz output (a DFT over the last 20
+   periods) and its mean supply current are read at each level.
+3. The wake bench's deck is run to 100 ns, through its first en edge with the
+   sequencer in Icarus. The sum of the eight RF collector currents is
+   normalised to 0 asleep and 1 at the end of the run.
+4. G, vsat and p are fitted by least squares on the output in dB over the
+   whole sweep, then i0 and i1 by linear least squares on the supply current,
+   then tau and delay on the normalised currents from the edge to 60 ns. The
+   fit fails loudly when the sweep has fewer than five levels, holds a value
+   that is not a number, or is compressed by less than 1 dB at its top level.
+5. The fitted values are written into a model card (``bilkora_CORNER.model``
+   in the run's folder), and the compiled model is simulated in ngspice: an
+   operating point at -30 dBm for its gain, one at each level of the sweep, and
+   a transient through an en edge.
+
+The bench prints gain_err_db, the model's gain less the transistors' gain in
+magnitude, which the specification holds to 0.5 dB at every corner. It also
+prints the fitted values, the model's own gain, which a project row holds to
+the specification's 12 dB at every corner, and the model's output and supply
+current at 0 dBm against the transistors' drive sweep.
+
+Because the fit follows the transistors, gain_err_db stays small when the
+amplifier itself loses gain. The planted fault ``pre_ballast_bypass`` shrinks
+the pre-driver's ballast bypass capacitors from 14 um to 1.4 um square, so the
+100 ohm ballast sits in series with each base at 60 GHz. In a run of the model
+bench at ss_hot on a patched copy (``signoff sim``), the transistors' gain fell
+to 10.14 dB, the model's to 10.09 dB, gain_err_db was 0.043 dB, and the row on
+the model's own gain failed.
+
+Limits of the model
+-------------------
+
+The two lags cannot make the transistors' dead time. The collector currents
+barely move for the first 1.3 ns after the edge, while fast-charge lifts vb
+to the point where the devices conduct, then rise to 95% within the next
+0.7 ns, and settle the last 5% electrothermally. The least-squares fit puts
+both lags near 0.6 to 0.7 ns, so the model rises earlier and settles a little
+later than the transistors (2.9 against 2.5 ns at tt in the run below).
+
+The model has no AM-PM, no frequency response beyond the 60 GHz point, no
+memory of self-heating under drive, and no dependence on vcc within a corner.
+It is fitted at each corner separately.

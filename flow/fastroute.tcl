@@ -1,0 +1,6 @@
+# Global routing layers
+
+# Global routing keeps 30% of each layer in reserve (the platform keeps 5%),
+# which leaves detailed routing far less to repair.
+set_global_routing_layer_adjustment $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER) 0.3
+set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)
