@@ -5,7 +5,7 @@ export PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TT_BENCHES := sp power sleep wake model rtl flow
 
-.PHONY: all rtl model layout typical test pytest signoff tables stability datasheet crossings clean
+.PHONY: all rtl model layout typical test pytest signoff tables stability schematic datasheet crossings clean
 
 all: rtl model layout typical
 
@@ -57,6 +57,10 @@ stability: layout
 
 clean:
 	rm -rf build
+
+# The main benches and the model's fit with every block as its schematic
+schematic: rtl model
+	signoff sim signoff/bilkora.toml sp power pae wake sleep kick model --schematic --samples 0 -j 5 --out build/schematic
 
 # Plots of the amplifier, and the mismatch samples and model cards of the latest signoff run
 datasheet: rtl model layout

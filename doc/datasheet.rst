@@ -10,11 +10,12 @@ from the bench with a reference proportional to absolute temperature (2 mA at
 27 C), biases every base through the centre taps of the windings, and a
 SystemVerilog sequencer fast-charges it on the enable edge.
 
-The power units are drawn, and every figure on this page is from the amplifier
+The power units are drawn, and the signed-off figures are from the amplifier
 with the power unit extracted (capacitance only, with the drawn wiring's
 inductance and resistance folded into the lumped parts) and every other block
-as its schematic, unless it says otherwise. The envelope model is not built
-yet, so no figure is from the model.
+as its schematic. Each table below says which netlist it comes from: the
+extracted amplifier, the all-schematic amplifier, or the Verilog-A envelope
+model (``doc/envelope_model.rst``).
 
 Ports
 -----
@@ -68,13 +69,33 @@ Ports
      - logic
      - high once fast-charge has ended
 
-Main figures
-------------
+Operating conditions
+--------------------
 
-The README's table is the full set from the latest CI run (``signoff run`` on
-a clean clone of commit 9e99ff9). The short list below is from the same run
-(five corners: tt at 1.2 V and 27 C, ss at 1.14 V and ff at 1.26 V, each at
--20 and 85 C).
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+   * - RF supply vcc
+     - 1.14 to 1.26 V
+   * - Logic supply vlogic
+     - 1.08 to 1.32 V
+   * - Temperature
+     - -20 to 85 C
+   * - Reference iref
+     - 2 mA at 27 C, proportional to absolute temperature
+   * - Clock clk
+     - 200 MHz
+   * - Source and load
+     - 50 ohm, 60 GHz (57 to 64 GHz band)
+
+Results, extracted power unit
+-----------------------------
+
+These are from ``signoff run`` in CI on a clean clone of commit a9c1c87, at
+the five corners (tt at 1.2 V and 27 C, ss at 1.14 V and ff at 1.26 V, each at
+-20 and 85 C). The README has the full table.
 
 .. list-table::
    :header-rows: 1
@@ -111,6 +132,10 @@ a clean clone of commit 9e99ff9). The short list below is from the same run
      - at most 1 uA
      - 0.027 uA
      -
+   * - Gain over ten mismatch samples, tt
+     - at least 12 dB
+     - 15.51 dB
+     - 15.51 to 16.26 dB
    * - Peak PAE, tt (stretch)
      - at least 10%
      - 24.2%
@@ -120,13 +145,181 @@ a clean clone of commit 9e99ff9). The short list below is from the same run
      - 12.34 dB (ff_cold)
      - 12.34 to 13.38 dB
 
+Results, schematic
+------------------
+
+These are from ``make schematic`` on the same commit (``signoff sim`` of the
+sp, power, pae, wake, sleep, kick and model benches with ``--schematic``, no
+mismatch samples), with every block, the power unit too, as its schematic.
+The lumped parts were refitted to the extracted power unit, whose wiring adds
+about 200 fF, so the schematic amplifier is tuned for a load it does not
+have. It has 0.8 to 2.1 dB more gain than the extracted one, runs further into
+compression with 0 dBm in, and draws 135.5 mW at tt. That view is not the
+one that is signed off, and its misses are listed here for the record.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Specification
+     - Worst corner
+     - Range over corners
+   * - Small-signal gain at 60 GHz
+     - at least 12 dB
+     - 15.07 dB (ss_hot)
+     - 15.07 to 18.94 dB
+   * - Gain droop, 57 to 64 GHz
+     - at most 3 dB
+     - 1.30 dB (ff_hot)
+     - 0.46 to 1.30 dB
+   * - Rollett K, 1 to 120 GHz
+     - above 1
+     - 5.69 (ff_cold)
+     - 5.69 to 9.73
+   * - Output at 0 dBm in
+     - at least 10 dBm
+     - 12.80 dBm (ss_hot)
+     - 12.80 to 15.09 dBm
+   * - RF-supply power at 0 dBm in, tt
+     - at most 120 mW
+     - 135.5 mW (missed)
+     -
+   * - Enable to collector currents within 5%
+     - at most 25 ns
+     - 4.39 ns (ff_hot)
+     - 1.95 to 4.39 ns
+   * - Sleep current, ff_hot
+     - at most 1 uA
+     - 0.027 uA
+     -
+   * - Least DC base current under drive (project row)
+     - at least 0
+     - -2.37 uA (ff_cold, missed)
+     -
+   * - Model's gain against the transistors
+     - at most 0.5 dB
+     - 0.058 dB (ss_hot)
+     - 0.003 to 0.058 dB, tt not run
+   * - Peak PAE, tt (stretch)
+     - at least 10%
+     - not run
+     -
+
+At tt the PAE deck, and the model bench's drive sweep built from it, stopped
+with "timestep too small" on the final 1 fs step of the +6 dBm run. Moving the
+stop time by 0.5 ps lets that run finish, so it is a step-size accident at the
+end of the transient rather than a fault of the circuit
+(``doc/failures/pae_final_step.md``). Those two figures were not run again.
+
+Results, envelope model
+-----------------------
+
+These are from the model bench in the same CI run as the extracted results.
+At each corner the bench fits the model to the extracted amplifier, then
+simulates the compiled model.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - ff_cold
+   * - Model's gain at 60 GHz (dB)
+     - at least 12 (project row)
+     - 15.79
+     - 14.24
+     - 15.49
+     - 15.89
+     - 16.85
+   * - Model's gain less the transistors' (dB)
+     - at most 0.5
+     - 0.026
+     - 0.055
+     - 0.047
+     - 0.020
+     - 0.024
+   * - Model's output at 0 dBm in (dBm)
+     -
+     - 14.08
+     - 12.74
+     - 13.24
+     - 14.59
+     - 14.95
+   * - Output less the transistors' drive sweep (dB)
+     -
+     - -0.03
+     - -0.07
+     - -0.10
+     - 0.00
+     - +0.04
+   * - Model's RF-supply current at 0 dBm in (mA)
+     -
+     - 96.3
+     - 87.6
+     - 82.6
+     - 114.0
+     - 107.4
+   * - Current against the transistors' drive sweep
+     -
+     - +2.2%
+     - +0.9%
+     - +0.5%
+     - +3.4%
+     - +3.0%
+   * - Model's enable to supply current within 5% (ns)
+     -
+     - 2.87
+     - 3.29
+     - 3.81
+     - 2.27
+     - 2.25
+
+The fitted parameters of each corner are in ``doc/envelope_model.rst``.
+
+Plots
+-----
+
+Every plot comes from ``make datasheet`` on commit a9c1c87 with the power unit
+extracted, and the mismatch plot and the model's curves from the CI run of
+that commit.
+
 .. image:: plots/gain_corners.png
 
-.. image:: plots/drive_tt.png
+Gain from 1 to 120 GHz at the five corners (sp bench). The gain at 60 GHz is
+14.30 dB at ss_hot and 16.87 dB at ff_cold, and the least gain from 57 to
+64 GHz is 13.60 dB at ss_hot.
 
-Both plots come from ``make datasheet`` with the power unit extracted: the sp
-bench at the five corners, and the PAE bench at tt (4 ns a level, so a level
-can read up to 0.1 dB low).
+.. image:: plots/drive_corners.png
+
+Output power and PAE against available input power at tt, ss_hot and ff_cold
+(PAE bench, 4 ns a level, so a level can read up to 0.1 dB low), with the
+envelope model of each corner dashed. The 1 dB compression point is at -1.8,
+-1.4 and -2.3 dBm in, and the peak PAE is 24.3, 21.1 and 25.3% at +4 dBm.
+
+.. image:: plots/wake_tt.png
+
+The wake-up at tt with the sequencer in Icarus (wake bench, en just after a
+clock edge). The collector currents are within 5% 2.47 ns after the edge,
+fc lasts 15.11 ns, and ready rises as fc falls. vb is within 2 mV at 9.15 ns.
+
+.. image:: plots/sleep_ff.png
+
+Sleep current at ff and 1.26 V from -20 to 85 C (sleep bench). It rises from
+0.48 nA to 27 nA, against the limit of 1 uA at 85 C.
+
+.. image:: plots/mismatch_tt.png
+
+Gain and output over the ten fixed-seed mismatch samples of CI at tt. The gain
+is 15.51 to 16.26 dB and the output 13.92 to 14.58 dBm, a mean less three
+standard deviations of 15.26 dB and 13.60 dBm.
+
+.. image:: plots/pu_layout.png
+
+The drawn power unit, 140.4 by 58.5 um.
 
 Operation
 ---------

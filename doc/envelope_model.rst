@@ -113,6 +113,93 @@ bench at ss_hot on a patched copy (``signoff sim``), the transistors' gain fell
 to 10.14 dB, the model's to 10.09 dB, gain_err_db was 0.043 dB, and the row on
 the model's own gain failed.
 
+Results
+-------
+
+These are from the model bench in the CI run of commit a9c1c87 (``signoff
+run`` on a clean clone), with the power unit extracted. The transistors'
+gain is the sp bench's, and the output and supply current are compared with
+the transistors' drive sweep at 0 dBm in the same bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistors (dB)
+     - Model (dB)
+     - gain_err_db
+     - vsat (V)
+     - p
+     - i0 (mA)
+     - i1 (mA)
+     - tau, delay (ns)
+     - Output error at 0 dBm (dB)
+     - Current error at 0 dBm
+   * - tt
+     - 15.82
+     - 15.79
+     - 0.026
+     - 1.94
+     - 1.78
+     - 65.6
+     - 45.1
+     - 0.60
+     - -0.03
+     - +2.2%
+   * - ss_hot
+     - 14.30
+     - 14.24
+     - 0.055
+     - 1.64
+     - 1.98
+     - 74.7
+     - 18.4
+     - 0.69
+     - -0.07
+     - +0.9%
+   * - ss_cold
+     - 15.53
+     - 15.49
+     - 0.047
+     - 1.72
+     - 1.64
+     - 53.3
+     - 41.3
+     - 0.80
+     - -0.10
+     - +0.5%
+   * - ff_hot
+     - 15.91
+     - 15.89
+     - 0.020
+     - 2.17
+     - 1.79
+     - 82.7
+     - 51.3
+     - 0.48
+     - 0.00
+     - +3.4%
+   * - ff_cold
+     - 16.87
+     - 16.85
+     - 0.024
+     - 2.25
+     - 1.51
+     - 56.7
+     - 82.3
+     - 0.47
+     - +0.04
+     - +3.0%
+
+The model's gain sits 0.02 to 0.06 dB under the transistors' at every corner,
+because the lowest level of the sweep (-30 dBm) is itself a transient run
+whose gain agrees with the sp bench to about 0.01 dB, and the fit spreads its
+error of 0.02 to 0.06 dB rms over the eight levels. The two lags come out equal
+at every corner. That is the most delay-like response that two real lags can
+make, and the fit goes there because of the dead time described below. The
+model settles within 5% in 2.25 to 3.81 ns against the transistors' 2.0 to
+4.4 ns.
+
 Limits of the model
 -------------------
 
@@ -121,7 +208,7 @@ barely move for the first 1.3 ns after the edge, while fast-charge lifts vb
 to the point where the devices conduct, then rise to 95% within the next
 0.7 ns, and settle the last 5% electrothermally. The least-squares fit puts
 both lags near 0.6 to 0.7 ns, so the model rises earlier and settles a little
-later than the transistors (2.9 against 2.5 ns at tt in the run below).
+later than the transistors at most corners (2.9 against 2.5 ns at tt in the run above).
 
 The model has no AM-PM, no frequency response beyond the 60 GHz point, no
 memory of self-heating under drive, and no dependence on vcc within a corner.

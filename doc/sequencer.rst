@@ -104,6 +104,43 @@ fanout limits broken in its final report. The kit's KLayout DRC is not part of
 it. On this block it reports only density and fill rules, which belong to a
 full chip.
 
+Results
+-------
+
+From the CI run of commit a9c1c87 (``signoff run`` on a clean clone):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Result
+     - Source
+   * - Testbench failures
+     - 0
+     - RTL
+   * - Unknown outputs in the reset test
+     - 0 of 4400 samples
+     - RTL
+   * - Unknown outputs in the reset test
+     - 0 of 4400 samples
+     - routed gate netlist
+   * - Flow violations
+     - 0
+     - routed sequencer
+   * - Worst slack, slow corner
+     - 0.244 ns (hold)
+     - routed sequencer
+   * - Worst slack, fast corner
+     - 0.074 ns (hold)
+     - routed sequencer
+
+Setup has 2.1 ns to spare at the slow corner and 2.5 ns at the fast one, so
+both slacks are hold. The fast corner's 74 ps is on the path from the
+synchroniser's first flop to its second. Both corners are timed with the
+flow's one SPEF, not with per-corner extremes of the wiring, so that margin
+is the one to watch if the flow changes. One run of the flow takes about 50 s
+on up to three cores.
+
 Planted fault
 -------------
 

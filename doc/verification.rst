@@ -376,3 +376,32 @@ HBTs with slow passives draw 139 mW at 1.2 V and 27 C, and the project's
 ic_shift row is missed at every crossing, as it is at the corners
 (``doc/ic_shift.rst``). The peak Vce of 2.50 V at that crossing is the largest
 seen at a crossing, and its least base current (10.1 uA) is positive.
+
+Model, logic and planted faults
+-------------------------------
+
+The envelope model's bench and the sequencer's testbench, reset test and flow
+are described in ``doc/envelope_model.rst`` and ``doc/sequencer.rst``. Each
+planted fault is a patch that ``signoff run`` applies to a copy of the
+project, and every one of them was caught in the CI run of commit a9c1c87.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Slip
+     - Caught by
+   * - ``bias_charge_gate_phase``
+     - the fast-charge gate takes fcb instead of fc
+     - row sleep
+   * - ``pre_ballast_bypass``
+     - the pre-driver's ballast bypass capacitors drawn 1.4 um square
+       instead of 14 um
+     - project row model_gain, 10.09 dB at ss_hot and 11.38 dB at ss_cold,
+       while gain_err_db stayed under 0.05 dB
+   * - ``count_compare``
+     - the sequencer's counter compares with ``>`` instead of ``>=``
+     - row sequencer_bench, 182 failures
+   * - ``layout_floating_base``
+     - a power-unit base left unconnected in the layout
+     - LVS of signoff/pu.toml
