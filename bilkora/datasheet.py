@@ -133,8 +133,7 @@ def checked_model(curves, levels):
 
 
 def pae_deck(corner):
-    sweep = "foreach level " + " ".join(str(level) for level in LEVELS)
-    return replace_once(spice.bench_deck("pae", corner, NETLIST), "foreach level -10 -4 0 3 6", sweep, "pae")
+    return envelope.drive_deck(corner, NETLIST, None, LEVELS)
 
 
 def drive(corner):
