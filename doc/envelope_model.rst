@@ -203,12 +203,16 @@ model settles within 5% in 2.25 to 3.81 ns against the transistors' 2.0 to
 Limits of the model
 -------------------
 
-The two lags cannot make the transistors' dead time. The collector currents
-barely move for the first 1.3 ns after the edge, while fast-charge lifts vb
-to the point where the devices conduct, then rise to 95% within the next
-0.7 ns, and settle the last 5% electrothermally. The least-squares fit puts
-both lags near 0.6 to 0.7 ns, so the model rises earlier and settles a little
-later than the transistors at most corners (2.9 against 2.5 ns at tt in the run above).
+The two lags cannot make the transistors' dead time. In the model bench's wake
+run at tt (``signoff sim`` of the bench while it was written, which fitted the
+same tau as the CI run), the collector currents barely move for the first
+1.3 ns after the edge, while fast-charge lifts vb to the point where the
+devices conduct, then rise to 95% within the next 0.7 ns, and settle the last
+5% electrothermally. The least-squares fit puts both lags at 0.47 to 0.80 ns,
+so the model rises earlier than the transistors. It settles later at tt and
+the ss corners (2.87 against 2.48 ns at tt) and earlier at the ff corners,
+where the transistors' electrothermal tail is longest (2.27 against 4.42 ns at
+ff_hot), in the CI run above.
 
 The model has no AM-PM, no frequency response beyond the 60 GHz point, no
 memory of self-heating under drive, and no dependence on vcc within a corner.

@@ -138,8 +138,8 @@ Setup has 2.1 ns to spare at the slow corner and 2.5 ns at the fast one, so
 both slacks are hold. The fast corner's 74 ps is on the path from the
 synchroniser's first flop to its second. Both corners are timed with the
 flow's one SPEF, not with per-corner extremes of the wiring, so that margin
-is the one to watch if the flow changes. One run of the flow takes about 50 s
-on up to three cores.
+is the one to watch if the flow changes. The runs of ``flow/run.sh`` made while
+it was written took 45 to 50 s each on up to three cores.
 
 Planted fault
 -------------
