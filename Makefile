@@ -1,13 +1,22 @@
 # Bilkora build and verification
 
 PYTHON ?= python3
+# the same defaults as .ci/run, so make works where CI never ran
 export PDK_ROOT ?= /opt/pdk
+export PYTHON_EXE ?= /opt/eda/bin/python3
+export FLOW_HOME ?= /opt/orfs/flow
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TT_BENCHES := sp power sleep wake model rtl flow
 
-.PHONY: all rtl model layout typical test pytest signoff tables stability schematic datasheet crossings clean
+.PHONY: all packages rtl model layout typical test pytest signoff tables stability schematic datasheet crossings clean
 
-all: rtl model layout typical
+all: packages rtl model layout typical
+
+# Python packages of requirements.txt, installed only when one does not import
+IMPORTS := numpy,scipy,skrf,gdstk,matplotlib,pytest
+packages:
+	@$(PYTHON) -c "import $(IMPORTS)" 2>/dev/null || \
+	  $(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 
 rtl: build/rtl/sequencer.vvp
 
@@ -23,7 +32,7 @@ build/model/bilkora_pa.osdi: model/bilkora_pa.va
 
 layout: build/gds/pu.gds
 
-build/gds/pu.gds: layout/pu.py layout/pcell.py
+build/gds/pu.gds: layout/pu.py layout/pcell.py | packages
 	$(PYTHON) layout/pu.py $@
 
 # A missed row is printed here and gated by make test; a bench that cannot run fails.
@@ -35,9 +44,9 @@ typical: rtl layout
 	    echo "bench $$bench did not run"; status=1; fi; \
 	done; exit $$status
 
-test: rtl model layout pytest signoff
+test: packages rtl model layout pytest signoff
 
-pytest:
+pytest: packages
 	$(PYTHON) -m pytest -q tests
 
 signoff:
@@ -46,12 +55,12 @@ signoff:
 	  signoff run $$config || status=1; \
 	done; exit $$status
 
-tables:
+tables: packages
 	$(PYTHON) -m bilkora.tables
 
 # The search runs on the schematic, then again with the drawn power unit's
 # extracted netlist in place of netlist/pu.spice.
-stability: layout
+stability: packages layout
 	$(PYTHON) -m bilkora.stability
 	$(PYTHON) -m bilkora.stability --extracted --folder build/stability/extracted
 
@@ -63,8 +72,8 @@ schematic: rtl model
 	signoff sim signoff/bilkora.toml sp power pae wake sleep kick model --schematic --samples 0 -j 5 --out build/schematic
 
 # Plots of the amplifier, and the mismatch samples and model cards of the latest signoff run
-datasheet: rtl model layout
+datasheet: packages rtl model layout
 	$(PYTHON) -m bilkora.datasheet
 
-crossings: layout
+crossings: packages layout
 	$(PYTHON) -m bilkora.crossings

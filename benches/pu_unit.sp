@@ -3,6 +3,7 @@ bilkora power unit alone: 60 GHz power gain from 25 ohm differential into its sh
 .include ../netlist/bias.spice
 .include ../netlist/pu.spice
 .include ../netlist/balun.spice
+.include ../netlist/emitter.spice
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
@@ -34,13 +35,9 @@ lchn ct inn 1u
 
 xdut inp inn outp outn emp emn pd 0 pu
 
-* emitter returns as in bilkora_core, the drawn bus estimate in series with the coil
-lwep emp wep 1.6p
-rwep wep cep 0.025
-xlep cep 0 coil l=22.4p
-lwen emn wen 1.6p
-rwen wen cen 0.025
-xlen cen 0 coil l=22.4p
+* emitter returns, the same block as in bilkora_core
+xep emp 0 emitter
+xen emn 0 emitter
 
 * the balun on its 50 ohm load
 * The second primary draws copies of this unit's collector currents, so the secondary

@@ -77,8 +77,8 @@ def present_inductance(stage, netlist=NETLIST):
     """The emitter inductance now in the netlist, so that it can be taken out of the matrix."""
     netlist = Path(netlist)
     if stage == "pu":
-        text = (netlist / "bilkora_core.spice").read_text()
-        found = re.search(r"(?m)^xleap\s+\S+\s+\S+\s+coil\s+l=(\S+)", text)
+        text = (netlist / "emitter.spice").read_text()
+        found = re.search(r"(?m)^xcoil\s+\S+\s+\S+\s+coil\s+l=(\S+)", text)
     else:
         text = (netlist / f"{stage}.spice").read_text()
         found = re.search(r"(?m)^\.subckt\s+\w+\s.*\ble=(\S+)", text)

@@ -77,8 +77,8 @@ margin.
      - \|delta\| 0.947 at ff_cold, differential, 1 GHz
 
 The power unit's emitter path is the drawn bus (``lemit`` in
-``bilkora_core``, 1.6 pH) in series with the lumped coil (22.4 pH). The
-routine reads only the coil from the ``xleap`` line and tries each candidate
+``netlist/emitter.spice``, 1.6 pH) in series with the lumped coil (22.4 pH). The
+routine reads only the coil from that block's ``xcoil`` line and tries each candidate
 as the whole path from emitter to ground, so it is the coil plus ``lemit``
 (24 pH) that must stay at or above its answer.
 

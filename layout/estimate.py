@@ -84,7 +84,7 @@ def folded(arm_ph, arm_ohm, common_ph=0.0, common_ohm=0.0, branch_ph=0.0, branch
 
 
 def lumped(lines):
-    """Folded values for the splitter (lfeed, rfeed), the balun (lbus, rbus) and bilkora_core (lemit, remit)."""
+    """Folded values for the splitter (lfeed, rfeed), the balun (lbus, rbus) and the emitter return (lemit, remit)."""
     values = {name: (inductance, resistance) for name, _, _, _, inductance, resistance in lines}
     trunk, joint, arm, stub, emitter, collector = (values[name] for name, *_ in parts()[:6])
     mutual = collinear_mutual_ph(pu.PITCH, pu.PITCH)

@@ -8,8 +8,9 @@
 .include pu.spice
 .include balun.spice
 .include bias.spice
+.include emitter.spice
 
-.subckt bilkora_core rfin rfout vcc gnd iref fc pd lemit=1.6p remit=0.025
+.subckt bilkora_core rfin rfout vcc gnd iref fc pd
 
 * input chain
 xin rfin inp inn ctin gnd inbalun
@@ -23,22 +24,10 @@ xpua ap an oap oan eap ean pd gnd pu
 xpub bp bn obp obn ebp ebn pd gnd pu
 
 * emitter returns
-* The drawn emitter bus and group straps (lemit, remit, estimated in doc/layout.rst) are not in
-* the extraction, so they sit here in series with each lumped coil. The coil plus lemit must stay
-* at or above the stability search's least value (doc/stability.rst). Keep the coil's value a
-* plain number, because bilkora.stability reads it from the xleap line.
-lweap eap weap {lemit}
-rweap weap ceap {remit}
-lwean ean wean {lemit}
-rwean wean cean {remit}
-lwebp ebp webp {lemit}
-rwebp webp cebp {remit}
-lwebn ebn webn {lemit}
-rwebn webn cebn {remit}
-xleap ceap gnd coil l=22.4p
-xlean cean gnd coil l=22.4p
-xlebp cebp gnd coil l=22.4p
-xlebn cebn gnd coil l=22.4p
+xeap eap gnd emitter
+xean ean gnd emitter
+xebp ebp gnd emitter
+xebn ebn gnd emitter
 
 * combiner
 xbalun oap oan obp obn vcc rfout gnd balun
