@@ -135,6 +135,8 @@ On the drawn amplifier of this revision, with the power unit extracted and the
 networks refitted for it and for the crossings, the row reads 18.9 to 88.1%
 (power bench, five corners), worst at ff_cold.
 
+Each attempt has its own record in doc/ic_shift/ (attempt_1.md to attempt_3.md), which the row names as out of reach, so it is printed as unmet with its best figure and may stand at a release.
+
 The three attempts agree with the analysis. The shift follows the drive, and
 the drive at the cold and fast corners is set by the gain that the slow hot
 corner needs. Attempt 3 shows that DC degeneration lowers it at every corner,
