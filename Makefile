@@ -5,7 +5,7 @@ export PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TT_BENCHES := sp power sleep wake model rtl flow
 
-.PHONY: all rtl model layout typical test pytest signoff tables stability schematic datasheet crossings clean
+.PHONY: all rtl model layout typical test pytest signoff tables stability schematic datasheet crossings ruggedness clean
 
 all: rtl model layout typical
 
@@ -68,3 +68,7 @@ datasheet: rtl model layout
 
 crossings: layout
 	$(PYTHON) -m bilkora.crossings
+
+# The VSWR and overdrive benches at every corner and load phase, into doc/ruggedness_sweep.rst
+ruggedness: layout
+	$(PYTHON) -m bilkora.ruggedness

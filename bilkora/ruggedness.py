@@ -1,0 +1,218 @@
+"""The VSWR and overdrive benches over every corner and load phase, with the drawn power unit extracted, outside CI."""
+
+import argparse
+import cmath
+import functools
+import importlib.util
+import math
+import re
+import subprocess
+import sys
+import tomllib
+from concurrent.futures import ProcessPoolExecutor
+
+from bilkora import spice
+
+BUILD = spice.ROOT / "build" / "ruggedness"
+NETLIST = BUILD / "netlist"
+TABLE = spice.ROOT / "doc" / "ruggedness_sweep.rst"
+CONFIGURATION = spice.ROOT / "signoff" / "bilkora.toml"
+
+DRIVES = {"vswr": 0, "overdrive": 6}
+PHASES = tuple(range(0, 360, 45))
+# The decks take a negative phase as the matched 50 ohm load.
+MATCHED = -1
+GAMMA = 0.5
+JOBS = 8
+
+COLUMNS = (
+    ("ib_min_ua", "Least base current (uA)", "{:.1f}"),
+    ("base_shift_mv", "Largest base shift (mV)", "{:.1f}"),
+    ("vce_peak_v", "Peak Vce (V)", "{:.2f}"),
+    ("vcb_peak_v", "Peak Vcb (V)", "{:.2f}"),
+    ("ic_max_ma", "Largest device current (mA)", "{:.2f}"),
+    ("prf_mw", "RF supply (mW)", "{:.1f}"),
+    ("pout_dbm", "Output (dBm)", "{:.2f}"),
+    ("settle_db", "Output drift (dB)", "{:.4f}"),
+    ("settle_vb_mv", "vb drift (mV)", "{:.3f}"),
+    ("settle_ib_ua", "Base current drift (uA)", "{:.2f}"),
+)
+
+
+@functools.cache
+def post():
+    """benches/rugged_post.py as a module."""
+    found = importlib.util.spec_from_file_location("rugged_post", spice.BENCHES / "rugged_post.py")
+    module = importlib.util.module_from_spec(found)
+    found.loader.exec_module(module)
+    return module
+
+
+def load(phase):
+    """The load's impedance at 60 GHz for a phase of gamma in degrees."""
+    if phase < 0:
+        return complex(50, 0)
+    gamma = cmath.rect(GAMMA, math.radians(phase))
+    return 50 * (1 + gamma) / (1 - gamma)
+
+
+def cases(benches=tuple(DRIVES), corners=None, phases=None):
+    """(bench, corner, phase) of every run, with overdrive into 50 ohm too unless the phases are given."""
+    corners = corners or tuple(spice.corners())
+    found = []
+    for bench in benches:
+        chosen = phases if phases is not None else PHASES + ((MATCHED,) if bench == "overdrive" else ())
+        found += [(bench, corner, phase) for corner in corners for phase in chosen]
+    return found
+
+
+def deck(bench, corner, phase, netlist=NETLIST):
+    text = spice.bench_deck(bench, corner, netlist)
+    text, count = re.subn(r"(?m)^\.param phase=.*$", f".param phase={phase:g}", text)
+    if count != 1:
+        raise spice.SimulationError(f"benches/{bench}.sp sets .param phase {count} times, expected once")
+    return text
+
+
+def folder(case):
+    bench, corner, phase = case
+    return BUILD / f"{bench}_{corner}_{'matched' if phase < 0 else f'phase{phase:g}'}"
+
+
+def simulated_load(log):
+    """Impedance at 60 GHz of the load elements that the deck printed, or None."""
+    found = {}
+    for name in ("resistance", "inductance", "capacitance"):
+        match = re.search(rf"(?m)^@\w+\[{name}\]\s*=\s*(\S+)", log)
+        if not match:
+            return None
+        found[name] = float(match[1])
+    omega = 2 * math.pi * post().FREQUENCY
+    return complex(found["resistance"], omega * found["inductance"] - 1 / (omega * found["capacitance"]))
+
+
+def cpu_seconds(log):
+    found = re.findall(r"(?m)^Total analysis time \(seconds\) = (\S+)", log)
+    return float(found[-1]) if found else None
+
+
+def run(case):
+    """Figures of one case, or the reason that it gave none."""
+    bench, corner, phase = case
+    place = folder(case)
+    try:
+        log = spice.run(deck(bench, corner, phase), place, bench)
+        figures = post().rugged_figures(*post().read(place))
+    except (spice.SimulationError, post().MeasureError, subprocess.TimeoutExpired, OSError) as error:
+        return case, {}, str(error)
+    figures["load"] = simulated_load(log)
+    figures["cpu_s"] = cpu_seconds(log)
+    return case, figures, ""
+
+
+def limits(configuration=CONFIGURATION):
+    """{(bench, figure): (row, min, max)} of the binding rows on these benches."""
+    with open(configuration, "rb") as handle:
+        rows = tomllib.load(handle).get("spec", [])
+    found = {}
+    for row in rows:
+        bench, _, figure = row.get("figure", "").partition(".")
+        if bench in DRIVES and not row.get("stretch") and ("min" in row or "max" in row):
+            found[bench, figure] = (row["name"], row.get("min"), row.get("max"))
+    return found
+
+
+def missed(bench, figures, bounds):
+    names = []
+    for (source, figure), (name, low, high) in bounds.items():
+        if source != bench:
+            continue
+        value = figures.get(figure)
+        if value is None or low is not None and value < low or high is not None and value > high:
+            names.append(name)
+    return names
+
+
+def impedance(value):
+    sign = "-" if value.imag < 0 else "+"
+    return f"{value.real:.1f} {sign} j{abs(value.imag):.1f}"
+
+
+def table(results, commit, bounds):
+    """The sweep as a reStructuredText page."""
+    failed = sum(1 for _, _, error in results if error)
+    misses = sum(1 for case, figures, error in results if not error and missed(case[0], figures, bounds))
+    lines = ["Ruggedness sweep", "================", "",
+             f"``make ruggedness`` on commit {commit}, with the drawn power unit extracted (capacitance only) and "
+             f"every other block as its schematic. Of {len(results)} cases, {failed} failed to simulate and "
+             f"{misses} missed a project row of the VSWR or overdrive bench. A peak Vce above 2.0 V lies beyond "
+             "the fitted range of the npn13G2 model card, so the figures of such a case are an extrapolation.", "",
+             ".. list-table::", "   :header-rows: 1", ""]
+    header = ["Bench", "Drive (dBm)", "Corner", "Phase (deg)", "Load (ohm)", *(title for _, title, _ in COLUMNS),
+              "CPU (s)", "Status"]
+    rows = [header]
+    for case, figures, error in results:
+        bench, corner, phase = case
+        cells = [bench, f"{DRIVES[bench]:+d}", corner, "50 ohm" if phase < 0 else f"{phase:g}",
+                 impedance(figures.get("load") or load(phase))]
+        if error:
+            cells += [""] * (len(COLUMNS) + 1) + [f"failed: {error}"]
+        else:
+            cells += [form.format(figures[name]) for name, _, form in COLUMNS]
+            cells.append("" if figures["cpu_s"] is None else f"{figures['cpu_s']:.0f}")
+            names = missed(bench, figures, bounds)
+            status = "missed " + ", ".join(names) if names else "met"
+            cells.append(status + ", beyond the fit" * bool(figures["beyond_fit"]))
+        rows.append(cells)
+    for cells in rows:
+        lines.append(f"   * - {cells[0]}")
+        lines += [f"     - {cell}" for cell in cells[1:]]
+    return "\n".join(lines) + "\n"
+
+
+def commit():
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=spice.ROOT, capture_output=True, text=True)
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=spice.ROOT,
+                           capture_output=True, text=True)
+    name = head.stdout.strip() or "unknown"
+    return name + " with uncommitted changes" * bool(dirty.stdout.strip())
+
+
+def numbers(text):
+    return tuple(float(word) for word in text.split(","))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m bilkora.ruggedness")
+    parser.add_argument("--jobs", type=int, default=JOBS, help="ngspice runs at once")
+    parser.add_argument("--benches", default=",".join(DRIVES), help="vswr, overdrive or both, with commas")
+    parser.add_argument("--corners", help="corners with commas (default: all five)")
+    parser.add_argument("--phases", type=numbers, help=f"phases in degrees with commas, {MATCHED} for 50 ohm "
+                        "(default: 0 to 315 by 45, and 50 ohm for overdrive)")
+    parser.add_argument("--table", default=str(TABLE), help="the page to write")
+    args = parser.parse_args(argv)
+    benches = tuple(args.benches.split(","))
+    corners = tuple(args.corners.split(",")) if args.corners else None
+    known = spice.corners()
+    if unknown := [name for name in benches if name not in DRIVES] + [name for name in corners or () if name not in known]:
+        parser.error(f"unknown bench or corner: {', '.join(unknown)}")
+
+    spice.extracted_netlist(NETLIST)
+    chosen = cases(benches, corners, args.phases)
+    with ProcessPoolExecutor(args.jobs) as pool:
+        results = list(pool.map(run, chosen))
+    bounds = limits()
+    for case, figures, error in results:
+        bench, corner, phase = case
+        words = error or ", ".join(f"{name} {figures[name]:.4g}" for name, _, _ in COLUMNS)
+        print(f"{bench} {corner} {'50 ohm' if phase < 0 else f'phase {phase:g}'}: {words}")
+
+    page = table(results, commit(), bounds)
+    with open(args.table, "w") as handle:
+        handle.write(page)
+    print(f"wrote {args.table}")
+    return 1 if any(error for _, _, error in results) else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

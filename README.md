@@ -100,6 +100,7 @@ Other targets:
 | `make schematic` | the main benches and the model's fit with every block as its schematic, for the datasheet's schematic table |
 | `make datasheet` | the plots of doc/datasheet.rst, from the amplifier with the power unit extracted and from the mismatch samples and model cards of the latest `signoff run` |
 | `make crossings` | the short benches at the crossings of the specification's ranges (doc/verification.rst) |
+| `make ruggedness` | the VSWR and overdrive benches at eight load phases, five corners and both drive levels, and overdrive into 50 ohm, with the power unit extracted (doc/ruggedness.rst) |
 
 ## Where things are
 
