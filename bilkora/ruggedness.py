@@ -134,19 +134,20 @@ def missed(bench, figures, bounds):
 
 
 def impedance(value):
-    sign = "-" if value.imag < 0 else "+"
-    return f"{value.real:.1f} {sign} j{abs(value.imag):.1f}"
+    reactance = round(value.imag, 1)
+    return f"{value.real:.1f} {'-' if reactance < 0 else '+'} j{abs(reactance):.1f}"
 
 
-def table(results, commit, bounds):
+def table(results, commit, bounds, command="make ruggedness"):
     """The sweep as a reStructuredText page."""
     failed = sum(1 for _, _, error in results if error)
     misses = sum(1 for case, figures, error in results if not error and missed(case[0], figures, bounds))
     lines = ["Ruggedness sweep", "================", "",
-             f"``make ruggedness`` on commit {commit}, with the drawn power unit extracted (capacitance only) and "
+             f"``{command}`` on commit {commit}, with the drawn power unit extracted (capacitance only) and "
              f"every other block as its schematic. Of {len(results)} cases, {failed} failed to simulate and "
              f"{misses} missed a project row of the VSWR or overdrive bench. A peak Vce above 2.0 V lies beyond "
-             "the fitted range of the npn13G2 model card, so the figures of such a case are an extrapolation.", "",
+             "the fitted range of the model card SPICE-Parameter HBT-Transistor (nom.), so the figures of such "
+             "a case are an extrapolation.", "",
              ".. list-table::", "   :header-rows: 1", ""]
     header = ["Bench", "Drive (dBm)", "Corner", "Phase (deg)", "Load (ohm)", *(title for _, title, _ in COLUMNS),
               "CPU (s)", "Status"]
@@ -190,6 +191,7 @@ def main(argv=None):
     parser.add_argument("--phases", type=numbers, help=f"phases in degrees with commas, {MATCHED} for 50 ohm "
                         "(default: 0 to 315 by 45, and 50 ohm for overdrive)")
     parser.add_argument("--table", default=str(TABLE), help="the page to write")
+    argv = sys.argv[1:] if argv is None else argv
     args = parser.parse_args(argv)
     benches = tuple(args.benches.split(","))
     corners = tuple(args.corners.split(",")) if args.corners else None
@@ -207,7 +209,8 @@ def main(argv=None):
         words = error or ", ".join(f"{name} {figures[name]:.4g}" for name, _, _ in COLUMNS)
         print(f"{bench} {corner} {'50 ohm' if phase < 0 else f'phase {phase:g}'}: {words}")
 
-    page = table(results, commit(), bounds)
+    command = " ".join(["python3 -m bilkora.ruggedness", *argv]) if argv else "make ruggedness"
+    page = table(results, commit(), bounds, command)
     with open(args.table, "w") as handle:
         handle.write(page)
     print(f"wrote {args.table}")

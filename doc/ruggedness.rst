@@ -167,8 +167,8 @@ The model card (SPICE-Parameter HBT-Transistor (nom.)) was fitted for Vce from
 0.4 to 2.0 V and states vbc_max of 5.1 V. Its avalanche is the weak-avalanche
 form, so no breakdown can be simulated and a case above 2.0 V is an
 extrapolation. The script then prints ``beyond_fit = 1`` and a note that says
-so. The swing also takes Vce under 0.4 V at its trough (``vce_least_v``),
-which is true of the 50 ohm case as well.
+so. The swing can also take Vce under the fitted 0.4 V at its trough, which
+``vce_least_v`` shows and ``beyond_fit`` does not flag.
 
 Rows
 ----

@@ -100,6 +100,7 @@ def test_table_marks_failures_misses_and_extrapolation():
     assert "     - failed: ngspice failed on run.sp: timestep too small" in page
     assert "     - missed overdrive_vcb, beyond the fit" in page
     assert "     - 30.0 + j40.0" in page and "     - 50.0 + j0.0" in page
+    assert "``make ruggedness`` on commit abc1234" in page
     assert page.count("   * - ") == 4
 
 
@@ -114,7 +115,14 @@ def test_a_case_that_fails_is_a_row_and_fails_the_sweep(tmp_path, monkeypatch):
     page = tmp_path / "sweep.rst"
     status = ruggedness.main(["--corners", "tt", "--phases", "90", "--benches", "vswr", "--jobs", "1", "--table", str(page)])
     assert status == 1
-    assert "failed: ngspice failed on run.sp: timestep too small" in page.read_text()
+    text = page.read_text()
+    assert "failed: ngspice failed on run.sp: timestep too small" in text
+    assert "``python3 -m bilkora.ruggedness --corners tt --phases 90" in text
+
+
+def test_impedance_keeps_no_negative_zero():
+    assert ruggedness.impedance(complex(50, -1e-9)) == "50.0 + j0.0"
+    assert ruggedness.impedance(complex(19.16, -18.07)) == "19.2 - j18.1"
 
 
 def test_unknown_corner_is_refused():
