@@ -154,7 +154,7 @@ def table(results, commit, bounds, command="make ruggedness"):
     rows = [header]
     for case, figures, error in results:
         bench, corner, phase = case
-        cells = [bench, f"{DRIVES[bench]:+d}", corner, "50 ohm" if phase < 0 else f"{phase:g}",
+        cells = [bench, f"{DRIVES[bench]:+d}" if DRIVES[bench] else "0", corner, "50 ohm" if phase < 0 else f"{phase:g}",
                  impedance(figures.get("load") or load(phase))]
         if error:
             cells += [""] * (len(COLUMNS) + 1) + [f"failed: {error}"]

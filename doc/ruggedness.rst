@@ -5,9 +5,9 @@ Bilkora is specified into 50 ohm, but the link's antenna and package present a
 mismatch, and the stage ahead of the amplifier can deliver more than 0 dBm. Two
 benches drive the amplifier as it is signed off (power unit extracted, every
 other block as its schematic, 50 ohm source exactly as in the power bench) into
-loads of VSWR 3:1 (|gamma| = 0.5), and report what limits the power unit there:
-the peak voltages across its devices, their DC currents, and the base currents
-that a mismatched load can reverse.
+loads of VSWR 3:1 (gamma of magnitude 0.5), and report what limits the power
+unit there: the peak voltages across its devices, their DC currents, and the
+base currents that a mismatched load can reverse.
 
 Benches
 -------
@@ -216,3 +216,184 @@ load that the deck printed, each figure, the CPU time of the run and whether
 the case met the project rows. A case that fails to simulate or to measure
 stays in the table with its reason, and the command then exits non-zero. No
 full sweep has been recorded yet.
+
+First runs
+----------
+
+These are the only cases run so far, all on commit bda1a67 with the drawn power
+unit extracted. ``signoff sim`` ran the VSWR bench at ff_cold and the overdrive
+bench at ff_hot on the rows' four phases (and 50 ohm), and ``python3 -m
+bilkora.ruggedness --corners ss_hot --phases 270,-1 --jobs 4`` ran both benches
+at ss_hot. Every project row was met in these runs. The drifts stayed within
+0.015 dB, 0.32 mV and 0.80 uA, the last at 0 dBm into 69 + j65 ohm at ff_cold.
+CPU is ngspice's analysis time on a machine shared with other runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - Phase (deg)
+     - Least base current (uA)
+     - Largest base shift (mV)
+     - Peak Vce (V)
+     - Peak Vcb (V)
+     - Largest device current (mA)
+     - RF supply (mW)
+     - Output (dBm)
+     - CPU (s)
+   * - VSWR
+     - ff_cold
+     - 45
+     - -8.1
+     - 3.8
+     - 2.77
+     - 1.92
+     - 5.98
+     - 120.7
+     - 12.42
+     - 183
+   * - VSWR
+     - ff_cold
+     - 90
+     - -7.8
+     - 3.8
+     - 2.74
+     - 1.88
+     - 7.37
+     - 140.9
+     - 12.22
+     - 175
+   * - VSWR
+     - ff_cold
+     - 135
+     - -2.2
+     - 1.5
+     - 2.60
+     - 1.75
+     - 8.58
+     - 158.0
+     - 12.70
+     - 185
+   * - VSWR
+     - ff_cold
+     - 180
+     - 6.2
+     - 1.8
+     - 2.33
+     - 1.52
+     - 9.24
+     - 166.9
+     - 13.73
+     - 193
+   * - VSWR
+     - ss_hot
+     - 270
+     - 32.6
+     - 8.6
+     - 1.61
+     - 0.84
+     - 5.83
+     - 105.0
+     - 11.89
+     - 280
+   * - VSWR
+     - ss_hot
+     - 50 ohm
+     - 27.5
+     - 5.6
+     - 1.85
+     - 1.14
+     - 5.27
+     - 98.8
+     - 12.81
+     - 265
+   * - overdrive
+     - ff_hot
+     - 45
+     - -21.6
+     - 9.0
+     - 3.30
+     - 2.54
+     - 7.46
+     - 161.9
+     - 13.97
+     - 262
+   * - overdrive
+     - ff_hot
+     - 90
+     - -33.2
+     - 14.2
+     - 3.22
+     - 2.45
+     - 9.05
+     - 186.0
+     - 13.75
+     - 235
+   * - overdrive
+     - ff_hot
+     - 135
+     - -14.8
+     - 6.6
+     - 3.00
+     - 2.24
+     - 10.24
+     - 201.2
+     - 14.14
+     - 248
+   * - overdrive
+     - ff_hot
+     - 180
+     - 16.3
+     - 7.2
+     - 2.60
+     - 1.91
+     - 10.61
+     - 202.4
+     - 14.98
+     - 235
+   * - overdrive
+     - ff_hot
+     - 50 ohm
+     - 10.6
+     - 4.6
+     - 2.86
+     - 2.17
+     - 8.24
+     - 169.8
+     - 16.46
+     - 258
+   * - overdrive
+     - ss_hot
+     - 270
+     - 38.8
+     - 24.8
+     - 1.74
+     - 0.94
+     - 6.37
+     - 116.6
+     - 13.18
+     - 396
+   * - overdrive
+     - ss_hot
+     - 50 ohm
+     - 37.4
+     - 22.4
+     - 2.01
+     - 1.37
+     - 5.53
+     - 107.1
+     - 14.12
+     - 364
+
+Every case run at the fast corners lies beyond the model card's fitted Vce, and
+so does +6 dBm into 50 ohm at ss_hot (2.01 V). The largest device current, 10.61 mA
+(31.8 mA a side), came at +6 dBm into 16.7 ohm at ff_hot, which leaves 12% to
+the collector tab's limit. Base currents reverse at 0 dBm at ff_cold from 45 to
+135 degrees, and at +6 dBm at ff_hot down to -33.2 uA into 30 + j40 ohm, while
+at ss_hot every base current stays above 27 uA. At 0 dBm into 50 ohm at ss_hot
+the bench gives 12.81 dBm, the power bench's figure for the same corner, which
+cross-checks the delivered power read from the load's voltage and current.
+
+In CI the rows add 27 runs of 3 to 7 CPU minutes each, about two CPU hours in
+all, or roughly 15 minutes on 8 cores.

@@ -102,6 +102,7 @@ def test_table_marks_failures_misses_and_extrapolation():
     assert "     - 30.0 + j40.0" in page and "     - 50.0 + j0.0" in page
     assert "``make ruggedness`` on commit abc1234" in page
     assert page.count("   * - ") == 4
+    assert "   * - vswr\n     - 0\n" in page and "   * - overdrive\n     - +6\n" in page
 
 
 def test_a_case_that_fails_is_a_row_and_fails_the_sweep(tmp_path, monkeypatch):
