@@ -8,7 +8,7 @@ export FLOW_HOME ?= /opt/orfs/flow
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TT_BENCHES := sp power sleep wake model rtl flow
 
-.PHONY: all packages rtl model layout typical test pytest signoff tables stability schematic datasheet crossings clean
+.PHONY: all packages rtl model layout typical test pytest signoff tables stability schematic datasheet crossings ruggedness clean
 
 all: packages rtl model layout typical
 
@@ -77,3 +77,7 @@ datasheet: packages rtl model layout
 
 crossings: packages layout
 	$(PYTHON) -m bilkora.crossings
+
+# The VSWR and overdrive benches at every corner and load phase, into doc/ruggedness_sweep.rst
+ruggedness: packages layout
+	$(PYTHON) -m bilkora.ruggedness
