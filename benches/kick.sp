@@ -9,8 +9,8 @@ bilkora kicks into each centre tap and between the power units' bases
 
 * supplies, 50 ohm terminations, active steady levels
 vcc vcc 0 dc {vdd}
-* bench reference, proportional to absolute temperature, 2 mA at 27 C
-biref 0 iref i={2m/300.15}*(temper+273.15)
+* bench reference, proportional to absolute temperature, 3 mA at 27 C
+biref 0 iref i={3m/300.15}*(temper+273.15)
 rsource rfin 0 50
 rload rfout 0 50
 vfc fcdrive 0 dc 0

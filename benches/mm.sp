@@ -12,8 +12,8 @@ vsource source 0 dc 0 ac 1
 rsource source rfin 50
 rload rfout 0 50
 vcc vcc 0 dc {vdd}
-* bench reference, proportional to absolute temperature, 2 mA at 27 C
-biref 0 iref i={2m/300.15}*(temper+273.15)
+* bench reference, proportional to absolute temperature, 3 mA at 27 C
+biref 0 iref i={3m/300.15}*(temper+273.15)
 vfc fcdrive 0 dc 0
 rfc fcdrive fc 1k
 vpd pddrive 0 dc 0

@@ -13,6 +13,9 @@ FREQUENCY = 60e9
 PERIODS = 20
 # Must equal the current of irep in benches/power.sp.
 REPLICA_CURRENT = 20e-6
+# The reference's power is charged to a 1.2 V bias supply at every corner, not to vcc.
+BIAS_SUPPLY = 1.2
+REFERENCE = "i(vreference)"
 
 UNITS = {"pua": "a", "pub": "b"}
 
@@ -24,8 +27,8 @@ FEEDS = {"pre": "xinter", "drv": "xsplit"}
 # operating point (signoff sim, tt, power unit extracted, netlist of this revision). They
 # follow the netlist, so take them again whenever a stage's bias or size changes.
 NOMINAL_MA = {
-    "pua_p": 12.376, "pua_n": 12.376, "pub_p": 12.376, "pub_n": 12.376,
-    "pre_p": 2.954, "pre_n": 2.954, "drv_p": 6.309, "drv_n": 6.309,
+    "pua_p": 12.485, "pua_n": 12.485, "pub_p": 12.485, "pub_n": 12.485,
+    "pre_p": 2.980, "pre_n": 2.980, "drv_p": 6.365, "drv_n": 6.365,
 }
 NOMINAL_KELVIN = 300.15
 
@@ -117,6 +120,14 @@ def supply_power(table, start, stop):
     return mean(time, -column(table, "i(vcc)") * column(table, "v(vcc)"), start, stop)
 
 
+def reference_current(table, start, stop):
+    """Mean current of the bench reference into iref, read in its series source."""
+    current = mean(column(table, "time"), column(table, REFERENCE), start, stop)
+    if current <= 0:
+        raise MeasureError(f"the bench reference reads {current:g} A, so it is off or reversed")
+    return current
+
+
 def sides():
     """Figure stem and feed-winding current of each of the eight sides."""
     found = {}
@@ -173,6 +184,8 @@ def power_figures(table, operating, temperature):
     figures["pout_dbm"] = dbm(late)
     figures["settle_db"] = dbm(late) - dbm(early)
     figures["prf_mw"] = supply_power(table, middle, end) * 1e3
+    figures["iref_ma"] = reference_current(table, middle, end) * 1e3
+    figures["ptotal_mw"] = figures["prf_mw"] + BIAS_SUPPLY * figures["iref_ma"]
 
     # peak collector-emitter voltage, one side of a unit at a time
     peaks = []

@@ -25,9 +25,9 @@ bsource source 0 v={amplitude}*sin(2*pi*frequency*time)*min(time/ramp, 1)
 rsource source rfin 50
 rload rfout 0 50
 
-* supply, and the bench reference proportional to absolute temperature (2 mA at 27 C)
+* supply, and the bench reference proportional to absolute temperature (3 mA at 27 C)
 vcc vcc 0 {vdd}
-biref 0 iref i={2m/300.15}*(temper+273.15)
+biref 0 iref i={3m/300.15}*(temper+273.15)
 
 * sequencer outputs at their steady levels (fraction of vlogic), through a driver's resistance
 vfc fc_drive 0 {fc_level*vlogic}

@@ -12,8 +12,8 @@ bilkora power unit alone: 60 GHz power gain from 25 ohm differential into its sh
 
 vcc vcc 0 dc {vdd}
 
-* bias as in the amplifier, from a 2 mA reference at 27 C proportional to absolute temperature
-biref 0 iref i={2m/300.15}*(temper+273.15)
+* bias as in the amplifier, from a 3 mA reference at 27 C proportional to absolute temperature
+biref 0 iref i={3m/300.15}*(temper+273.15)
 vfc fcdrive 0 dc 0
 rfc fcdrive fc 1k
 vpd pddrive 0 dc 0

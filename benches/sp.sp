@@ -11,8 +11,8 @@ bilkora small-signal S-parameters, 1 to 120 GHz
 vin rfin 0 dc 0 ac 1 portnum 1 z0 50
 vout rfout 0 dc 0 ac 0 portnum 2 z0 50
 vcc vcc 0 dc {vdd}
-* bench reference, proportional to absolute temperature, 2 mA at 27 C
-biref 0 iref i={2m/300.15}*(temper+273.15)
+* bench reference, proportional to absolute temperature, 3 mA at 27 C
+biref 0 iref i={3m/300.15}*(temper+273.15)
 
 * sequencer's steady levels while active
 vfc fcdrive 0 dc 0

@@ -26,7 +26,7 @@ vclk clkdrive 0 pulse(0 {vlogic} 2.475n 50p 50p 2.45n 5n)
 rclk clkdrive clk 50
 cclk clk 0 5f
 
-* enable, and the bench reference (proportional to absolute temperature, 2 mA at
+* enable, and the bench reference (proportional to absolute temperature, 3 mA at
 * 27 C) that follows it
 ven endrive 0 pwl(0 0 {ten1-25p} 0 {ten1+25p} {vlogic} {toff-25p} {vlogic} {toff+25p} 0
 + {ten2-25p} 0 {ten2+25p} {vlogic})
@@ -34,7 +34,7 @@ ren endrive en 50
 cen en 0 5f
 virefon irefon 0 pwl(0 0 {ten1-100p} 0 {ten1+100p} 1 {toff-100p} 1 {toff+100p} 0
 + {ten2-100p} 0 {ten2+100p} 1)
-biref 0 iref i={2m/300.15}*(temper+273.15)*v(irefon)
+biref 0 iref i={3m/300.15}*(temper+273.15)*v(irefon)
 riref iref 0 1meg
 ciref iref 0 50f
 

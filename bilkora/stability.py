@@ -25,7 +25,7 @@ COMMON = """
 .include {netlist}/bilkora_core.spice
 .param vlogic=1.2
 vcc vcc 0 dc {{vdd}}
-biref 0 iref i={{2m/300.15}}*(temper+273.15)
+biref 0 iref i={{3m/300.15}}*(temper+273.15)
 vfc fcdrive 0 dc 0
 rfc fcdrive fc 1k
 vpd pddrive 0 dc 0

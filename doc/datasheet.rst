@@ -6,7 +6,7 @@ single-ended input is split by an input balun and amplified by three
 degenerated differential common-emitter stages of npn13G2: a pre-driver, a
 driver and two power units in parallel. A two-way parallel combining balun sums
 the power units into a single-ended 50 ohm output. A single-Vbe mirror, fed
-from the bench with a reference proportional to absolute temperature (2 mA at
+from the bench with a reference proportional to absolute temperature (3 mA at
 27 C), biases every base through the centre taps of the windings, and a
 SystemVerilog sequencer fast-charges it on the enable edge.
 
@@ -47,7 +47,7 @@ Ports
      - input
      - RF
      - reference current from the bench, proportional to absolute temperature:
-       2 mA at 27 C (1.69 mA at -20 C, 2.39 mA at 85 C), off in sleep
+       3 mA at 27 C (2.53 mA at -20 C, 3.58 mA at 85 C), off in sleep
    * - vlogic
      - supply
      - logic
@@ -84,7 +84,7 @@ Operating conditions
    * - Temperature
      - -20 to 85 C
    * - Reference iref
-     - 2 mA at 27 C, proportional to absolute temperature
+     - 3 mA at 27 C, proportional to absolute temperature
    * - Clock clk
      - 200 MHz
    * - Source and load
@@ -95,7 +95,10 @@ Results, extracted power unit
 
 These are from ``signoff run`` in CI on a clean clone of commit a9c1c87, at
 the five corners (tt at 1.2 V and 27 C, ss at 1.14 V and ff at 1.26 V, each at
--20 and 85 C). The README has the full table.
+-20 and 85 C). The README has the full table. That run had the earlier reference, one
+device at 2 mA. The rows that the present reference of three devices at 3 mA
+moves were run again with ``signoff sim`` and are in Bias, wake-up and sleep,
+section Mismatch and supply power.
 
 .. list-table::
    :header-rows: 1

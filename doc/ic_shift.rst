@@ -1,11 +1,11 @@
 DC current under drive
 ======================
 
-Every RF stage of Bilkora has a stiff base bias. The reference diode holds vb
-at 13 ohm, the ballasts are bypassed at RF, and the emitter coils are shorts at
-DC. The project row ``ic_shift`` of the power bench asks that the DC collector
-current of every side move by at most 25% between the undriven operating point
-and 0 dBm in. This page works out what a stiff-Vbe stage does, and why the row
+Every RF stage of Bilkora has a stiff base bias. The reference diodes hold vb
+at about 9 ohm, the ballasts are bypassed at RF, and the emitter coils are
+shorts at DC. The project row ``ic_shift`` of the power bench asks that the DC
+collector current of every side move by at most 25% between the undriven
+operating point and 0 dBm in. This page works out what a stiff-Vbe stage does, and why the row
 is at odds with a power unit that delivers its load-line swing.
 
 Rectification in an exponential junction

@@ -288,7 +288,7 @@ writes the extracted netlist in seconds while iterating.
 
 The bench ``benches/pu_unit.sp`` drives one unit from a 1 V differential
 source behind 25 ohm at 60 GHz. The bases are biased as in the amplifier,
-from a 2 mA reference proportional to absolute temperature into a copy of
+from a 3 mA reference proportional to absolute temperature into a copy of
 ``bias``, through the same 5 ohm rsil feed and ideal chokes. The collectors
 drive the balun itself (``netlist/balun.spice``, with its own ``lbus`` and
 ``rbus``) on its 50 ohm load. The second primary draws copies of this unit's

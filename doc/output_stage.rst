@@ -218,8 +218,10 @@ Benches
 ``benches/power.sp`` runs the whole amplifier at 0 dBm available from 50 ohm
 and ``benches/pae.sp`` at -10, -4, 0, 3 and 6 dBm. Both hold fc and pd low
 through 200 ohm, feed iref from the bench reference proportional to absolute
-temperature (2 mA at 27 C), and write their waveforms for
-``benches/output_post.py``, which prints the figures.
+temperature (3 mA at 27 C), and write their waveforms for
+``benches/output_post.py``, which prints the figures. The power bench also
+reads the reference's current in a 0 V source, for the row that counts the
+reference's power with the RF supply's.
 
 The power bench runs 8 ns from the operating point and keeps only the last
 0.8 ns. Over the first 2 ns the output still rose by 0.01 dB every 20 periods

@@ -187,7 +187,7 @@ limit of 0.1. The base modes die out far faster than the centre-tap modes.
 Mirror row
 ----------
 
-The bench reference is proportional to absolute temperature, 2 mA at 27 C, and
+The bench reference is proportional to absolute temperature, 3 mA at 27 C, and
 every stage is a single-Vbe copy of it. The project row ``mirror`` holds each
 side's undriven DC collector current at every corner within 10% of its tt value
 scaled by the same law, I_tt (T + 273.15) / 300.15. ``benches/output_post.py``
@@ -195,10 +195,11 @@ reads the currents from the power bench's operating point (``power_op.txt``)
 and the temperature from ``SIGNOFF_TEMP``, and prints the worst deviation of the
 eight sides (both sides of the two power units, the driver and the pre-driver)
 as ``mirror_pct``. Because benches share no results, the tt currents are
-constants in the post script. They came from the power bench at tt on commit
-13a2a72 (12.08 mA a power-unit side, 8.244 mA a driver side, 2.648 mA a
-pre-driver side) and must be taken again whenever a stage's bias or size
-changes.
+constants in the post script. They were first taken from the power bench at
+tt on commit 13a2a72 (12.08 mA a power-unit side, 8.244 mA a driver side,
+2.648 mA a pre-driver side). The present ones are from the netlist with the
+reference of three devices (12.485, 6.365 and 2.980 mA), and they must be
+taken again whenever a stage's bias or size changes.
 
 .. list-table:: ``mirror_pct`` (power bench at each corner, schematic, ``--samples 0``)
    :header-rows: 1

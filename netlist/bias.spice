@@ -2,17 +2,21 @@
 .subckt bias iref fc pd vcc vb gnd
 
 * reference
-* Nx=2 at 2 mA runs 1 mA an emitter, the RF devices' own density (doc/margin.rst), and its 1/gm of
-* about 13 ohm is the base impedance
-xqref iref bref eref gnd npn13G2 Nx=2
-* 750 ohm: the power unit's 80 ohm ballast and 5 ohm feed scaled from a side's 12 emitters to two
-* (about 190 ohm), plus beta compensation that lifts vb by the reference's own base current
-xrbref iref bref gnd rppd w=2e-6 l=5.5e-6 b=0
-* 1.1 ohm: DC resistance of the power unit's 24 pH emitter coil (0.19 ohm) scaled from 12 emitters to 2
-xreref eref gnd Rparasitic R=1.1
+* Three Nx=1 at 1 mA each run the RF devices' own density, and their 1/gm of about 9 ohm is the
+* base impedance. The kit draws the area mismatch once an instance whatever its Nx, so
+* they are separate instances, which average it to 5.8% (one instance spreads 10%).
+xqref1 iref bref eref gnd npn13G2 Nx=1
+xqref2 iref bref eref gnd npn13G2 Nx=1
+xqref3 iref bref eref gnd npn13G2 Nx=1
+* 242 ohm: the power unit's 80 ohm ballast and 5 ohm feed scaled from a side's 12 emitters to three
+* (about 127 ohm), plus beta compensation that lifts vb by the reference's own base current, sized
+* to keep the undriven currents at tt and ss_hot where the networks were fitted
+xrbref iref bref gnd rppd w=2e-6 l=1.6e-6 b=0
+* 0.73 ohm: DC resistance of the power unit's emitter coil (about 0.18 ohm) scaled from 12 emitters to 3
+xreref eref gnd Rparasitic R=0.73
 * route from the iref pin, wire estimate
 xrroute iref vb Rparasitic R=0.5
-* 1.35 pF keeps vb low-impedance where the reference's 13 ohm rises, yet charges in 0.2 ns
+* 1.35 pF keeps vb low-impedance where the reference's 9 ohm rises, yet charges in 0.2 ns
 xcvb vb gnd cap_cmim w=30e-6 l=30e-6
 
 * gate inverter
@@ -21,7 +25,8 @@ xmpi fcb fc vcc vcc sg13_lv_pmos w=1e-6 l=0.13e-6 ng=1 as=0.34e-12 ad=0.34e-12 p
 xmni fcb fc gnd gnd sg13_lv_nmos w=0.5e-6 l=0.13e-6 ng=1 as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6
 
 * replica comparator
-* Nx=1 against the reference's 4 and fed 20 to 40 uA, so it trips 60 to 110 mV under the final vb at every corner
+* one emitter fed 20 to 40 uA against the reference's 1 mA an emitter, so it trips 60 to 110 mV under
+* the final vb at every corner
 xqs sense vb es gnd npn13G2 Nx=1
 * 1 um by 1 um sets the feed
 xmpt sense fcb vcc vcc sg13_lv_pmos w=1e-6 l=1e-6 ng=1 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
@@ -40,12 +45,12 @@ xmph gate sense vcc vcc sg13_lv_pmos w=8e-6 l=0.13e-6 ng=2 as=2.72e-12 ad=1.52e-
 xmpf gate fc vcc vcc sg13_lv_pmos w=2e-6 l=0.13e-6 ng=1 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6
 
 * charge source
-* 30 um source up to 3 mA, which with the reference's 2 mA charges vb in under 1 ns; l of 0.2 um leaks
+* 30 um source up to 3 mA, which with the reference's 3 mA charges vb in under 1 ns; l of 0.2 um leaks
 * a quarter of a 0.13 um device (22 nA at ff_hot)
 xmcharge vb gate vcc vcc sg13_lv_pmos w=30e-6 l=0.2e-6 ng=4 as=7.95e-12 ad=5.7e-12 ps=47.12e-6 pd=31.52e-6
 
 * power-down
-* 2 um discharge vb in a few ns on entering sleep; in wake it leaks 7 nA at ff_hot against the 2 mA reference
+* 2 um discharge vb in a few ns on entering sleep; in wake it leaks 7 nA at ff_hot against the 3 mA reference
 xmpd vb pd gnd gnd sg13_lv_nmos w=2e-6 l=0.13e-6 ng=1 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6
 
 * wire estimates

@@ -13,12 +13,13 @@ spec.loader.exec_module(post)
 F = post.FREQUENCY
 
 
-def synthetic(amplitude=1.0, supply_current=0.05, vdd=1.2, end=2e-9, step=0.25e-12):
+def synthetic(amplitude=1.0, supply_current=0.05, vdd=1.2, end=2e-9, step=0.25e-12, reference=2e-3):
     """A table with every column the power bench writes, at known values."""
     time = np.arange(0, end + step / 2, step)
     table = {"time": time, "v(rfout)": amplitude * np.sin(2 * np.pi * F * time),
              "v(vcc)": np.full_like(time, vdd), "i(vcc)": np.full_like(time, -supply_current),
-             "v(rep)": np.full_like(time, 80.0 * post.REPLICA_CURRENT)}
+             "v(rep)": np.full_like(time, 80.0 * post.REPLICA_CURRENT),
+             post.REFERENCE: np.full_like(time, reference)}
     for unit, port in post.UNITS.items():
         for side in "pn":
             table[f"v(xcore.o{port}{side})"] = 1.2 + 0.5 * np.sin(2 * np.pi * F * time)
@@ -94,6 +95,35 @@ def test_window_of_broken_periods_fails(periods):
 def test_supply_power_sign_and_size():
     figures = figures_of(synthetic(supply_current=0.05, vdd=1.2))
     assert figures["prf_mw"] == pytest.approx(60.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("vdd, reference, total", [(1.2, 2e-3, 62.4), (1.2, 4e-3, 64.8), (1.26, 2e-3, 65.4)])
+def test_total_power_counts_the_reference_from_the_bias_supply(vdd, reference, total):
+    # 50 mA from the RF supply, and the reference's 2 or 4 mA from 1.2 V whatever vcc is
+    figures = figures_of(synthetic(supply_current=0.05, vdd=vdd, reference=reference))
+    assert figures["iref_ma"] == pytest.approx(reference * 1e3, rel=1e-6)
+    assert figures["ptotal_mw"] == pytest.approx(total, rel=1e-6)
+
+
+def test_total_power_is_taken_over_the_last_window():
+    table = synthetic(supply_current=0.05)
+    time = table["time"]
+    middle = time[-1] - post.PERIODS / F
+    table[post.REFERENCE] = np.where(time >= middle, 3e-3, 1e-3)
+    assert figures_of(table)["ptotal_mw"] == pytest.approx(63.6, rel=1e-3)
+
+
+@pytest.mark.parametrize("reference", [-2e-3, 0.0])
+def test_reference_off_or_reversed_fails(reference):
+    with pytest.raises(post.MeasureError):
+        figures_of(synthetic(reference=reference))
+
+
+def test_missing_reference_current_fails():
+    table = synthetic()
+    del table[post.REFERENCE]
+    with pytest.raises(post.MeasureError):
+        figures_of(table)
 
 
 def test_settling_compares_the_last_two_windows():

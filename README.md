@@ -1,20 +1,20 @@
 # Bilkora
 
-Bilkora is a 60 GHz power amplifier hard macro on IHP SG13G2, the output stage of a short-range burst-mode transmitter between accelerator modules. It takes 0 dBm from a 50 ohm single-ended input and delivers at least 10 dBm into 50 ohm through three degenerated differential common-emitter stages of npn13G2 and a two-way parallel combining balun. A single-Vbe mirror biases every stage from a bench reference proportional to absolute temperature (2 mA at 27 C), and a SystemVerilog sequencer fast-charges the bias on the enable edge, so the amplifier sleeps below 1 uA between bursts and wakes in a few nanoseconds. The two power units are drawn (layout/pu.py) and every bench simulates them extracted. A Verilog-A envelope model (model/bilkora_pa.va), fitted to the transistors at each corner, covers gain, compression, supply current and wake-up for system simulation.
+Bilkora is a 60 GHz power amplifier hard macro on IHP SG13G2, the output stage of a short-range burst-mode transmitter between accelerator modules. It takes 0 dBm from a 50 ohm single-ended input and delivers at least 10 dBm into 50 ohm through three degenerated differential common-emitter stages of npn13G2 and a two-way parallel combining balun. A single-Vbe mirror biases every stage from a bench reference proportional to absolute temperature (3 mA at 27 C), and a SystemVerilog sequencer fast-charges the bias on the enable edge, so the amplifier sleeps below 1 uA between bursts and wakes in a few nanoseconds. The two power units are drawn (layout/pu.py) and every bench simulates them extracted. A Verilog-A envelope model (model/bilkora_pa.va), fitted to the transistors at each corner, covers gain, compression, supply current and wake-up for system simulation.
 
 ```
                 vcc            vcc              vcc                  vcc
                  |ct            |ct              |ct                  |ct
 rfin -[inbalun]=[pre]=[interstage]=[driver]=[splitter]=+=[pu a]=+=[balun]- rfout
           |ct            |ct                 |ct  |ct   \=[pu b]=/
-          +------ vb ----+---------- vb -----+----+-- [bias] <- iref (bench, 2 mA at 27 C, PTAT)
+          +------ vb ----+---------- vb -----+----+-- [bias] <- iref (bench, 3 mA at 27 C, PTAT)
                                                     fc |  | pd
          en, clk, count[3:0] -> [sequencer] -> ready          (vlogic domain)
 ```
 
 ## Results
 
-The tables are the ones printed by `signoff run` in `.ci/run` on a clean clone of commit a9c1c87 (2026-12-22). CI took 9 min 31 s of wall time on 8 cores, with 216 pytest tests passed. Every transistor row was simulated with the drawn power unit extracted (capacitance only, with the drawn wiring's inductance and resistance folded into the lumped parts outside the core, doc/layout.rst) and every other block as its schematic. The model rows compare the envelope model, fitted in the same bench at each corner, with that amplifier. The sequencer's rows come from its RTL in Icarus and from the kit's stock OpenROAD flow (routed netlist, slow and fast corners). signoff/bilkora.toml ended SIGNOFF OPEN, with everything that failed on signoff/pending, and signoff/pu.toml ended SIGNOFF PASS. Rows marked stretch gate nothing.
+The tables are the ones printed by `signoff run` in `.ci/run` on a clean clone of commit a9c1c87 (2026-12-22). CI took 9 min 31 s of wall time on 8 cores, with 216 pytest tests passed. Every transistor row was simulated with the drawn power unit extracted (capacitance only, with the drawn wiring's inductance and resistance folded into the lumped parts outside the core, doc/layout.rst) and every other block as its schematic. The model rows compare the envelope model, fitted in the same bench at each corner, with that amplifier. The sequencer's rows come from its RTL in Icarus and from the kit's stock OpenROAD flow (routed netlist, slow and fast corners). signoff/bilkora.toml ended SIGNOFF OPEN, with everything that failed on signoff/pending, and signoff/pu.toml ended SIGNOFF PASS. Rows marked stretch gate nothing. That run had the earlier bias reference, one device at 2 mA. The reference is now three devices at 3 mA, which brings every mismatch sample of the supply power under 120 mW, and the rows it moves were run again with `signoff sim` (Bias, wake-up and sleep, section Mismatch and supply power), not yet by CI.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
