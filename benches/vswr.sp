@@ -37,9 +37,9 @@ lload rfout load_l {max(reactance, 0)/omega + 1f}
 cload load_l load_c {1/(omega*max(-reactance, 1m))}
 rload load_c 0 {resistance}
 
-* supply, and the bench reference proportional to absolute temperature (2 mA at 27 C)
+* supply, and the bench reference proportional to absolute temperature (3 mA at 27 C)
 vcc vcc 0 {vdd}
-biref 0 iref i={2m/300.15}*(temper+273.15)
+biref 0 iref i={3m/300.15}*(temper+273.15)
 
 * sequencer outputs at their steady levels (fraction of vlogic), through a driver's resistance
 vfc fc_drive 0 {fc_level*vlogic}
