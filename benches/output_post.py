@@ -11,6 +11,8 @@ import numpy as np
 
 FREQUENCY = 60e9
 PERIODS = 20
+# Vce range of the output fit of the npn13G2 model card, SPICE-Parameter HBT-Transistor (nom.)
+FITTED_VCE = (0.4, 2.0)
 # Must equal the current of irep in benches/power.sp.
 REPLICA_CURRENT = 20e-6
 # The reference's power is charged to a 1.2 V bias supply at every corner, not to vcc.
@@ -194,6 +196,7 @@ def power_figures(table, operating, temperature):
             vce = column(table, f"v(xcore.o{port}{side})") - column(table, f"v(xcore.e{port}{side})")
             peaks.append(peak(time, vce, middle, end))
     figures["vce_peak_v"] = max(peaks)
+    figures["beyond_fit"] = float(max(peaks) > FITTED_VCE[1])
 
     # collector currents, driven against undriven
     shifts = []

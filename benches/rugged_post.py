@@ -16,8 +16,7 @@ PERIODS = output.PERIODS
 
 # Rth Cth of the npn13G2's self-heating, the least spacing of the two settling windows
 THERMAL_SPACING = 5.5e-9
-# Vce range of the model card's output fit
-FITTED_VCE = (0.4, 2.0)
+FITTED_VCE = output.FITTED_VCE
 # A side's three device currents must add up to its feed winding's DC current.
 KIRCHHOFF_TOLERANCE = 0.01
 

@@ -186,3 +186,83 @@ every fix, and no requirement was eased.
 This round also found sound the sequencer's listed sequences and reset test
 against the first cut's RTL, the flow at a 5 ns clock, and the CPU time of the
 longest run with one-emitter cells in the power unit.
+
+Third round: ruggedness, the whole active core drawn, and the four-way version
+------------------------------------------------------------------------------
+
+The built amplifier was read again with two probes of the extracted amplifier
+beside it (3:1 loads at eight phases and 30 ns runs of the power bench), and a
+reviewer who had no part in the plan worked cases from the kit's model cards.
+Findings 24, 25 and 28 also reach into the drawn bias block and the four-way
+version, which are later work, so their last column says what is covered now
+and what is not.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - No breakdown to measure: the npn13G2 card has weak avalanche only, so
+       a BVcbo deck never crosses a threshold, and peaks of 2.76 and 3.49 V
+       Vce lie beyond the card's fitted 0.4 to 2.0 V.
+     - serious
+     - peak Vcb held to the card's vbc_max of 5.1 V, and every case above
+       Vce 2.0 V marked as beyond the fitted range
+     - project rows vswr_vcb and overdrive_vcb at ss_hot, ff_hot and ff_cold
+       in CI; rows vswr_beyond_fit, overdrive_beyond_fit and vce_beyond_fit;
+       ``make ruggedness`` at the five corners (``doc/ruggedness.rst``)
+   * - A 2 mV target on vb misreads the loop: 12 power-unit groups, about
+       27 ohm at vb, and a side's current rises mostly by rectification.
+     - serious
+     - no vb target; each group's base-node shift is reported and the
+       device's limits are held instead
+     - project rows vswr_device_current and overdrive_device_current (the
+       collector tab's 12 mA, ``doc/layout.rst``) and the peak Vcb rows;
+       measured rows vswr_base_shift and overdrive_base_shift
+   * - A shunt clamp referenced to a replica cannot hold a few millivolts,
+       because a replica and the reference differ by about 3.7 mV (sigma).
+     - serious
+     - no replica-referenced clamp; the changed reference was run over the
+       ten mismatch samples
+     - rows active_mismatch, pout_mismatch and wake_mismatch over ten samples
+       at tt; the replica's own spread against its trip margin in
+       ``doc/bias.rst``
+   * - The reference's 1.1 ohm emitter resistor is an Rparasitic, which
+       extracts as 0 ohm once the bias block is drawn, and the mirror row
+       would fail.
+     - serious
+     - the resistor becomes a kit rsil in the netlist and the layout when the
+       bias block is drawn
+     - not covered yet: the bias block is still a schematic, and its
+       emitter resistor (now 0.73 ohm for three devices) is still an
+       Rparasitic. The mirror row holds it at every corner on the schematic
+   * - A larger reference averages nothing, because the kit draws the same
+       10% area sigma on each instance whatever its Nx.
+     - moderate
+     - the reference is three Nx = 1 instances at 1 mA each (3 mA from the
+       bench), and the RF-supply power plus the reference's power from 1.2 V
+       is held within 120 mW at tt
+     - rows active_mismatch (every sample at most 120 mW) and
+       active_reference; the four-way's power over its samples is not built
+       yet
+   * - CI time: eight phases, two drive levels and five corners add about
+       11 minutes on 8 cores.
+     - moderate
+     - ruggedness in CI at ss_hot, ff_hot and ff_cold on the four phases that
+       bind in the full sweep; the full sweep is ``make ruggedness``
+     - the CI wall time in the README with each run
+   * - Two 0.33 ns windows at 8 ns cannot see the 5.5 ns thermal loop.
+     - moderate
+     - checked for the 50 ohm bench (a 30 ns run moves it by at most
+       0.005 dB); the ruggedness cases judge settling on the output, vb and
+       the least base current with windows 5.5 ns apart
+     - project rows vswr_settled, vswr_settled_vb, vswr_settled_base and
+       their overdrive twins
+   * - A four-way with one bench reference a chain can lose one chain's
+       bias alone and still raise READY.
+     - moderate
+     - one bench reference into two bias blocks with iref and vb joined
+     - not covered yet: the four-way version is not built

@@ -141,6 +141,7 @@ def test_vce_peak_takes_the_largest_side(order):
     table["v(xcore.oap)"] = 1.2 + (order[0] - 1.2) * np.sin(2 * np.pi * F * time)
     table["v(xcore.obn)"] = 1.2 + (order[1] - 1.2) * np.sin(2 * np.pi * F * time)
     assert figures_of(table)["vce_peak_v"] == pytest.approx(2.1, abs=1e-3)
+    assert figures_of(table)["beyond_fit"] == 1
 
 
 def test_vce_is_taken_against_the_emitter():
@@ -150,6 +151,7 @@ def test_vce_is_taken_against_the_emitter():
     table["v(xcore.ebp)"] = np.full_like(table["time"], 0.1)
     table["v(xcore.ebn)"] = np.full_like(table["time"], 0.1)
     assert figures_of(table)["vce_peak_v"] == pytest.approx(1.6, abs=1e-3)
+    assert figures_of(table)["beyond_fit"] == 0
 
 
 @pytest.mark.parametrize("first, second", [("pua_p", "drv_n"), ("drv_n", "pua_p")])

@@ -69,12 +69,12 @@ All four planted faults were caught in that run: a wrong phase of fc on the bias
 
 ## Set-up and use
 
-Two commands do everything on a fresh machine with the tools below:
+Two commands do everything on a fresh machine with the tools below. Both install the Python packages of requirements.txt when one of them does not import, and both take the tools' places from `$PDK_ROOT`, `$PYTHON_EXE` and `$FLOW_HOME`, or the same defaults as `.ci/run` (/opt/pdk, /opt/eda/bin/python3, /opt/orfs/flow).
 
 | Command | What it does |
 |---|---|
 | `make` | compiles the sequencer and the envelope model, draws the power unit, then runs at the typical corner the amplifier's sp, power, sleep and wake benches, the model's fit, the sequencer's testbench and its flow, and prints their figures |
-| `make test` | what CI runs (`.ci/run` installs the Python packages first): pytest, then `signoff run` on each configuration in signoff/ |
+| `make test` | what CI runs: pytest, then `signoff run` on each configuration in signoff/ |
 
 The project needs these tools of the machine image, which no registry serves:
 
@@ -113,9 +113,9 @@ Other targets:
 | flow/ | the sequencer's OpenROAD flow script, constraints and settings |
 | model/ | the Verilog-A envelope model |
 | benches/ | ngspice decks and their post scripts |
-| bilkora/ | condensation and stability routine, combining efficiency, the envelope model's fit, tables, datasheet, crossings |
+| bilkora/ | condensation and stability routine, combining efficiency, the envelope model's fit, tables, datasheet, crossings, ruggedness sweep |
 | signoff/ | the two configurations, the locked limits and the pending list |
 | doc/ | datasheet, design notes, design review, failure notes |
 | tests/ | pytest, with tests/cases/ for inputs written here and tests/faults/ for the planted faults |
 
-Every part of the specification is built. Every row that is not met is listed in signoff/pending with its reason and best figure, and `.ci/run` prints that list. The one binding or project row open is ic_shift (doc/ic_shift.rst).
+Every part of the specification is built. Every row that is not met is listed in signoff/pending with its reason and best figure, and `.ci/run` prints that list. The one binding or project row open is ic_shift, missed after three recorded attempts, which the row names as out of reach (doc/ic_shift.rst).
