@@ -96,18 +96,29 @@ def cpu_seconds(log):
     return float(found[-1]) if found else None
 
 
-def run(case):
-    """Figures of one case, or the reason that it gave none."""
+def run(case, simulate=True):
+    """Figures of one case, or the reason that it gave none. Without simulate, the case's folder
+    from an earlier sweep is measured again."""
     bench, corner, phase = case
     place = folder(case)
     try:
-        log = spice.run(deck(bench, corner, phase), place, bench)
+        if simulate:
+            log = spice.run(deck(bench, corner, phase), place, bench)
+        else:
+            log_file = place / f"{bench}.log"
+            if not log_file.is_file():
+                raise OSError(f"{log_file} is missing, so the case was never run")
+            log = log_file.read_text()
         figures = post().rugged_figures(*post().read(place))
     except (spice.SimulationError, post().MeasureError, subprocess.TimeoutExpired, OSError) as error:
         return case, {}, str(error)
     figures["load"] = simulated_load(log)
     figures["cpu_s"] = cpu_seconds(log)
     return case, figures, ""
+
+
+def remeasure(case):
+    return run(case, simulate=False)
 
 
 def limits(configuration=CONFIGURATION):
@@ -138,23 +149,73 @@ def impedance(value):
     return f"{value.real:.1f} {'-' if reactance < 0 else '+'} j{abs(reactance):.1f}"
 
 
+# worst over the phases of a bench and corner: figure, heading, format, whether the least is worst
+WORST = (
+    ("ib_min_ua", "Least base current (uA)", "{:.1f}", True),
+    ("base_shift_mv", "Largest base shift (mV)", "{:.1f}", False),
+    ("vce_peak_v", "Peak Vce (V)", "{:.2f}", False),
+    ("vcb_peak_v", "Peak Vcb (V)", "{:.2f}", False),
+    ("ic_max_ma", "Largest device current (mA)", "{:.2f}", False),
+    ("prf_mw", "Most RF supply (mW)", "{:.1f}", False),
+    ("pout_dbm", "Least output (dBm)", "{:.2f}", True),
+)
+
+
+def phase_name(phase):
+    return "50 ohm" if phase < 0 else f"{phase:g}"
+
+
+def summary(results, bounds):
+    """Rows of the worst case of each bench and corner over its phases, with the phase in parentheses."""
+    grouped = {}
+    for case, figures, error in results:
+        grouped.setdefault(case[:2], []).append((case[2], figures, error))
+    rows = []
+    for (bench, corner), runs in grouped.items():
+        done = [(phase, figures) for phase, figures, error in runs if not error]
+        cells = [bench, f"{DRIVES[bench]:+d}" if DRIVES[bench] else "0", corner]
+        for name, _, form, least in WORST:
+            if not done:
+                cells.append("")
+                continue
+            pick = min if least else max
+            phase, figures = pick(done, key=lambda item: item[1][name])
+            cells.append(f"{form.format(figures[name])} ({phase_name(phase)})")
+        failed = len(runs) - len(done)
+        misses = sum(1 for _, figures in done if missed(bench, figures, bounds))
+        words = [f"{len(done)} of {len(runs)} met" if not misses else f"{misses} of {len(runs)} missed"]
+        words += [f"{failed} failed"] * bool(failed)
+        cells.append(", ".join(words))
+        rows.append(cells)
+    return rows
+
+
+def list_table(rows, title=None):
+    lines = [f".. list-table::{' ' + title if title else ''}", "   :header-rows: 1", ""]
+    for cells in rows:
+        lines.append(f"   * - {cells[0]}")
+        lines += [f"     - {cell}" for cell in cells[1:]]
+    return lines
+
+
 def table(results, commit, bounds, command="make ruggedness"):
-    """The sweep as a reStructuredText page."""
+    """The sweep as a reStructuredText fragment, which the datasheet includes in its section Ruggedness."""
     failed = sum(1 for _, _, error in results if error)
     misses = sum(1 for case, figures, error in results if not error and missed(case[0], figures, bounds))
-    lines = ["Ruggedness sweep", "================", "",
+    lines = [".. Written by bilkora/ruggedness.py (make ruggedness); edits here are lost at the next sweep.", "",
              f"``{command}`` on commit {commit}, with the drawn power unit extracted (capacitance only) and "
              f"every other block as its schematic. Of {len(results)} cases, {failed} failed to simulate and "
              f"{misses} missed a project row of the VSWR or overdrive bench. A peak Vce above 2.0 V lies beyond "
              "the fitted range of the model card SPICE-Parameter HBT-Transistor (nom.), so the figures of such "
-             "a case are an extrapolation.", "",
-             ".. list-table::", "   :header-rows: 1", ""]
+             "a case are an extrapolation.", ""]
+    worst = [["Bench", "Drive (dBm)", "Corner", *(title for _, title, _, _ in WORST), "Cases"], *summary(results, bounds)]
+    lines += list_table(worst, "Worst over the load phases, with its phase in degrees") + [""]
     header = ["Bench", "Drive (dBm)", "Corner", "Phase (deg)", "Load (ohm)", *(title for _, title, _ in COLUMNS),
               "CPU (s)", "Status"]
     rows = [header]
     for case, figures, error in results:
         bench, corner, phase = case
-        cells = [bench, f"{DRIVES[bench]:+d}" if DRIVES[bench] else "0", corner, "50 ohm" if phase < 0 else f"{phase:g}",
+        cells = [bench, f"{DRIVES[bench]:+d}" if DRIVES[bench] else "0", corner, phase_name(phase),
                  impedance(figures.get("load") or load(phase))]
         if error:
             cells += [""] * (len(COLUMNS) + 1) + [f"failed: {error}"]
@@ -165,9 +226,7 @@ def table(results, commit, bounds, command="make ruggedness"):
             status = "missed " + ", ".join(names) if names else "met"
             cells.append(status + ", beyond the fit" * bool(figures["beyond_fit"]))
         rows.append(cells)
-    for cells in rows:
-        lines.append(f"   * - {cells[0]}")
-        lines += [f"     - {cell}" for cell in cells[1:]]
+    lines += list_table(rows, "Every case")
     return "\n".join(lines) + "\n"
 
 
@@ -191,6 +250,8 @@ def main(argv=None):
     parser.add_argument("--phases", type=numbers, help=f"phases in degrees with commas, {MATCHED} for 50 ohm "
                         "(default: 0 to 315 by 45, and 50 ohm for overdrive)")
     parser.add_argument("--table", default=str(TABLE), help="the page to write")
+    parser.add_argument("--remeasure", action="store_true",
+                        help="measure the run folders of an earlier sweep again, without simulating")
     argv = sys.argv[1:] if argv is None else argv
     args = parser.parse_args(argv)
     benches = tuple(args.benches.split(","))
@@ -199,10 +260,13 @@ def main(argv=None):
     if unknown := [name for name in benches if name not in DRIVES] + [name for name in corners or () if name not in known]:
         parser.error(f"unknown bench or corner: {', '.join(unknown)}")
 
-    spice.extracted_netlist(NETLIST)
     chosen = cases(benches, corners, args.phases)
-    with ProcessPoolExecutor(args.jobs) as pool:
-        results = list(pool.map(run, chosen))
+    if args.remeasure:
+        results = [remeasure(case) for case in chosen]
+    else:
+        spice.extracted_netlist(NETLIST)
+        with ProcessPoolExecutor(args.jobs) as pool:
+            results = list(pool.map(run, chosen))
     bounds = limits()
     for case, figures, error in results:
         bench, corner, phase = case
@@ -210,7 +274,10 @@ def main(argv=None):
         print(f"{bench} {corner} {'50 ohm' if phase < 0 else f'phase {phase:g}'}: {words}")
 
     command = " ".join(["python3 -m bilkora.ruggedness", *argv]) if argv else "make ruggedness"
-    page = table(results, commit(), bounds, command)
+    revision = commit()
+    if args.remeasure:
+        revision = f"{revision}, measured again from the run folders of an earlier sweep in build/ruggedness"
+    page = table(results, revision, bounds, command)
     with open(args.table, "w") as handle:
         handle.write(page)
     print(f"wrote {args.table}")

@@ -101,7 +101,9 @@ def test_table_marks_failures_misses_and_extrapolation():
     assert "     - missed overdrive_vcb, beyond the fit" in page
     assert "     - 30.0 + j40.0" in page and "     - 50.0 + j0.0" in page
     assert "``make ruggedness`` on commit abc1234" in page
-    assert page.count("   * - ") == 4
+    assert page.startswith(".. Written by bilkora/ruggedness.py")
+    # three summary rows and three cases, each table with its header
+    assert page.count("   * - ") == 8
     assert "   * - vswr\n     - 0\n" in page and "   * - overdrive\n     - +6\n" in page
 
 
@@ -129,3 +131,31 @@ def test_impedance_keeps_no_negative_zero():
 def test_unknown_corner_is_refused():
     with pytest.raises(SystemExit):
         ruggedness.main(["--corners", "tt,slow"])
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_summary_takes_the_worst_phase_either_way(order):
+    bounds = {("vswr", "ic_max_ma"): ("vswr_device_current", None, 12)}
+    runs = [(("vswr", "ff_cold", 45), figures(ib_min_ua=-8.1, ic_max_ma=6.0, pout_dbm=12.4), ""),
+            (("vswr", "ff_cold", 180), figures(ib_min_ua=6.2, ic_max_ma=12.5, pout_dbm=13.7), "")]
+    runs = [runs[order[0]], runs[order[1]]]
+    (row,) = ruggedness.summary(runs, bounds)
+    columns = [name for name, *_ in ruggedness.WORST]
+    assert row[:3] == ["vswr", "0", "ff_cold"]
+    assert row[3 + columns.index("ib_min_ua")] == "-8.1 (45)"
+    assert row[3 + columns.index("ic_max_ma")] == "12.50 (180)"
+    assert row[3 + columns.index("pout_dbm")] == "12.40 (45)"
+    assert row[-1] == "1 of 2 missed"
+
+
+def test_summary_counts_a_failed_case():
+    runs = [(("overdrive", "ff_hot", -1), figures(), ""), (("overdrive", "ff_hot", 90), {}, "timestep too small")]
+    (row,) = ruggedness.summary(runs, {})
+    assert row[3 + [name for name, *_ in ruggedness.WORST].index("ib_min_ua")] == "1.0 (50 ohm)"
+    assert row[-1] == "1 of 2 met, 1 failed"
+
+
+def test_remeasure_of_a_case_never_run_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(ruggedness, "BUILD", tmp_path)
+    case, found, error = ruggedness.remeasure(("vswr", "tt", 90))
+    assert found == {} and "never run" in error
