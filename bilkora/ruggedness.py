@@ -261,6 +261,7 @@ def main(argv=None):
         parser.error(f"unknown bench or corner: {', '.join(unknown)}")
 
     chosen = cases(benches, corners, args.phases)
+    revision = commit()
     if args.remeasure:
         results = [remeasure(case) for case in chosen]
     else:
@@ -274,7 +275,6 @@ def main(argv=None):
         print(f"{bench} {corner} {'50 ohm' if phase < 0 else f'phase {phase:g}'}: {words}")
 
     command = " ".join(["python3 -m bilkora.ruggedness", *argv]) if argv else "make ruggedness"
-    revision = commit()
     if args.remeasure:
         revision = f"{revision}, measured again from the run folders of an earlier sweep in build/ruggedness"
     page = table(results, revision, bounds, command)
