@@ -390,3 +390,35 @@ to spare. ``doc/verification.rst`` has the rest of the figures.
      - 14.43
      - 11.36
      - 1.4e-4
+
+Ruggedness
+----------
+
+The amplifier was also driven into 3:1 loads (gamma of 0.5 at eight phases)
+with 0 dBm in, and with +6 dBm in into the same loads and into 50 ohm, by
+``make ruggedness`` (``benches/vswr.sp`` and ``benches/overdrive.sp``, power
+unit extracted, every other block as its schematic). The runs were started on
+commit 7832106, whose netlists and decks are those of the commit that this
+page describes, and all 85 cases ran. The page below was measured again from
+those runs after the table gained its summary. The design notes are in
+``doc/ruggedness.rst``.
+
+Every case met the project's own rows. The peak collector-base voltage is at
+most 2.65 V against the 5.1 V vbc_max of the model card SPICE-Parameter
+HBT-Transistor (nom.), and the largest DC current of a power-unit device is
+10.95 mA (+6 dBm into 16.7 ohm at ff_cold, 32.8 mA a side) against the 12 mA
+that the collector tab's wiring carries. Every case settled, with drifts of at
+most 0.013 dB in the output, 0.35 mV in vb and 0.57 uA in the least base
+current over 5.5 ns. At the fast corners a power-unit base current reverses
+into the high-impedance loads (down to -10.0 uA at 0 dBm and -32.7 uA at
++6 dBm, both at ff_hot), while at tt and the slow corners every base current
+stays positive. The supply reaches 207 mW and the peak Vce 3.49 V, both at
++6 dBm into 3:1 at ff_cold. 66 of the 85 cases have a peak Vce above the card's
+fitted 2.0 V, so their figures are extrapolations of the model. The least
+output into a 3:1 load with 0 dBm in is 10.49 dBm (ss_hot, 19.2 + j18.1 ohm).
+
+In CI the same rows run at ss_hot, ff_hot and ff_cold on the phases 0, 45, 90
+and 180 degrees, which bind in this sweep, and on 50 ohm for the overdrive
+bench.
+
+.. include:: ruggedness_sweep.rst

@@ -37,8 +37,9 @@ case. Where that run does not yet pass, signoff/pending says so.
    * - Mirror: with 500 uA and a ratio of 24 the bases take 19 to 36% of the
        reference at ss_hot, and the ratio moves 30% from ss_hot to ff_cold.
      - serious
-     - 2 mA reference from the bench, ratio set at ss_hot with self-heating
-       and base currents, scaled coil and ballast resistance in the reference
+     - 2 mA reference from the bench (3 mA since the third round), ratio set
+       at ss_hot with self-heating and base currents, scaled coil and ballast
+       resistance in the reference
      - power bench prints each side's DC collector current at every corner;
        project row ic_shift (driven current within 25% of undriven)
    * - Stability routine: on a bare stage K stays under 1 at 1 to 40 GHz for
@@ -61,8 +62,9 @@ case. Where that run does not yet pass, signoff/pending says so.
        to 1.8 to 2.0 V, under the 2.2 V peak, and avalanche current walks
        the bias up.
      - serious
-     - rppd ballast of 100 ohm or less, 2 mA reference (13 ohm), power bench
-       long enough to settle the bias
+     - rppd ballast of 100 ohm or less, 2 mA reference (13 ohm; 3 mA and
+       about 9 ohm since the third round), power bench long enough to settle
+       the bias
      - power bench prints vce_peak_v and each device's DC base current;
        project row base_current (least base current positive)
    * - Gain flatness: the corners move every tuned resonance by 5 to 9%, so

@@ -200,9 +200,12 @@ Rows
      - measured for the datasheet
 
 The project rows hold at ss_hot, ff_hot and ff_cold, because the fast corners
-drive the power unit hardest and ss_hot has the least gain. They run at four
-phases, 45, 90, 135 and 180 degrees, and the overdrive rows at 50 ohm too.
-Those four phases stand in until the full sweep shows which four bind.
+drive the power unit hardest and ss_hot has the least gain. They run at the four
+phases that bind at those corners in the full sweep, and the overdrive rows at
+50 ohm too: 45 degrees (69 + j65 ohm) gives the peak Vcb and Vce, 90 degrees
+(30 + j40 ohm) the least base current, 180 degrees (16.7 ohm) the largest device
+current and supply power, and 0 degrees (150 ohm) the largest drifts at the
+fast corners.
 
 Sweep
 -----
@@ -217,183 +220,28 @@ the case met the project rows. A case that fails to simulate or to measure
 stays in the table with its reason, and the command then exits non-zero. No
 full sweep has been recorded yet.
 
-First runs
-----------
+Results
+-------
 
-These are the only cases run so far, all on commit bda1a67 with the drawn power
-unit extracted. ``signoff sim`` ran the VSWR bench at ff_cold and the overdrive
-bench at ff_hot on the rows' four phases (and 50 ohm), and ``python3 -m
-bilkora.ruggedness --corners ss_hot --phases 270,-1 --jobs 4`` ran both benches
-at ss_hot. Every project row was met in these runs. The drifts stayed within
-0.015 dB, 0.32 mV and 0.80 uA, the last at 0 dBm into 69 + j65 ohm at ff_cold.
-CPU is ngspice's analysis time on a machine shared with other runs.
+``make ruggedness`` ran once, on commit 7832106 with the reference of three
+devices at 3 mA, and every one of the 85 cases met the project rows. The
+datasheet's section Ruggedness has the whole table with its worst cases, and
+``doc/ruggedness_sweep.rst`` is the page that the sweep writes. A run took 104
+to 411 s of ngspice analysis time with eight runs at once on 8 cores, 5.5 CPU
+hours in all.
 
-.. list-table::
-   :header-rows: 1
+Two figures are worth a note. The largest device current, 10.95 mA at +6 dBm
+into 16.7 ohm at ff_cold, leaves 9% to the collector tab's 12 mA. It comes
+from the rectification that ``doc/ic_shift.rst`` works out, because the low
+load lets the side swing more current at the same voltage. The reversed base
+currents at the fast corners (down to -32.7 uA a group at +6 dBm into
+30 + j40 ohm at ff_hot) are the avalanche current that the high-impedance loads
+draw from the collector swing. They return through the ballasts into vb, and
+the largest group's base node moved by at most 11 mV at the fast corners, so
+the low base impedance holds. At tt and the slow corners every base current
+stays positive.
 
-   * - Bench
-     - Corner
-     - Phase (deg)
-     - Least base current (uA)
-     - Largest base shift (mV)
-     - Peak Vce (V)
-     - Peak Vcb (V)
-     - Largest device current (mA)
-     - RF supply (mW)
-     - Output (dBm)
-     - CPU (s)
-   * - VSWR
-     - ff_cold
-     - 45
-     - -8.1
-     - 3.8
-     - 2.77
-     - 1.92
-     - 5.98
-     - 120.7
-     - 12.42
-     - 183
-   * - VSWR
-     - ff_cold
-     - 90
-     - -7.8
-     - 3.8
-     - 2.74
-     - 1.88
-     - 7.37
-     - 140.9
-     - 12.22
-     - 175
-   * - VSWR
-     - ff_cold
-     - 135
-     - -2.2
-     - 1.5
-     - 2.60
-     - 1.75
-     - 8.58
-     - 158.0
-     - 12.70
-     - 185
-   * - VSWR
-     - ff_cold
-     - 180
-     - 6.2
-     - 1.8
-     - 2.33
-     - 1.52
-     - 9.24
-     - 166.9
-     - 13.73
-     - 193
-   * - VSWR
-     - ss_hot
-     - 270
-     - 32.6
-     - 8.6
-     - 1.61
-     - 0.84
-     - 5.83
-     - 105.0
-     - 11.89
-     - 280
-   * - VSWR
-     - ss_hot
-     - 50 ohm
-     - 27.5
-     - 5.6
-     - 1.85
-     - 1.14
-     - 5.27
-     - 98.8
-     - 12.81
-     - 265
-   * - overdrive
-     - ff_hot
-     - 45
-     - -21.6
-     - 9.0
-     - 3.30
-     - 2.54
-     - 7.46
-     - 161.9
-     - 13.97
-     - 262
-   * - overdrive
-     - ff_hot
-     - 90
-     - -33.2
-     - 14.2
-     - 3.22
-     - 2.45
-     - 9.05
-     - 186.0
-     - 13.75
-     - 235
-   * - overdrive
-     - ff_hot
-     - 135
-     - -14.8
-     - 6.6
-     - 3.00
-     - 2.24
-     - 10.24
-     - 201.2
-     - 14.14
-     - 248
-   * - overdrive
-     - ff_hot
-     - 180
-     - 16.3
-     - 7.2
-     - 2.60
-     - 1.91
-     - 10.61
-     - 202.4
-     - 14.98
-     - 235
-   * - overdrive
-     - ff_hot
-     - 50 ohm
-     - 10.6
-     - 4.6
-     - 2.86
-     - 2.17
-     - 8.24
-     - 169.8
-     - 16.46
-     - 258
-   * - overdrive
-     - ss_hot
-     - 270
-     - 38.8
-     - 24.8
-     - 1.74
-     - 0.94
-     - 6.37
-     - 116.6
-     - 13.18
-     - 396
-   * - overdrive
-     - ss_hot
-     - 50 ohm
-     - 37.4
-     - 22.4
-     - 2.01
-     - 1.37
-     - 5.53
-     - 107.1
-     - 14.12
-     - 364
-
-Every case run at the fast corners lies beyond the model card's fitted Vce, and
-so does +6 dBm into 50 ohm at ss_hot (2.01 V). The largest device current, 10.61 mA
-(31.8 mA a side), came at +6 dBm into 16.7 ohm at ff_hot, which leaves 12% to
-the collector tab's limit. Base currents reverse at 0 dBm at ff_cold from 45 to
-135 degrees, and at +6 dBm at ff_hot down to -33.2 uA into 30 + j40 ohm, while
-at ss_hot every base current stays above 27 uA. At 0 dBm into 50 ohm at ss_hot
-the bench gives 12.81 dBm, the power bench's figure for the same corner, which
-cross-checks the delivered power read from the load's voltage and current.
-
-In CI the rows add 27 runs of 3 to 7 CPU minutes each, about two CPU hours in
-all, or roughly 15 minutes on 8 cores.
+Before the reference was changed, the first runs of the benches (commit
+bda1a67, reference of one Nx = 2 device at 2 mA) gave the same picture within
+a few percent: 10.61 mA at most in a device at ff_hot, -33.2 uA at
+30 + j40 ohm, and drifts within 0.015 dB, 0.32 mV and 0.80 uA.

@@ -1,9 +1,133 @@
-Ruggedness sweep
-================
+.. Written by bilkora/ruggedness.py (make ruggedness); edits here are lost at the next sweep.
 
-``make ruggedness`` on commit 0b813e1, with the drawn power unit extracted (capacitance only) and every other block as its schematic. Of 85 cases, 0 failed to simulate and 0 missed a project row of the VSWR or overdrive bench. A peak Vce above 2.0 V lies beyond the fitted range of the model card SPICE-Parameter HBT-Transistor (nom.), so the figures of such a case are an extrapolation.
+``python3 -m bilkora.ruggedness --remeasure`` on commit b1b34b8, measured again from the run folders of an earlier sweep in build/ruggedness, with the drawn power unit extracted (capacitance only) and every other block as its schematic. Of 85 cases, 0 failed to simulate and 0 missed a project row of the VSWR or overdrive bench. A peak Vce above 2.0 V lies beyond the fitted range of the model card SPICE-Parameter HBT-Transistor (nom.), so the figures of such a case are an extrapolation.
 
-.. list-table::
+.. list-table:: Worst over the load phases, with its phase in degrees
+   :header-rows: 1
+
+   * - Bench
+     - Drive (dBm)
+     - Corner
+     - Least base current (uA)
+     - Largest base shift (mV)
+     - Peak Vce (V)
+     - Peak Vcb (V)
+     - Largest device current (mA)
+     - Most RF supply (mW)
+     - Least output (dBm)
+     - Cases
+   * - vswr
+     - 0
+     - tt
+     - 7.2 (45)
+     - 4.8 (225)
+     - 2.51 (45)
+     - 1.70 (45)
+     - 7.58 (225)
+     - 135.7 (180)
+     - 11.57 (90)
+     - 8 of 8 met
+   * - vswr
+     - 0
+     - ss_hot
+     - 24.3 (0)
+     - 7.6 (225)
+     - 2.24 (45)
+     - 1.47 (45)
+     - 6.28 (225)
+     - 111.4 (225)
+     - 10.49 (135)
+     - 8 of 8 met
+   * - vswr
+     - 0
+     - ss_cold
+     - 11.2 (315)
+     - 5.1 (225)
+     - 2.34 (45)
+     - 1.52 (45)
+     - 6.47 (225)
+     - 111.0 (225)
+     - 11.03 (135)
+     - 8 of 8 met
+   * - vswr
+     - 0
+     - ff_hot
+     - -10.0 (45)
+     - 5.5 (45)
+     - 2.64 (45)
+     - 1.86 (45)
+     - 8.89 (180)
+     - 166.8 (180)
+     - 11.81 (90)
+     - 8 of 8 met
+   * - vswr
+     - 0
+     - ff_cold
+     - -7.6 (90)
+     - 2.8 (90)
+     - 2.77 (45)
+     - 1.92 (45)
+     - 9.29 (180)
+     - 167.8 (180)
+     - 12.21 (90)
+     - 8 of 8 met
+   * - overdrive
+     - +6
+     - tt
+     - 13.8 (90)
+     - 13.9 (0)
+     - 3.00 (45)
+     - 2.22 (45)
+     - 8.90 (180)
+     - 164.0 (180)
+     - 13.20 (90)
+     - 9 of 9 met
+   * - overdrive
+     - +6
+     - ss_hot
+     - 32.8 (315)
+     - 20.1 (45)
+     - 2.52 (45)
+     - 1.79 (45)
+     - 7.19 (225)
+     - 128.7 (180)
+     - 12.14 (135)
+     - 9 of 9 met
+   * - overdrive
+     - +6
+     - ss_cold
+     - 15.0 (315)
+     - 13.5 (45)
+     - 2.65 (45)
+     - 1.85 (45)
+     - 7.44 (225)
+     - 131.7 (180)
+     - 12.50 (135)
+     - 9 of 9 met
+   * - overdrive
+     - +6
+     - ff_hot
+     - -32.7 (90)
+     - 10.9 (90)
+     - 3.30 (45)
+     - 2.54 (45)
+     - 10.68 (180)
+     - 203.9 (180)
+     - 13.73 (90)
+     - 9 of 9 met
+   * - overdrive
+     - +6
+     - ff_cold
+     - -31.1 (90)
+     - 8.3 (90)
+     - 3.49 (45)
+     - 2.65 (45)
+     - 10.95 (180)
+     - 206.9 (180)
+     - 13.93 (90)
+     - 9 of 9 met
+
+.. list-table:: Every case
    :header-rows: 1
 
    * - Bench
