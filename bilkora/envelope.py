@@ -4,6 +4,7 @@ import math
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -13,6 +14,9 @@ from bilkora import spice
 
 Z0 = 50.0
 LEVELS_DBM = (-30, -20, -10, -6, -3, 0, 3, 6)
+# The drive levels run as this many decks at once, one ngspice thread each, because a
+# planted fault reruns this bench at every corner on a share of the cores.
+DRIVE_DECKS = 4
 SMALL_DBM = -30
 OSDI = spice.ROOT / "build" / "model" / "bilkora_pa.osdi"
 FEEDS = ("xinter.lp1", "xinter.lp2", "xsplit.lp1", "xsplit.lp2",
@@ -191,12 +195,24 @@ def wake_deck(corner, netlist, head):
     return deck
 
 
-def drive_sweep(folder):
-    """Available input level against 60 GHz output and mean supply current, from the drive runs."""
+def drive_groups(levels=LEVELS_DBM, decks=DRIVE_DECKS):
+    """The levels dealt round into decks, so each deck has low and high levels alike."""
+    return [tuple(levels[k::decks]) for k in range(min(decks, len(levels)))]
+
+
+def drive_sweep(*folders):
+    """Available input level against 60 GHz output and mean supply current, from the drive runs
+    in one or more folders."""
     post = spice.output_post()
-    tables = post.pae_tables(folder)
+    tables = {}
+    for folder in folders:
+        found = post.pae_tables(folder)
+        if twice := sorted(set(found) & set(tables)):
+            raise FitError(f"the drive level {twice[0]:g} dBm was written to more than one folder")
+        tables.update(found)
     if len(tables) < 5:
-        raise FitError(f"{len(tables)} drive levels were written to {folder}, and the fit needs at least 5")
+        raise FitError(f"{len(tables)} drive levels were written to {', '.join(map(str, folders))}, "
+                       "and the fit needs at least 5")
     levels, pout, current = [], [], []
     for level in sorted(tables):
         table = tables[level]
@@ -308,8 +324,12 @@ def main():
     transistor_db = spice.values(log).get("gain_db")
     if transistor_db is None:
         raise spice.SimulationError("the sp run printed no gain_db")
-    spice.run(drive_deck(corner, netlist, head), work / "drive", "pae")
-    levels, pout, current = drive_sweep(work / "drive")
+    groups = drive_groups()
+    folders = [work / f"drive_{k}" for k in range(len(groups))]
+    with ThreadPoolExecutor(len(groups)) as pool:
+        list(pool.map(lambda job: spice.run(drive_deck(corner, netlist, head, job[1]), job[0], "pae"),
+                      zip(folders, groups)))
+    levels, pout, current = drive_sweep(*folders)
     spice.run(wake_deck(corner, netlist, head), work / "wake", "wake")
     time, awake = wake_record(work / "wake" / "wake.txt", vlogic)
 

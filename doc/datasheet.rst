@@ -418,7 +418,7 @@ fitted 2.0 V, so their figures are extrapolations of the model. The least
 output into a 3:1 load with 0 dBm in is 10.49 dBm (ss_hot, 19.2 + j18.1 ohm).
 
 In CI the same rows run at ss_hot, ff_hot and ff_cold on the phases 0, 45, 90
-and 180 degrees, which bind in this sweep, and on 50 ohm for the overdrive
-bench.
+and 180 degrees, which bind in this sweep. Overdrive into 50 ohm runs in the
+sweep only.
 
 .. include:: ruggedness_sweep.rst

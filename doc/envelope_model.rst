@@ -85,7 +85,10 @@ extraction, as every other bench does.
    never fitted.
 2. The PAE bench's deck is run at eight available input levels, -30, -20,
    -10, -6, -3, 0, 3 and 6 dBm. Its 60 GHz output (a DFT over the last 20
-   periods) and its mean supply current are read at each level.
+   periods) and its mean supply current are read at each level. The levels
+   are dealt into four decks of two, which run at once with one ngspice thread
+   each, because the planted model fault reruns this bench at every corner on
+   a share of the cores.
 3. The wake bench's deck is run to 100 ns, through its first en edge with the
    sequencer in Icarus. The sum of the eight RF collector currents is
    normalised to 0 asleep and 1 at the end of the run.

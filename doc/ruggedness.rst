@@ -201,11 +201,12 @@ Rows
 
 The project rows hold at ss_hot, ff_hot and ff_cold, because the fast corners
 drive the power unit hardest and ss_hot has the least gain. They run at the four
-phases that bind at those corners in the full sweep, and the overdrive rows at
-50 ohm too: 45 degrees (69 + j65 ohm) gives the peak Vcb and Vce, 90 degrees
+phases that bind at those corners in the full sweep: 45 degrees (69 + j65 ohm) gives the peak Vcb and Vce, 90 degrees
 (30 + j40 ohm) the least base current, 180 degrees (16.7 ohm) the largest device
 current and supply power, and 0 degrees (150 ohm) the largest drifts at the
-fast corners.
+fast corners. Overdrive into 50 ohm binds none of the rows there (at most
+8.4 mA in a device and 2.25 V Vcb, at ff_cold), so it runs in the sweep only,
+which keeps CI within its time.
 
 Sweep
 -----

@@ -193,6 +193,28 @@ def test_drive_sweep_needs_five_levels(tmp_path):
         envelope.drive_sweep(tmp_path)
 
 
+def test_drive_sweep_joins_its_folders(tmp_path):
+    first, second = tmp_path / "drive_0", tmp_path / "drive_1"
+    first.mkdir()
+    second.mkdir()
+    for folder, level, amplitude in ((first, -20, 0.01), (second, -10, 0.1), (first, 0, 1.0), (second, 3, 1.2),
+                                     (first, 6, 1.3)):
+        write_level(folder, level, amplitude, 0.08)
+    levels, pout, _ = envelope.drive_sweep(second, first)
+    assert list(levels) == [-20, -10, 0, 3, 6]
+    assert pout[2] == pytest.approx(10, abs=1e-3)
+    write_level(second, 0, 1.0, 0.08)
+    with pytest.raises(envelope.FitError, match="more than one folder"):
+        envelope.drive_sweep(first, second)
+
+
+def test_drive_groups_hold_every_level_once():
+    groups = envelope.drive_groups()
+    assert len(groups) == envelope.DRIVE_DECKS
+    assert sorted(level for group in groups for level in group) == sorted(envelope.LEVELS_DBM)
+    assert envelope.drive_groups((-10, 0, 6), decks=4) == [(-10,), (0,), (6,)]
+
+
 def test_cell_netlist_drops_the_cells_it_is_given(tmp_path):
     cells = tmp_path / "cells.spice"
     cells.write_text("* extracted\n.subckt pu inp inn outp outn emp emn pd gnd\nr1 inp inn 1\n.ends pu\n")
