@@ -93,12 +93,10 @@ Operating conditions
 Results, extracted power unit
 -----------------------------
 
-These are from ``signoff run`` in CI on a clean clone of commit a9c1c87, at
+These are from ``signoff run`` in CI on a clean clone of commit 705db96, at
 the five corners (tt at 1.2 V and 27 C, ss at 1.14 V and ff at 1.26 V, each at
--20 and 85 C). The README has the full table. That run had the earlier reference, one
-device at 2 mA. The rows that the present reference of three devices at 3 mA
-moves were run again with ``signoff sim`` and are in Bias, wake-up and sleep,
-section Mismatch and supply power.
+-20 and 85 C), with the bench reference of 3 mA at 27 C. The README has the
+full table.
 
 .. list-table::
    :header-rows: 1
@@ -109,8 +107,8 @@ section Mismatch and supply power.
      - Range over corners
    * - Small-signal gain at 60 GHz
      - at least 12 dB
-     - 14.30 dB (ss_hot)
-     - 14.30 to 16.87 dB
+     - 14.32 dB (ss_hot)
+     - 14.32 to 16.89 dB
    * - Gain droop, 57 to 64 GHz
      - at most 3 dB
      - 1.78 dB (ff_hot)
@@ -118,40 +116,49 @@ section Mismatch and supply power.
    * - Rollett K, 1 to 120 GHz
      - above 1
      - 6.51 (ff_cold)
-     - 6.51 to 11.02
+     - 6.51 to 11.01
    * - Output at 0 dBm in
      - at least 10 dBm
-     - 12.81 dBm (ss_hot)
-     - 12.81 to 14.92 dBm
+     - 12.88 dBm (ss_hot)
+     - 12.88 to 14.94 dBm
    * - RF-supply power at 0 dBm in, tt
      - at most 120 mW
-     - 113.0 mW
+     - 114.1 mW
      -
    * - Enable to collector currents within 5%
      - at most 25 ns
-     - 4.41 ns (ff_hot)
-     - 2.00 to 4.41 ns
+     - 3.31 ns (ff_hot)
+     - 1.62 to 3.31 ns
    * - Sleep current, ff_hot
      - at most 1 uA
      - 0.027 uA
      -
+   * - RF-supply power and the reference's from 1.2 V, tt (project row)
+     - at most 120 mW
+     - 117.7 mW
+     -
+   * - RF-supply power over ten mismatch samples, tt (stretch)
+     - at most 120 mW
+     - 117.1 mW
+     - 110.8 to 117.1 mW
    * - Gain over ten mismatch samples, tt
      - at least 12 dB
-     - 15.51 dB
-     - 15.51 to 16.26 dB
+     - 15.48 dB
+     - 15.48 to 16.09 dB
    * - Peak PAE, tt (stretch)
      - at least 10%
-     - 24.2%
+     - 24.3%
      -
    * - Input return loss, 57 to 64 GHz (stretch)
      - at least 10 dB
      - 12.34 dB (ff_cold)
-     - 12.34 to 13.38 dB
+     - 12.34 to 13.39 dB
 
 Results, schematic
 ------------------
 
-These are from ``make schematic`` on the same commit (``signoff sim`` of the
+These are from ``make schematic`` on commit a9c1c87, with the earlier bench
+reference of one device at 2 mA (``signoff sim`` of the
 sp, power, pae, wake, sleep, kick and model benches with ``--schematic``, no
 mismatch samples), with every block, the power unit too, as its schematic.
 The lumped parts were refitted to the extracted power unit, whose wiring adds
@@ -233,62 +240,64 @@ simulates the compiled model.
      - ff_cold
    * - Model's gain at 60 GHz (dB)
      - at least 12 (project row)
-     - 15.79
-     - 14.24
-     - 15.49
-     - 15.89
-     - 16.85
+     - 15.81
+     - 14.27
+     - 15.50
+     - 15.91
+     - 16.87
    * - Model's gain less the transistors' (dB)
      - at most 0.5
-     - 0.026
-     - 0.055
-     - 0.047
-     - 0.020
      - 0.024
+     - 0.049
+     - 0.046
+     - 0.018
+     - 0.022
    * - Model's output at 0 dBm in (dBm)
      -
-     - 14.08
-     - 12.74
-     - 13.24
-     - 14.59
-     - 14.95
+     - 14.13
+     - 12.81
+     - 13.31
+     - 14.61
+     - 14.98
    * - Output less the transistors' drive sweep (dB)
      -
      - -0.03
      - -0.07
      - -0.10
      - 0.00
-     - +0.04
+     - +0.05
    * - Model's RF-supply current at 0 dBm in (mA)
      -
-     - 96.3
-     - 87.6
-     - 82.6
-     - 114.0
-     - 107.4
+     - 97.3
+     - 89.4
+     - 83.7
+     - 114.7
+     - 107.9
    * - Current against the transistors' drive sweep
      -
-     - +2.2%
-     - +0.9%
-     - +0.5%
-     - +3.4%
-     - +3.0%
+     - +2.3%
+     - +1.1%
+     - +0.7%
+     - +3.5%
+     - +3.1%
    * - Model's enable to supply current within 5% (ns)
      -
-     - 2.87
-     - 3.29
-     - 3.81
-     - 2.27
-     - 2.25
+     - 2.44
+     - 2.64
+     - 3.19
+     - 1.95
+     - 2.06
 
-The fitted parameters of each corner are in ``doc/envelope_model.rst``.
+The fitted parameters of each corner in ``doc/envelope_model.rst`` are those of the CI run of a9c1c87, with the 2 mA reference.
 
 Plots
 -----
 
 Every plot comes from ``make datasheet`` on commit a9c1c87 with the power unit
 extracted, and the mismatch plot and the model's curves from the CI run of
-that commit.
+that commit. That commit had the earlier bench reference of one device at
+2 mA, which set the undriven currents within 1.1% of today's at every corner.
+The plots were not drawn again for the reference of three devices at 3 mA.
 
 .. image:: plots/gain_corners.png
 
@@ -328,11 +337,12 @@ Operation
 ---------
 
 In normal operation en is high, fc is low and pd is low. At tt a power-unit
-side carries 12.4 mA undriven, the driver 6.3 mA and the pre-driver 3.0 mA,
-and the RF supply draws 113 mW with 0 dBm in (power bench). The gain moves
+side carries 12.5 mA undriven, the driver 6.4 mA and the pre-driver 3.0 mA,
+and the RF supply draws 114.1 mW with 0 dBm in (power bench, CI run of
+705db96). The gain moves
 1.5 dB from tt to ss_hot, most of it with the npn13G2's fT. With 0 dBm in the
 driver and the power units run close to compression, so their DC currents rise
-under drive (up to 88% at ff_cold). That is a miss of the project's own row on
+under drive (up to 87% at ff_cold). That is a miss of the project's own row on
 the driven current, and it is on the pending list with its analysis
 (``doc/ic_shift.rst``).
 

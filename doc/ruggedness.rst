@@ -242,6 +242,11 @@ the largest group's base node moved by at most 11 mV at the fast corners, so
 the low base impedance holds. At tt and the slow corners every base current
 stays positive.
 
+In CI the rows take 24 runs, and the CI run of commit 705db96 (README) gave the
+same figures as the sweep for those cases. They are placed ahead of the other
+project rows in ``signoff/bilkora.toml``, so their long runs start first, and
+that run took 25 min 52 s of wall time on 8 cores in all.
+
 Before the reference was changed, the first runs of the benches (commit
 bda1a67, reference of one Nx = 2 device at 2 mA) gave the same picture within
 a few percent: 10.61 mA at most in a device at ff_hot, -33.2 uA at

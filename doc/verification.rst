@@ -7,8 +7,9 @@ writes waveforms instead of printing its figures. The sections below were
 written when each bench was repaired, on the netlists of commit 13a2a72 with
 the power unit as a schematic, and their figures are from those runs unless
 they say otherwise. Since then the power unit has been drawn, and every bench
-simulates it extracted. The CI run of commit 9e99ff9 (README) gave these
-figures for the same rows, with the power unit extracted:
+simulates it extracted, and the bench reference is three devices at 3 mA
+(``doc/bias.rst``). The CI run of commit 705db96 (README) gave these figures for
+the same rows, with the power unit extracted:
 
 .. list-table::
    :header-rows: 1
@@ -20,17 +21,19 @@ figures for the same rows, with the power unit extracted:
    * - ``phase_imbalance``, standard deviation over ten samples at tt
      - 2.22 deg
    * - ``combining_efficiency``, mean over ten samples at tt
-     - 0.99886
+     - 0.99885
    * - ``pout_mismatch``, mean less three standard deviations at tt
-     - 13.60 dBm
+     - 13.84 dBm
    * - ``active_mismatch``, every sample at tt
-     - 110.1 to 127.5 mW, two samples over 120 mW (missed, stretch)
+     - 110.8 to 117.1 mW (met, stretch)
+   * - ``active_reference``, tt
+     - 117.7 mW
    * - ``wake_mismatch``, every sample at tt
-     - 2.12 to 2.70 ns
+     - 1.93 to 2.03 ns
    * - ``kick_decay``, five corners
-     - at most 0.0027 (ss_cold)
+     - at most 0.00061 (ff_cold)
    * - ``mirror``, five corners
-     - at most 6.86% (ss_hot)
+     - at most 6.66% (ss_hot)
 
 Output power at 60 GHz
 ----------------------
@@ -135,6 +138,11 @@ from the shared bias (the reference that every stage copies), not from the
 devices of a side. The specification's supply row is judged at the nominal tt
 point only, so this gates nothing yet, but any retune that spends the last few
 milliwatts of the 120 mW budget should keep this spread in mind.
+
+The reference has since become three separate one-emitter devices at 3 mA,
+which average its own mismatch, and every one of the ten samples now draws at
+most 117.1 mW with the power unit extracted (``doc/bias.rst``, section Mismatch
+and supply power).
 
 The ten-sample power run took 6 min 2 s of wall time on two workers (11 min 17 s
 of CPU for the nominal run and ten samples). One power run takes about 65 s.
@@ -278,8 +286,9 @@ once.
      - bcs
      - wcs
 
-The run below was made on the netlists of this revision (``make crossings``,
-two workers). The script extracts the drawn power unit (``signoff extract``)
+The run below was made on the netlists of commits 1b7f07e to fbd586c, which
+had the earlier bench reference of one device at 2 mA (``make crossings``, two
+workers). It was not run again for the reference of three devices at 3 mA. The script extracts the drawn power unit (``signoff extract``)
 and puts that netlist in place of ``netlist/pu.spice``, so every figure here
 is from the amplifier with the power unit extracted.
 

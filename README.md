@@ -14,58 +14,82 @@ rfin -[inbalun]=[pre]=[interstage]=[driver]=[splitter]=+=[pu a]=+=[balun]- rfout
 
 ## Results
 
-The tables are the ones printed by `signoff run` in `.ci/run` on a clean clone of commit a9c1c87 (2026-12-22). CI took 9 min 31 s of wall time on 8 cores, with 216 pytest tests passed. Every transistor row was simulated with the drawn power unit extracted (capacitance only, with the drawn wiring's inductance and resistance folded into the lumped parts outside the core, doc/layout.rst) and every other block as its schematic. The model rows compare the envelope model, fitted in the same bench at each corner, with that amplifier. The sequencer's rows come from its RTL in Icarus and from the kit's stock OpenROAD flow (routed netlist, slow and fast corners). signoff/bilkora.toml ended SIGNOFF OPEN, with everything that failed on signoff/pending, and signoff/pu.toml ended SIGNOFF PASS. Rows marked stretch gate nothing. That run had the earlier bias reference, one device at 2 mA. The reference is now three devices at 3 mA, which brings every mismatch sample of the supply power under 120 mW, and the rows it moves were run again with `signoff sim` (Bias, wake-up and sleep, section Mismatch and supply power), not yet by CI.
+The tables are the ones printed by `signoff run` in `.ci/run` on a clean clone of commit 705db96 (2026-12-22), with an empty HOME. CI took 25 min 52 s of wall time on 8 cores, with 296 pytest tests passed. Every transistor row was simulated with the drawn power unit extracted (capacitance only, with the drawn wiring's inductance and resistance folded into the lumped parts outside the core, doc/layout.rst) and every other block as its schematic. The model rows compare the envelope model, fitted in the same bench at each corner, with that amplifier. The sequencer's rows come from its RTL in Icarus and from the kit's stock OpenROAD flow (routed netlist, slow and fast corners). The VSWR and overdrive rows (3:1 loads at 0 and +6 dBm in, doc/ruggedness.rst) run at ss_hot, ff_hot and ff_cold on the four load phases that bind in the full sweep of `make ruggedness`. signoff/bilkora.toml ended SIGNOFF OPEN, with its one failing row, ic_shift, on signoff/pending and recorded as out of reach after three attempts, and signoff/pu.toml ended SIGNOFF PASS. Rows marked stretch gate nothing.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
-| Small-signal gain at 60 GHz | at least 12 | 14.298 | dB | ss_hot | 14.298 | 16.869 | met | extracted power unit |
-| Peak gain less the least gain from 57 to 64 GHz | at most 3 | 1.7848 | dB | ff_hot | 0.91113 | 1.7848 | met | extracted power unit |
-| Rollett K, least from 1 to 120 GHz | at least 1 | 6.513 |  | ff_cold | 6.513 | 11.023 | met | extracted power unit |
+| Small-signal gain at 60 GHz | at least 12 | 14.318 | dB | ss_hot | 14.318 | 16.889 | met | extracted power unit |
+| Peak gain less the least gain from 57 to 64 GHz | at most 3 | 1.7805 | dB | ff_hot | 0.90716 | 1.7805 | met | extracted power unit |
+| Rollett K, least from 1 to 120 GHz | at least 1 | 6.5063 |  | ff_cold | 6.5063 | 11.007 | met | extracted power unit |
 | \|delta\|, greatest from 1 to 120 GHz | at most 1 | 0.94573 |  | ss_cold | 0.94572 | 0.94573 | met | extracted power unit |
-| Output at 60 GHz with 0 dBm input, slow, 1.14 V, 85 C | at least 10 | 12.812 | dBm | ss_hot | 12.812 | 12.812 | met | extracted power unit |
-| Output at 60 GHz with 0 dBm input, typical | at least 10 | 14.103 | dBm | tt | 14.103 | 14.103 | met | extracted power unit |
-| Output at 60 GHz with 0 dBm input, every corner | at least 10 | 12.812 | dBm | ss_hot | 12.812 | 14.921 | met | extracted power unit |
-| Enable edge to every RF collector current within 5% of settled | at most 25 | 4.41 | ns | ff_hot | 1.9957 | 4.41 | met | extracted power unit |
+| Output at 60 GHz with 0 dBm input, slow, 1.14 V, 85 C | at least 10 | 12.881 | dBm | ss_hot | 12.881 | 12.881 | met | extracted power unit |
+| Output at 60 GHz with 0 dBm input, typical | at least 10 | 14.156 | dBm | tt | 14.156 | 14.156 | met | extracted power unit |
+| Output at 60 GHz with 0 dBm input, every corner | at least 10 | 12.881 | dBm | ss_hot | 12.881 | 14.944 | met | extracted power unit |
+| Enable edge to every RF collector current within 5% of settled | at most 25 | 3.3053 | ns | ff_hot | 1.6192 | 3.3053 | met | extracted power unit |
 | RF-supply sleep current, bench reference off | at most 1 | 0.027026 | uA | ff_hot | 0.027026 | 0.027026 | met | extracted power unit |
-| Active RF-supply power with 0 dBm input | at most 120 | 113.03 | mW | tt | 113.03 | 113.03 | met | extracted power unit |
-| Small-signal gain at 60 GHz over mismatch | at least 12 | 15.509 | dB | tt sample 3 | 15.509 | 16.259 | met | extracted power unit |
-| Envelope model's 60 GHz gain against the transistors | at most 0.5 | 0.05463 | dB | ss_hot | 0.01953 | 0.05463 | met | model against extracted power unit |
+| Active RF-supply power with 0 dBm input | at most 120 | 114.09 | mW | tt | 114.09 | 114.09 | met | extracted power unit |
+| Small-signal gain at 60 GHz over mismatch | at least 12 | 15.477 | dB | tt sample 7 | 15.477 | 16.092 | met | extracted power unit |
+| Envelope model's 60 GHz gain against the transistors | at most 0.5 | 0.04902 | dB | ss_hot | 0.01806 | 0.04902 | met | model against extracted power unit |
 | Failures of the sequencer's self-checking bench | at most 0 | 0 |  | tt | 0 | 0 | met | RTL |
 | Unknown outputs of the sequencer in the reset test | at most 0 | 0 |  | tt | 0 | 0 | met | RTL |
 | Routing and DRC violations of the sequencer's flow | at most 0 | 0 |  | tt | 0 | 0 | met | routed sequencer |
 | Worst setup or hold slack of the sequencer, slow corner, 5% derate | at least 0 | 0.2443 | ns | tt | 0.2443 | 0.2443 | met | routed sequencer |
 | Worst setup or hold slack of the sequencer, fast corner, 5% derate | at least 0 | 0.0743 | ns | tt | 0.0743 | 0.0743 | met | routed sequencer |
-| Peak power-added efficiency at 60 GHz, typical | at least 10 | 24.218 | % | tt | 24.218 | 24.218 | met (stretch) | extracted power unit |
-| Input return loss, least from 57 to 64 GHz | at least 10 | 12.345 | dB | ff_cold | 12.345 | 13.382 | met (stretch) | extracted power unit |
-| Peak collector-emitter voltage with 0 dBm input | no limit | 2.1433 | V | tt | 1.8464 | 2.4424 | measured (stretch) | extracted power unit |
-| Power units' amplitude imbalance at 60 GHz, standard deviation | no limit | 0.48991 | dB | tt, sigma of 10 samples | 0.48991 | 0.48991 | measured (stretch) | extracted power unit |
-| Power units' phase imbalance at 60 GHz, standard deviation | no limit | 2.2212 | deg | tt, sigma of 10 samples | 2.2212 | 2.2212 | measured (stretch) | extracted power unit |
-| Combining efficiency of the two power units at 60 GHz, mean | no limit | 0.99886 |  | tt, mean of 10 samples | 0.99886 | 0.99886 | measured (stretch) | extracted power unit |
-| Ring-down 1 ns after a kick against its first 0.3 ns, at each centre tap, each unit's p against n base, and unit a's bases against unit b's | at most 0.1 | 0.0027271 |  | ss_cold | 0.0013054 | 0.0027271 | met | extracted power unit |
-| Output of the last 20-period window less the one before | at least -0.05, at most 0.05 | 0.00077083 | dB | ss_cold | -0.00025885 | 0.00077083 | met | extracted power unit |
-| Least DC base current of a power-unit device under drive | at least 0 | 2.649 | uA | ff_cold | 2.649 | 27.579 | met | extracted power unit |
-| Largest shift of a side's DC collector current under drive | at most 25 | 88.131 | % | ff_cold | 18.942 | 88.131 | missed | extracted power unit |
-| Largest deviation of a side's undriven DC collector current from its tt value scaled with the reference (proportional to absolute temperature) | at most 10 | 6.8561 | % | ss_hot | 0.0074668 | 6.8561 | met | extracted power unit |
-| Output at 60 GHz with 0 dBm input over mismatch, mean less three standard deviations | at least 10 | 13.604 | dBm | tt, 3sigma of 10 samples | 13.604 | 14.816 | met (stretch) | extracted power unit |
-| Output at 60 GHz with 0 dBm input, each mismatch sample (for the datasheet's spread) | no limit | 14.062 | dBm | tt sample 1 | 13.922 | 14.581 | measured (stretch) | extracted power unit |
-| Active RF-supply power with 0 dBm input over mismatch, every sample | at most 120 | 127.47 | mW | tt sample 7 | 110.13 | 127.47 | missed (stretch) | extracted power unit |
-| Enable edge to every RF collector current within 5% of settled, over mismatch | at most 25 | 2.7038 | ns | tt sample 5 | 2.1238 | 2.7038 | met (stretch) | extracted power unit |
-| Fast-charge length, count tied to 0, en just before and just after a clk edge | no limit | 15.112 | ns | tt | 10.286 | 15.158 | measured (stretch) | extracted power unit |
-| vb less its settled value when fast-charge is released | no limit | 0.2744 | mV | tt | 0.17 | 1.4351 | measured (stretch) | extracted power unit |
-| Enable edge to vb within 2 mV of its settled value | no limit | 9.1513 | ns | tt | 8.5238 | 10.87 | measured (stretch) | extracted power unit |
-| Envelope model's own 60 GHz gain, the specification's 12 dB | at least 12 | 14.243 | dB | ss_hot | 14.243 | 16.846 | met | model |
-| Envelope model's output at 0 dBm in less the transistors' drive sweep | no limit | -0.026048 | dB | tt | -0.10277 | 0.044658 | measured (stretch) | model against extracted power unit |
-| Envelope model's RF-supply current at 0 dBm in against the transistors' drive sweep | no limit | 2.2163 | % | tt | 0.51177 | 3.3962 | measured (stretch) | model against extracted power unit |
-| Envelope model's enable edge to supply current within 5% of settled | no limit | 2.87 | ns | tt | 2.25 | 3.81 | measured (stretch) | model |
+| Peak power-added efficiency at 60 GHz, typical | at least 10 | 24.289 | % | tt | 24.289 | 24.289 | met (stretch) | extracted power unit |
+| Input return loss, least from 57 to 64 GHz | at least 10 | 12.344 | dB | ff_cold | 12.344 | 13.388 | met (stretch) | extracted power unit |
+| Peak collector-emitter voltage with 0 dBm input | no limit | 2.1515 | V | tt | 1.8552 | 2.4468 | measured (stretch) | extracted power unit |
+| Power units' amplitude imbalance at 60 GHz, standard deviation | no limit | 0.4924 | dB | tt, sigma of 10 samples | 0.4924 | 0.4924 | measured (stretch) | extracted power unit |
+| Power units' phase imbalance at 60 GHz, standard deviation | no limit | 2.2193 | deg | tt, sigma of 10 samples | 2.2193 | 2.2193 | measured (stretch) | extracted power unit |
+| Combining efficiency of the two power units at 60 GHz, mean | no limit | 0.99885 |  | tt, mean of 10 samples | 0.99885 | 0.99885 | measured (stretch) | extracted power unit |
+| Peak collector-base voltage of a power-unit device, 0 dBm into 3:1, the vbc_max of the model card SPICE-Parameter HBT-Transistor (nom.) | at most 5.1 | 1.9156 | V | ff_cold phase=45 | 1.0153 | 1.9156 | met | extracted power unit |
+| Largest DC collector current of a power-unit device, 0 dBm into 3:1, the collector tab's electromigration limit (Power unit layout, Electromigration) | at most 12 | 9.2873 | mA | ff_cold phase=180 | 4.62 | 9.2873 | met | extracted power unit |
+| Output of the late 20-period window less the early one, 5.5 ns before, 0 dBm into 3:1 | at least -0.05, at most 0.05 | 0.012199 | dB | ff_cold phase=180 | -0.0021011 | 0.012199 | met | extracted power unit |
+| vb of the late 20-period window less the early one, 0 dBm into 3:1 | at least -0.5, at most 0.5 | -0.13211 | mV | ff_cold phase=90 | -0.13211 | 0.10776 | met | extracted power unit |
+| Least DC base current of a power-unit group, late window less early, 0 dBm into 3:1 | at least -1, at most 1 | 0.24432 | uA | ff_cold phase=90 | -0.2071 | 0.24432 | met | extracted power unit |
+| Least DC base current of a power-unit group, 0 dBm into 3:1 | no limit | 24.35 | uA | ss_hot phase=0 | -10.009 | 35.532 | measured (stretch) | extracted power unit |
+| Largest shift of a power-unit group's DC base node from its undriven value, 0 dBm into 3:1 | no limit | 2.8274 | mV | ss_hot phase=0 | 0.94455 | 7.0757 | measured (stretch) | extracted power unit |
+| Peak collector-emitter voltage of a power-unit device, 0 dBm into 3:1 | no limit | 2.1866 | V | ss_hot phase=0 | 1.7565 | 2.7662 | measured (stretch) | extracted power unit |
+| RF-supply power, 0 dBm into 3:1 | no limit | 91.713 | mW | ss_hot phase=0 | 91.713 | 167.83 | measured (stretch) | extracted power unit |
+| 60 GHz power delivered into the load, 0 dBm into 3:1 | no limit | 12.267 | dBm | ss_hot phase=0 | 10.605 | 13.771 | measured (stretch) | extracted power unit |
+| Peak Vce above the model card's fitted 2.0 V, so the case is an extrapolation (1), 0 dBm into 3:1 | no limit | 1 |  | ss_hot phase=0 | 0 | 1 | measured (stretch) | extracted power unit |
+| Peak collector-base voltage of a power-unit device, +6 dBm into 3:1, the vbc_max of the model card SPICE-Parameter HBT-Transistor (nom.) | at most 5.1 | 2.6541 | V | ff_cold phase=45 | 1.2807 | 2.6541 | met | extracted power unit |
+| Largest DC collector current of a power-unit device, +6 dBm into 3:1, the collector tab's electromigration limit (Power unit layout, Electromigration) | at most 12 | 10.952 | mA | ff_cold phase=180 | 4.0546 | 10.952 | met | extracted power unit |
+| Output of the late 20-period window less the early one, 5.5 ns before, +6 dBm into 3:1 | at least -0.05, at most 0.05 | 0.011729 | dB | ff_cold phase=0 | 0.00055842 | 0.011729 | met | extracted power unit |
+| vb of the late 20-period window less the early one, +6 dBm into 3:1 | at least -0.5, at most 0.5 | 0.34537 | mV | ss_hot phase=0 | -0.18916 | 0.34537 | met | extracted power unit |
+| Least DC base current of a power-unit group, late window less early, +6 dBm into 3:1 | at least -1, at most 1 | 0.57365 | uA | ff_hot phase=0 | -0.20457 | 0.57365 | met | extracted power unit |
+| Least DC base current of a power-unit group, +6 dBm into 3:1 | no limit | 42.333 | uA | ss_hot phase=0 | -32.749 | 48.812 | measured (stretch) | extracted power unit |
+| Largest shift of a power-unit group's DC base node from its undriven value, +6 dBm into 3:1 | no limit | 18.595 | mV | ss_hot phase=0 | 1.306 | 20.118 | measured (stretch) | extracted power unit |
+| Peak collector-emitter voltage of a power-unit device, +6 dBm into 3:1 | no limit | 2.3711 | V | ss_hot phase=0 | 1.9806 | 3.4932 | measured (stretch) | extracted power unit |
+| RF-supply power, +6 dBm into 3:1 | no limit | 88.4 | mW | ss_hot phase=0 | 88.4 | 206.92 | measured (stretch) | extracted power unit |
+| 60 GHz power delivered into the load, +6 dBm into 3:1 | no limit | 13.421 | dBm | ss_hot phase=0 | 12.241 | 15.296 | measured (stretch) | extracted power unit |
+| Peak Vce above the model card's fitted 2.0 V, so the case is an extrapolation (1), +6 dBm into 3:1 | no limit | 1 |  | ss_hot phase=0 | 0 | 1 | measured (stretch) | extracted power unit |
+| Ring-down 1 ns after a kick against its first 0.3 ns, at each centre tap, each unit's p against n base, and unit a's bases against unit b's | at most 0.1 | 0.0006116 |  | ff_cold | 0.00055095 | 0.0006116 | met | extracted power unit |
+| Output of the last 20-period window less the one before | at least -0.05, at most 0.05 | 0.00037429 | dB | ss_cold | -0.00026812 | 0.00037429 | met | extracted power unit |
+| Least DC base current of a power-unit device under drive | at least 0 | 2.6052 | uA | ff_cold | 2.6052 | 28.316 | met | extracted power unit |
+| Peak Vce with 0 dBm input above the model card's fitted 2.0 V, so the case is an extrapolation (1) | no limit | 1 |  | tt | 0 | 1 | measured (stretch) | extracted power unit |
+| Largest shift of a side's DC collector current under drive | at most 25 | 86.724 | % | ff_cold | 19.592 | 86.724 | missed | extracted power unit |
+| Largest deviation of a side's undriven DC collector current from its tt value scaled with the reference (proportional to absolute temperature) | at most 10 | 6.6641 | % | ss_hot | 0.01315 | 6.6641 | met | extracted power unit |
+| Active RF-supply power with 0 dBm input plus the bench reference's power from a 1.2 V bias supply | at most 120 | 117.69 | mW | tt | 117.69 | 117.69 | met | extracted power unit |
+| Output at 60 GHz with 0 dBm input over mismatch, mean less three standard deviations | at least 10 | 13.839 | dBm | tt, 3sigma of 10 samples | 13.839 | 14.487 | met (stretch) | extracted power unit |
+| Output at 60 GHz with 0 dBm input, each mismatch sample (for the datasheet's spread) | no limit | 14.115 | dBm | tt sample 1 | 13.93 | 14.281 | measured (stretch) | extracted power unit |
+| Active RF-supply power with 0 dBm input over mismatch, every sample | at most 120 | 117.13 | mW | tt sample 7 | 110.8 | 117.13 | met (stretch) | extracted power unit |
+| Enable edge to every RF collector current within 5% of settled, over mismatch | at most 25 | 2.0308 | ns | tt sample 10 | 1.9276 | 2.0308 | met (stretch) | extracted power unit |
+| Fast-charge length, count tied to 0, en just before and just after a clk edge | no limit | 15.118 | ns | tt | 10.287 | 15.157 | measured (stretch) | extracted power unit |
+| vb less its settled value when fast-charge is released | no limit | 1.6687 | mV | tt | 1.5473 | 3.2356 | measured (stretch) | extracted power unit |
+| Enable edge to vb within 2 mV of its settled value | no limit | 15.655 | ns | tt | 14.317 | 16.84 | measured (stretch) | extracted power unit |
+| Envelope model's own 60 GHz gain, the specification's 12 dB | at least 12 | 14.269 | dB | ss_hot | 14.269 | 16.867 | met | model |
+| Envelope model's output at 0 dBm in less the transistors' drive sweep | no limit | -0.027165 | dB | tt | -0.099729 | 0.04686 | measured (stretch) | model against extracted power unit |
+| Envelope model's RF-supply current at 0 dBm in against the transistors' drive sweep | no limit | 2.3461 | % | tt | 0.65412 | 3.526 | measured (stretch) | model against extracted power unit |
+| Envelope model's enable edge to supply current within 5% of settled | no limit | 2.44 | ns | tt | 1.95 | 3.19 | measured (stretch) | model |
 | Unknown outputs of the routed gate netlist in the reset test | at most 0 | 0 |  | tt | 0 | 0 | met | routed gate netlist |
 
 The power unit alone (signoff/pu.toml, drawn and extracted): DRC zero errors, LVS a match, 8206 um2, 202.8 fF of extracted wiring, and the project row on the unit between its drive and its share of the balun:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
-| 60 GHz operating power gain of one power unit into its share of the balun, the budget's 7 dB a stage | at least 7 | 7.6037 | dB | ss_hot | 7.6037 | 9.7077 | met | extracted power unit |
+| 60 GHz operating power gain of one power unit into its share of the balun, the budget's 7 dB a stage | at least 7 | 7.5958 | dB | ss_hot | 7.5958 | 9.7093 | met | extracted power unit |
 
-All four planted faults were caught in that run: a wrong phase of fc on the bias block's charge gate (sleep row), the pre-driver's ballast bypass drawn a tenth of its size (the model's own gain row, 10.09 dB at ss_hot), an off-by-one compare in the sequencer's counter (its testbench), and an unconnected base in the power unit's layout (LVS).
+All four planted faults were caught in that run: a wrong phase of fc on the bias block's charge gate (sleep row, 1313 uA at ff_hot), the pre-driver's ballast bypass drawn a tenth of its size (the model's own gain row, 10.12 dB at ss_hot), an off-by-one compare in the sequencer's counter (its testbench), and an unconnected base in the power unit's layout (LVS).
 
 ## Set-up and use
 
