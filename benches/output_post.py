@@ -130,6 +130,27 @@ def reference_current(table, start, stop):
     return current
 
 
+def replica_ballast(operating):
+    """Resistance of a power-unit ballast, read from the replica at the operating point."""
+    ballast = column(operating, "v(rep)")[0] / REPLICA_CURRENT
+    if ballast <= 0:
+        raise MeasureError("the replica ballast reads no resistance")
+    return ballast
+
+
+def base_currents(table, ballast, start, stop):
+    """DC base current in uA of each ballasted group (pua_p1 and so on), from the drop across its ballast."""
+    time = column(table, "time")
+    found = {}
+    for unit, port in UNITS.items():
+        for side in "pn":
+            feed = column(table, f"v(xcore.{port}{side})")
+            for k in range(1, DEVICES + 1):
+                drop = feed - column(table, f"v(xcore.x{unit}.b{side}{k})")
+                found[f"{unit}_{side}{k}"] = mean(time, drop, start, stop) / ballast * 1e6
+    return found
+
+
 def sides():
     """Figure stem and feed-winding current of each of the eight sides."""
     found = {}
@@ -212,19 +233,10 @@ def power_figures(table, operating, temperature):
     figures["mirror_pct"] = mirror_deviation({stem: figures[f"ic0_{stem}_ma"] for stem in sides()}, temperature)
 
     # base currents from the drop across each ballast
-    ballast = column(operating, "v(rep)")[0] / REPLICA_CURRENT
-    if ballast <= 0:
-        raise MeasureError("the replica ballast reads no resistance")
-    bases = []
-    for unit, port in UNITS.items():
-        for side in "pn":
-            feed = column(table, f"v(xcore.{port}{side})")
-            for k in range(1, DEVICES + 1):
-                drop = feed - column(table, f"v(xcore.x{unit}.b{side}{k})")
-                current = mean(time, drop, middle, end) / ballast * 1e6
-                figures[f"ib_{unit}_{side}{k}_ua"] = current
-                bases.append(current)
-    figures["ib_min_ua"] = min(bases)
+    bases = base_currents(table, replica_ballast(operating), middle, end)
+    for stem, current in bases.items():
+        figures[f"ib_{stem}_ua"] = current
+    figures["ib_min_ua"] = min(bases.values())
     return figures
 
 

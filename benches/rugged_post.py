@@ -60,16 +60,6 @@ def delivered_power(table, start, stop):
     return power
 
 
-def base_currents(table, ballast, start, stop):
-    """DC base current of each group in uA, from the drop across its ballast."""
-    time = output.column(table, "time")
-    found = {}
-    for stem, nodes in groups().items():
-        drop = output.column(table, nodes["feed"]) - output.column(table, nodes["base"])
-        found[stem] = output.mean(time, drop, start, stop) / ballast * 1e6
-    return found
-
-
 def rugged_figures(late, early, operating):
     """Figures from the late and early windows and the undriven operating point."""
     start, end = last_periods(late)
@@ -87,10 +77,8 @@ def rugged_figures(late, early, operating):
     figures["prf_mw"] = output.supply_power(late, start, end) * 1e3
 
     # base currents and base nodes
-    ballast = output.column(operating, "v(rep)")[0] / output.REPLICA_CURRENT
-    if ballast <= 0:
-        raise MeasureError("the replica ballast reads no resistance")
-    currents = base_currents(late, ballast, start, end)
+    ballast = output.replica_ballast(operating)
+    currents = output.base_currents(late, ballast, start, end)
     shifts = []
     for stem, nodes in groups().items():
         figures[f"ib_{stem}_ua"] = currents[stem]
@@ -135,7 +123,7 @@ def rugged_figures(late, early, operating):
     figures["settle_db"] = figures["pout_dbm"] - output.dbm(early_power)
     early_vb = output.mean(early_time, output.column(early, "v(xcore.vb)"), early_start, early_end)
     figures["settle_vb_mv"] = (vb - early_vb) * 1e3
-    figures["settle_ib_ua"] = figures["ib_min_ua"] - min(base_currents(early, ballast, early_start, early_end).values())
+    figures["settle_ib_ua"] = figures["ib_min_ua"] - min(output.base_currents(early, ballast, early_start, early_end).values())
 
     figures["beyond_fit"] = float(figures["vce_peak_v"] > FITTED_VCE[1])
     return figures
