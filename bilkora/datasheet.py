@@ -2,7 +2,6 @@
 
 import argparse
 import csv
-import importlib.util
 import re
 import shutil
 import sys
@@ -50,13 +49,6 @@ SAMPLE_PLACE = re.compile(r"^(\w+) sample (\d+)$")
 
 class DatasheetError(RuntimeError):
     pass
-
-
-def module(path, name):
-    found = importlib.util.spec_from_file_location(name, path)
-    loaded = importlib.util.module_from_spec(found)
-    found.loader.exec_module(loaded)
-    return loaded
 
 
 def replace_once(text, old, new, bench):
@@ -441,7 +433,7 @@ def plot_mismatch(gains, outputs, values=VALUES):
 def plot_layout():
     if not GDS.is_file():
         raise DatasheetError(f"{GDS} is missing, run make layout first")
-    module(spice.ROOT / "layout" / "plot.py", "layout_plot").main(str(GDS), str(PLOTS / "pu_layout.png"))
+    spice.script(spice.ROOT / "layout" / "plot.py", "layout_plot").main(str(GDS), str(PLOTS / "pu_layout.png"))
     top = next(cell for cell in gdstk.read_gds(str(GDS)).top_level() if cell.name == "pu")
     (x0, y0), (x1, y1) = top.bounding_box()
     print(f"layout: power unit {x1 - x0:.1f} by {y1 - y0:.1f} um ({shown(GDS)})")

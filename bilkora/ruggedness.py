@@ -3,7 +3,6 @@
 import argparse
 import cmath
 import functools
-import importlib.util
 import math
 import re
 import subprocess
@@ -42,10 +41,7 @@ COLUMNS = (
 @functools.cache
 def post():
     """benches/rugged_post.py as a module."""
-    found = importlib.util.spec_from_file_location("rugged_post", spice.BENCHES / "rugged_post.py")
-    module = importlib.util.module_from_spec(found)
-    found.loader.exec_module(module)
-    return module
+    return spice.script(spice.BENCHES / "rugged_post.py")
 
 
 def load(phase):

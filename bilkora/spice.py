@@ -72,12 +72,17 @@ def bench_deck(bench, corner, netlist, head=None):
     return f"{title}\n{header(entry) if head is None else head}{rest}"
 
 
-def output_post():
-    """benches/output_post.py as a module."""
-    spec = importlib.util.spec_from_file_location("output_post", BENCHES / "output_post.py")
+def script(path, name=None):
+    """A Python script that is not in a package (a bench's post script, a layout script) as a module."""
+    spec = importlib.util.spec_from_file_location(name or Path(path).stem, path)
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
+
+
+def output_post():
+    """benches/output_post.py as a module."""
+    return script(BENCHES / "output_post.py")
 
 
 def extracted_netlist(folder):
