@@ -32,7 +32,7 @@ build/model/bilkora_pa.osdi: model/bilkora_pa.va
 
 layout: build/gds/pu.gds
 
-build/gds/pu.gds: layout/pu.py layout/pcell.py | packages
+build/gds/pu.gds: layout/pu.py layout/draw.py layout/pcell.py | packages
 	$(PYTHON) layout/pu.py $@
 
 # A missed row is printed here and gated by make test; a bench that cannot run fails.

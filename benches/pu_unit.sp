@@ -14,12 +14,12 @@ bilkora power unit alone: 60 GHz power gain from 25 ohm differential into its sh
 vcc vcc 0 dc {vdd}
 
 * bias as in the amplifier, from a 3 mA reference at 27 C proportional to absolute temperature
-biref 0 iref i={3m/300.15}*(temper+273.15)
+biref 0 vb i={3m/300.15}*(temper+273.15)
 vfc fcdrive 0 dc 0
 rfc fcdrive fc 1k
 vpd pddrive 0 dc 0
 rpd pddrive pd 1k
-xbias iref fc pd vcc vb 0 bias
+xbias vb fc pd vcc 0 bias
 xfeed vb ct 0 rsil w=6e-6 l=3e-6 b=0
 
 * 1 V differential drive behind 25 ohm, biased through the centre tap

@@ -25,12 +25,12 @@ COMMON = """
 .include {netlist}/bilkora_core.spice
 .param vlogic=1.2
 vcc vcc 0 dc {{vdd}}
-biref 0 iref i={{3m/300.15}}*(temper+273.15)
+biref 0 vb i={{3m/300.15}}*(temper+273.15)
 vfc fcdrive 0 dc 0
 rfc fcdrive fc 1k
 vpd pddrive 0 dc 0
 rpd pddrive pd 1k
-xbias iref fc pd vcc vb 0 bias
+xbias vb fc pd vcc 0 bias
 {feeds}
 """
 FEEDS = ("xfin", "xfdrv", "xfa", "xfb")
@@ -39,14 +39,18 @@ FEEDS = ("xfin", "xfdrv", "xfa", "xfb")
 STAGES = {
     "pre": ("""
 xin rfin inp inn ctin 0 inbalun
-xpre inp inn prep pren 0 pre
+xpre inp inn prep pren pep pen 0 pre
+xlpep pep 0 coil l={present}
+xlpen pen 0 coil l={present}
 xinter prep pren vcc drvp drvn ctdrv 0 interstage
-""", ("inp", "inn"), ("prep", "pren"), ("xpre.ep", "xpre.en")),
+""", ("inp", "inn"), ("prep", "pren"), ("pep", "pen")),
     "driver": ("""
 xinter prep pren vcc drvp drvn ctdrv 0 interstage
-xdrv drvp drvn dcp dcn 0 driver
+xdrv drvp drvn dcp dcn dep den 0 driver
+xldep dep 0 coil l={present}
+xlden den 0 coil l={present}
 xsplit dcp dcn vcc ap an cta bp bn ctb 0 splitter
-""", ("drvp", "drvn"), ("dcp", "dcn"), ("xdrv.ep", "xdrv.en")),
+""", ("drvp", "drvn"), ("dcp", "dcn"), ("dep", "den")),
     "pu": ("""
 xsplit dcp dcn vcc ap an cta bp bn ctb 0 splitter
 xpua ap an oap oan eap ean pd 0 pu
@@ -80,8 +84,10 @@ def present_inductance(stage, netlist=NETLIST):
         text = (netlist / "emitter.spice").read_text()
         found = re.search(r"(?m)^xcoil\s+\S+\s+\S+\s+coil\s+l=(\S+)", text)
     else:
-        text = (netlist / f"{stage}.spice").read_text()
-        found = re.search(r"(?m)^\.subckt\s+\w+\s.*\ble=(\S+)", text)
+        # the pre-driver's and the driver's coils sit in bilkora_core, named after their emitter nodes
+        node = {"pre": "pep", "driver": "dep"}[stage]
+        text = (netlist / "bilkora_core.spice").read_text()
+        found = re.search(rf"(?m)^xl{node}\s+{node}\s+\S+\s+coil\s+l=(\S+)", text)
     if not found:
         raise ValueError(f"no emitter inductance found for the stage {stage}")
     return float(found[1].lower().rstrip("h").replace("p", "e-12"))

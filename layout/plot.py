@@ -1,4 +1,5 @@
-"""Plot the drawn power unit's main layers to a small PNG."""
+"""Plot a drawn block's main layers to a small PNG; the top cell is named after the GDS file."""
+import os
 import sys
 
 import gdstk
@@ -24,18 +25,21 @@ LAYERS = [
 
 def main(gds, png):
     library = gdstk.read_gds(gds)
-    top = next(cell for cell in library.top_level() if cell.name == "pu")
+    name = os.path.splitext(os.path.basename(gds))[0]
+    top = next(cell for cell in library.top_level() if cell.name == name)
     (x0, y0), (x1, y1) = top.bounding_box()
     figure, axes = plt.subplots(figsize=(6.4, 1.7 + 5.0 * (y1 - y0) / (x1 - x0)), dpi=110)
     for (layer, datatype), name, colour in LAYERS:
         polygons = top.get_polygons(layer=layer, datatype=datatype)
         if not polygons:
-            raise SystemExit(f"no {name} in {gds}")
+            continue
         axes.add_collection(PolyCollection([p.points for p in polygons], facecolors=colour,
                                            edgecolors="none", alpha=0.45, label=name))
     for label in top.labels:
         if label.texttype == 2:
             axes.annotate(label.text, label.origin, fontsize=6, ha="center", va="center")
+    if not axes.collections:
+        raise SystemExit(f"none of the plotted layers is in {gds}")
     axes.set_xlim(x0, x1)
     axes.set_ylim(y0, y1)
     axes.set_aspect("equal")

@@ -1,21 +1,26 @@
 * bias: single-Vbe mirror reference with fast-charge and power-down
-.subckt bias iref fc pd vcc vb gnd
+* The reference current enters at vb, which is the reference's collector node and the bias
+* output at once; the drawn route from the macro's iref pin is wire of this net.
+.subckt bias vb fc pd vcc gnd
 
 * reference
 * Three Nx=1 at 1 mA each run the RF devices' own density, and their 1/gm of about 9 ohm is the
 * base impedance. The kit draws the area mismatch once an instance whatever its Nx, so
 * they are separate instances, which average it to 5.8% (one instance spreads 10%).
-xqref1 iref bref eref gnd npn13G2 Nx=1
-xqref2 iref bref eref gnd npn13G2 Nx=1
-xqref3 iref bref eref gnd npn13G2 Nx=1
+xqref1 vb bref eref1 gnd npn13G2 Nx=1
+xqref2 vb bref eref2 gnd npn13G2 Nx=1
+xqref3 vb bref eref3 gnd npn13G2 Nx=1
 * 242 ohm: the power unit's 80 ohm ballast and 5 ohm feed scaled from a side's 12 emitters to three
 * (about 127 ohm), plus beta compensation that lifts vb by the reference's own base current, sized
 * to keep the undriven currents at tt and ss_hot where the networks were fitted
-xrbref iref bref gnd rppd w=2e-6 l=1.6e-6 b=0
-* 0.73 ohm: DC resistance of the power unit's emitter coil (about 0.18 ohm) scaled from 12 emitters to 3
-xreref eref gnd Rparasitic R=0.73
-* route from the iref pin, wire estimate
-xrroute iref vb Rparasitic R=0.5
+xrbref vb bref gnd rppd w=2e-6 l=1.6e-6 b=0
+* 2.2 ohm each, 0.73 ohm for the three: the DC resistance of the power unit's emitter coil (about
+* 0.18 ohm) scaled from 12 emitters to 3. A kit rsil, because the mirror depends on it and drawn metal
+* would extract as 0 ohm; one a device keeps the three columns alike. rsil is mostly its heads, so
+* w sets the value: 5.7 um by 0.5 um is 2.19 ohm at tt.
+xreref1 eref1 gnd gnd rsil w=5.7e-6 l=0.5e-6 b=0
+xreref2 eref2 gnd gnd rsil w=5.7e-6 l=0.5e-6 b=0
+xreref3 eref3 gnd gnd rsil w=5.7e-6 l=0.5e-6 b=0
 * 1.35 pF keeps vb low-impedance where the reference's 9 ohm rises, yet charges in 0.2 ns
 xcvb vb gnd cap_cmim w=30e-6 l=30e-6
 

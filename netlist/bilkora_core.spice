@@ -14,9 +14,9 @@
 
 * input chain
 xin rfin inp inn ctin gnd inbalun
-xpre inp inn prep pren gnd pre
+xpre inp inn prep pren pep pen gnd pre
 xinter prep pren vcc drvp drvn ctdrv gnd interstage
-xdrv drvp drvn dcp dcn gnd driver
+xdrv drvp drvn dcp dcn dep den gnd driver
 xsplit dcp dcn vcc ap an cta bp bn ctb gnd splitter
 
 * power units
@@ -24,6 +24,16 @@ xpua ap an oap oan eap ean pd gnd pu
 xpub bp bn obp obn ebp ebn pd gnd pu
 
 * emitter returns
+* Pre-driver: 205 pH against the stability search's least stable value (doc/stability.rst);
+* gm*w*Le stays above 3 at every corner, so the stage's transconductance is close to 1/(w*Le)
+* and hardly follows fT. Keep each l a plain number, because bilkora.stability reads it.
+xlpep pep gnd coil l=205p
+xlpen pen gnd coil l=205p
+* Driver: 28 pH against the search's least stable value, fitted with the windings for gain at
+* ss_hot against the spread to tt.
+xldep dep gnd coil l=28p
+xlden den gnd coil l=28p
+* Power units
 xeap eap gnd emitter
 xean ean gnd emitter
 xebp ebp gnd emitter
@@ -34,7 +44,10 @@ xbalun oap oan obp obn vcc rfout gnd balun
 
 * bias line, 5 ohm to each centre tap so the taps are separate nets
 * (base current times 5 ohm stays under 1.5 mV at ss_hot)
-xbias iref fc pd vcc vb gnd bias
+xbias vb fc pd vcc gnd bias
+* the macro's iref pin to the bias block; in series with the reference current source, so its
+* resistance moves nothing but the source's headroom
+rroute iref vb 0.5
 xfin vb ctin gnd rsil w=6e-6 l=3e-6 b=0
 xfdrv vb ctdrv gnd rsil w=6e-6 l=3e-6 b=0
 xfa vb cta gnd rsil w=6e-6 l=3e-6 b=0

@@ -1,5 +1,5 @@
 * driver: degenerated differential driver, 6 mA a side
-.subckt driver inp inn outp outn gnd le=28p
+.subckt driver inp inn outp outn ep en gnd
 
 * devices, two Nx=3 a side, 6 emitters at 1 mA each (mirror density, doc/margin.rst)
 xqp1 outp bp1 ep gnd npn13G2 Nx=3
@@ -17,10 +17,7 @@ xcbp2 inp bp2 cap_cmim w=14e-6 l=14e-6
 xcbn1 inn bn1 cap_cmim w=14e-6 l=14e-6
 xcbn2 inn bn2 cap_cmim w=14e-6 l=14e-6
 
-* emitter degeneration, 28 pH against the search's least stable value (doc/stability.rst),
-* fitted with the windings for gain at ss_hot against the spread to tt
-xlep ep gnd coil l={le}
-xlen en gnd coil l={le}
+* The emitters leave at ports ep and en for their coils, which are lumped in bilkora_core.
 
 * wire estimates
 cwbp inp gnd 3f

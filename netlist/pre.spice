@@ -1,5 +1,5 @@
 * pre: degenerated differential pre-driver, 3 mA a side
-.subckt pre inp inn outp outn gnd le=205p
+.subckt pre inp inn outp outn ep en gnd
 
 * input shunt, 382 ohm differential at tt (rppd, 2 um by 2.7 um)
 * The heavily degenerated stage's own input resistance is about wT*Le a side and follows fT,
@@ -17,11 +17,7 @@ xrbn inn bn gnd rppd w=4e-6 l=1.27e-6 b=0
 xcbp inp bp cap_cmim w=14e-6 l=14e-6
 xcbn inn bn cap_cmim w=14e-6 l=14e-6
 
-* emitter degeneration, 205 pH against the search's least stable value (doc/stability.rst);
-* gm*w*Le stays above 3 at every corner, so the stage's transconductance is close to 1/(w*Le)
-* and hardly follows fT
-xlep ep gnd coil l={le}
-xlen en gnd coil l={le}
+* The emitters leave at ports ep and en for their coils, which are lumped in bilkora_core.
 
 * wire estimates
 cwbp bp gnd 2f
