@@ -95,6 +95,30 @@ def peak(time, values, start, stop):
     return float(np.max(_clip(time, values, start, stop)[1]))
 
 
+def trough(time, values, start, stop):
+    return float(np.min(_clip(time, values, start, stop)[1]))
+
+
+def beyond_fit(vce_peak, vce_least):
+    """1 where the swing leaves the model card's fitted Vce range at either end, else 0."""
+    low, high = FITTED_VCE
+    return float(vce_peak > high or vce_least < low)
+
+
+def fit_notes(figures):
+    """One note for each end of the fitted range that the swing leaves."""
+    low, high = FITTED_VCE
+    card = f"the fitted range of the model card SPICE-Parameter HBT-Transistor (nom.), Vce {low} to {high} V"
+    notes = []
+    if figures["vce_peak_v"] > high:
+        notes.append(f"note: the peak Vce of {figures['vce_peak_v']:.3f} V lies above {card}, "
+                     "so every figure of this case is an extrapolation")
+    if figures["vce_least_v"] < low:
+        notes.append(f"note: the least Vce of {figures['vce_least_v']:.3f} V lies below {card}, "
+                     "so every figure of this case is an extrapolation")
+    return notes
+
+
 def dbm(watts):
     if watts <= 0:
         raise MeasureError(f"a power of {watts:g} W has no level in dBm")
@@ -210,14 +234,16 @@ def power_figures(table, operating, temperature):
     figures["iref_ma"] = reference_current(table, middle, end) * 1e3
     figures["ptotal_mw"] = figures["prf_mw"] + BIAS_SUPPLY * figures["iref_ma"]
 
-    # peak collector-emitter voltage, one side of a unit at a time
-    peaks = []
+    # collector-emitter swing, one side of a unit at a time
+    peaks, troughs = [], []
     for port in UNITS.values():
         for side in "pn":
             vce = column(table, f"v(xcore.o{port}{side})") - column(table, f"v(xcore.e{port}{side})")
             peaks.append(peak(time, vce, middle, end))
+            troughs.append(trough(time, vce, middle, end))
     figures["vce_peak_v"] = max(peaks)
-    figures["beyond_fit"] = float(max(peaks) > FITTED_VCE[1])
+    figures["vce_least_v"] = min(troughs)
+    figures["beyond_fit"] = beyond_fit(figures["vce_peak_v"], figures["vce_least_v"])
 
     # collector currents, driven against undriven
     shifts = []
@@ -295,6 +321,9 @@ def main(argv):
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    if argv[1] == "power":
+        for note in fit_notes(figures):
+            print(note)
     return 0
 
 

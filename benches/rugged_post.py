@@ -99,7 +99,7 @@ def rugged_figures(late, early, operating):
         figures[f"vcb_{stem}_v"] = output.peak(time, collector - output.column(late, nodes["base"]), start, end)
         peaks_vce.append(figures[f"vce_{stem}_v"])
         peaks_vcb.append(figures[f"vcb_{stem}_v"])
-        least_vce.append(-output.peak(time, -vce, start, end))
+        least_vce.append(output.trough(time, vce, start, end))
     figures["vce_peak_v"] = max(peaks_vce)
     figures["vcb_peak_v"] = max(peaks_vcb)
     figures["vce_least_v"] = min(least_vce)
@@ -125,7 +125,7 @@ def rugged_figures(late, early, operating):
     figures["settle_vb_mv"] = (vb - early_vb) * 1e3
     figures["settle_ib_ua"] = figures["ib_min_ua"] - min(output.base_currents(early, ballast, early_start, early_end).values())
 
-    figures["beyond_fit"] = float(figures["vce_peak_v"] > FITTED_VCE[1])
+    figures["beyond_fit"] = output.beyond_fit(figures["vce_peak_v"], figures["vce_least_v"])
     return figures
 
 
@@ -144,10 +144,8 @@ def main(argv):
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    if figures["beyond_fit"]:
-        low, high = FITTED_VCE
-        print(f"note: the peak Vce of {figures['vce_peak_v']:.3f} V lies beyond the fitted range of the model card "
-              f"SPICE-Parameter HBT-Transistor (nom.), Vce {low} to {high} V, so every figure of this case is an extrapolation")
+    for note in output.fit_notes(figures):
+        print(note)
     return 0
 
 

@@ -28,6 +28,7 @@ COLUMNS = (
     ("ib_min_ua", "Least base current (uA)", "{:.1f}"),
     ("base_shift_mv", "Largest base shift (mV)", "{:.1f}"),
     ("vce_peak_v", "Peak Vce (V)", "{:.2f}"),
+    ("vce_least_v", "Least Vce (V)", "{:.2f}"),
     ("vcb_peak_v", "Peak Vcb (V)", "{:.2f}"),
     ("ic_max_ma", "Largest device current (mA)", "{:.2f}"),
     ("prf_mw", "RF supply (mW)", "{:.1f}"),
@@ -150,6 +151,7 @@ WORST = (
     ("ib_min_ua", "Least base current (uA)", "{:.1f}", True),
     ("base_shift_mv", "Largest base shift (mV)", "{:.1f}", False),
     ("vce_peak_v", "Peak Vce (V)", "{:.2f}", False),
+    ("vce_least_v", "Least Vce (V)", "{:.2f}", True),
     ("vcb_peak_v", "Peak Vcb (V)", "{:.2f}", False),
     ("ic_max_ma", "Largest device current (mA)", "{:.2f}", False),
     ("prf_mw", "Most RF supply (mW)", "{:.1f}", False),
@@ -201,8 +203,8 @@ def table(results, commit, bounds, command="make ruggedness"):
     lines = [".. Written by bilkora/ruggedness.py (make ruggedness); edits here are lost at the next sweep.", "",
              f"``{command}`` on commit {commit}, with the drawn power unit extracted (capacitance only) and "
              f"every other block as its schematic. Of {len(results)} cases, {failed} failed to simulate and "
-             f"{misses} missed a project row of the VSWR or overdrive bench. A peak Vce above 2.0 V lies beyond "
-             "the fitted range of the model card SPICE-Parameter HBT-Transistor (nom.), so the figures of such "
+             f"{misses} missed a project row of the VSWR or overdrive bench. A peak Vce above 2.0 V or a least Vce "
+             "below 0.4 V lies beyond the fitted range of the model card SPICE-Parameter HBT-Transistor (nom.), so the figures of such "
              "a case are an extrapolation.", ""]
     worst = [["Bench", "Drive (dBm)", "Corner", *(title for _, title, _, _ in WORST), "Cases"], *summary(results, bounds)]
     lines += list_table(worst, "Worst over the load phases, with its phase in degrees") + [""]

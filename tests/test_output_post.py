@@ -154,6 +154,38 @@ def test_vce_is_taken_against_the_emitter():
     assert figures_of(table)["beyond_fit"] == 0
 
 
+@pytest.mark.parametrize("order", [(0.3, 0.5), (0.5, 0.3)])
+def test_vce_trough_takes_the_least_side(order):
+    table = synthetic()
+    time = table["time"]
+    table["v(xcore.oap)"] = 1.0 + (1.0 - order[0]) * np.sin(2 * np.pi * F * time)
+    table["v(xcore.obn)"] = 1.0 + (1.0 - order[1]) * np.sin(2 * np.pi * F * time)
+    assert figures_of(table)["vce_least_v"] == pytest.approx(0.3, abs=1e-3)
+    assert figures_of(table)["vce_peak_v"] < post.FITTED_VCE[1]
+    assert figures_of(table)["beyond_fit"] == 1
+
+
+@pytest.mark.parametrize("trough, flagged", [(0.45, 0.0), (0.35, 1.0)])
+def test_beyond_fit_below_the_fitted_floor(trough, flagged):
+    # a swing about 1 V, so only the low end can leave the fitted range
+    table = synthetic()
+    time = table["time"]
+    for port in post.UNITS.values():
+        for side in "pn":
+            table[f"v(xcore.o{port}{side})"] = 1.0 + (1.0 - trough) * np.sin(2 * np.pi * F * time)
+    found = figures_of(table)
+    assert found["vce_peak_v"] < post.FITTED_VCE[1]
+    assert found["vce_least_v"] == pytest.approx(trough, abs=1e-3)
+    assert found["beyond_fit"] == flagged
+
+
+@pytest.mark.parametrize("peak, trough, expected", [(2.1, 0.5, ["above"]), (1.5, 0.3, ["below"]),
+                                                     (2.1, 0.3, ["above", "below"]), (1.5, 0.5, [])])
+def test_fit_notes_name_each_end(peak, trough, expected):
+    notes = post.fit_notes({"vce_peak_v": peak, "vce_least_v": trough})
+    assert [note.split(" V lies ")[1].split()[0] for note in notes] == expected
+
+
 @pytest.mark.parametrize("first, second", [("pua_p", "drv_n"), ("drv_n", "pua_p")])
 def test_current_shift_takes_the_worst_side(first, second):
     table = synthetic()

@@ -248,6 +248,30 @@ def test_beyond_fit_above_two_volts(peak, flagged):
     assert figures(table)["beyond_fit"] == flagged
 
 
+@pytest.mark.parametrize("trough, flagged", [(0.45, 0.0), (0.35, 1.0)])
+def test_beyond_fit_below_the_fitted_floor(trough, flagged):
+    table = late()
+    for port in post.output.UNITS.values():
+        for side in "pn":
+            table[f"v(xcore.o{port}{side})"] = 1.0 + (1.0 - trough) * np.sin(2 * np.pi * F * table["time"])
+    found = figures(table)
+    assert found["vce_peak_v"] < post.output.FITTED_VCE[1]
+    assert found["vce_least_v"] == pytest.approx(trough, abs=1e-3)
+    assert found["beyond_fit"] == flagged
+
+
+def test_trough_below_the_floor_prints_a_note(tmp_path, capsys):
+    write_case(tmp_path)
+    table = late()
+    table["v(xcore.obn)"] = 1.0 + 0.79 * np.sin(2 * np.pi * F * table["time"])
+    write(tmp_path / post.FILES["late"], table)
+    assert post.main(["rugged_post.py", str(tmp_path)]) == 0
+    printed = capsys.readouterr().out
+    assert "beyond_fit = 1" in printed
+    assert "note: the least Vce of 0.210 V lies below" in printed
+    assert "note: the peak Vce" not in printed
+
+
 def test_beyond_fit_prints_a_note(tmp_path, capsys):
     write_case(tmp_path)
     table = late()
@@ -257,7 +281,7 @@ def test_beyond_fit_prints_a_note(tmp_path, capsys):
     assert post.main(["rugged_post.py", str(tmp_path)]) == 0
     printed = capsys.readouterr().out
     assert "beyond_fit = 1" in printed
-    assert "note: the peak Vce of 2.300 V lies beyond" in printed
+    assert "note: the peak Vce of 2.300 V lies above" in printed
 
 
 def test_file_round_trip(tmp_path, capsys):
