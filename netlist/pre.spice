@@ -18,10 +18,4 @@ xcbp inp bp cap_cmim w=14e-6 l=14e-6
 xcbn inn bn cap_cmim w=14e-6 l=14e-6
 
 * The emitters leave at ports ep and en for their coils, which are lumped in bilkora_core.
-
-* wire estimates
-cwbp bp gnd 2f
-cwbn bn gnd 2f
-cwcp outp gnd 3f
-cwcn outn gnd 3f
 .ends pre
