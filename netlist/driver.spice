@@ -18,10 +18,4 @@ xcbn1 inn bn1 cap_cmim w=14e-6 l=14e-6
 xcbn2 inn bn2 cap_cmim w=14e-6 l=14e-6
 
 * The emitters leave at ports ep and en for their coils, which are lumped in bilkora_core.
-
-* wire estimates
-cwbp inp gnd 3f
-cwbn inn gnd 3f
-cwcp outp gnd 5f
-cwcn outn gnd 5f
 .ends driver

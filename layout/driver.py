@@ -1,0 +1,204 @@
+"""Draw the driver: a mirrored differential pair, two npn13G2 of Nx = 3 a side with their ballasts and bypasses."""
+import os
+import sys
+
+import gdstk
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from draw import (ACTIV, CONT, CUTS, METAL1, METAL2, METAL3, METAL5, PSD, TOPMETAL1, TOPMETAL2,  # noqa: E402
+                  TOPVIA2, VIA1, VIA2, Side, pcell)
+
+# sizes, kept equal to netlist/driver.spice
+EMITTERS = 3
+BALLAST_W = 4.0
+BALLAST_L = 0.88
+BYPASS = 14.0
+
+# floor plan of one side, um, with the emitters on y = 0
+# A side is its two groups mirrored about the side's own middle, so both devices see the same
+# wiring: bypass, ballast column, device | device, ballast column, bypass.
+EMITTER_PITCH = 1.85
+SPAN = (EMITTERS - 1) * EMITTER_PITCH
+RING_WIDTH = 1.0
+CAP_LEFT = 2.8
+CAP_TOP = 3.0
+CAP_BOTTOM = CAP_TOP - BYPASS
+RIM = 0.6
+PLATE_INSET = 0.07
+CAP_RIGHT = CAP_LEFT + BYPASS
+PAD = (CAP_RIGHT + RIM - 0.1, CAP_RIGHT + RIM + 2.1)
+RESISTOR_X = CAP_RIGHT + RIM + 0.6
+RESISTOR_Y = -4.2
+DEVICE_HALF = 5.2
+FIRST_CENTRE = RESISTOR_X + BALLAST_W + 1.3 + DEVICE_HALF
+PITCH = 10.8
+MIDDLE = FIRST_CENTRE + PITCH / 2
+STUB = (-2.6, -1.1)
+COLLECTOR_TAB = (1.02, 2.0)
+COLLECTOR_PAD = (2.0, 4.3)
+VIA1_TOP = 3.4
+COLLECTOR_HALF = 1.15
+BUS_EDGE = 1.2
+LANDING = (-1.3, 0.1)
+BUS_TOP = -0.6
+LANDING_PAD = (-7.2, -5.0)
+ARM = (-10.7, -8.5)
+TRUNK = (-14.7, -12.7)
+STEM_HALF = 1.5
+TOP = 6.9
+BOTTOM = -15.2
+CENTRE = MIDDLE + (MIDDLE - CAP_LEFT) + RIM + 1.0
+WIDTH = 2 * CENTRE
+
+
+GRID = 0.005
+
+
+def snapped(low, high, size, pitch, enclosure):
+    """The span of a centred cut array, moved so that every cut lies on the drawing grid."""
+    inner = high - low - 2 * enclosure
+    count = int((inner - size) / pitch + 1e-9) + 1
+    start = round((low + enclosure + (inner - size - (count - 1) * pitch) / 2) / GRID) * GRID
+    return start - enclosure - 1e-4, start + size + (count - 1) * pitch + enclosure + 1e-4
+
+
+class GridSide(Side):
+    """A side whose cut arrays sit on the 5 nm grid, which Side.cuts does not promise."""
+
+    def cuts(self, layer, x0, y0, x1, y1, pitch=None):
+        size, space, enclosure = CUTS[layer]
+        pitch = pitch or size + space
+        x0, x1 = snapped(x0, x1, size, pitch, enclosure)
+        y0, y1 = snapped(y0, y1, size, pitch, enclosure)
+        super().cuts(layer, x0, y0, x1, y1, pitch)
+
+
+class Group:
+    """Shapes of one group, in the side's coordinates, mirrored about the side's middle for the inner group."""
+
+    def __init__(self, side, flip):
+        self.side = side
+        self.flip = flip
+
+    def x(self, value):
+        return 2 * MIDDLE - value if self.flip else value
+
+    def span(self, x0, x1):
+        return sorted((self.x(x0), self.x(x1)))
+
+    def rect(self, layer, x0, y0, x1, y1):
+        xa, xb = self.span(x0, x1)
+        self.side.rect(layer, xa, y0, xb, y1)
+
+    def cuts(self, layer, x0, y0, x1, y1, pitch=None):
+        xa, xb = self.span(x0, x1)
+        self.side.cuts(layer, xa, y0, xb, y1, pitch)
+
+    def stack(self, lowest, highest, x0, y0, x1, y1, pitch=None):
+        xa, xb = self.span(x0, x1)
+        self.side.stack(lowest, highest, xa, y0, xb, y1, pitch)
+
+    def place(self, component, x, y, span):
+        self.side.place(component, self.span(x, x + span)[0], y, span)
+
+    def label(self, text, layer, x, y, port=True):
+        self.side.label(text, layer, self.x(x), y, port)
+
+
+def draw_group(group, hbt, resistor, capacitor, base):
+    centre = FIRST_CENTRE
+    first = centre - SPAN / 2
+
+    # device, in the PCell's own orientation
+    group.place(hbt, first, 0.0, SPAN)
+    for emitter in range(EMITTERS):
+        middle = first + emitter * EMITTER_PITCH
+        group.cuts(VIA2, middle - 0.7, -0.75, middle + 0.7, LANDING[1] - 0.06, pitch=0.45)
+
+    # collector: a tab over the whole contact, then a narrow stack up to the band
+    group.rect(METAL1, first - 0.9, COLLECTOR_TAB[0], first + SPAN + 0.9, COLLECTOR_TAB[1])
+    group.rect(METAL1, centre - COLLECTOR_HALF, COLLECTOR_TAB[1] - 0.1, centre + COLLECTOR_HALF, VIA1_TOP)
+    group.cuts(VIA1, centre - COLLECTOR_HALF, COLLECTOR_PAD[0], centre + COLLECTOR_HALF, VIA1_TOP)
+    group.stack(METAL2, TOPMETAL2, centre - COLLECTOR_HALF, COLLECTOR_PAD[0], centre + COLLECTOR_HALF,
+                COLLECTOR_PAD[1])
+
+    # base strap along the whole base contact, out under the bus to the bypass rim
+    strap_end = first + SPAN + 0.975
+    group.rect(METAL1, PAD[0], STUB[0], strap_end, STUB[1])
+    group.rect(METAL2, PAD[0], STUB[0], strap_end, STUB[1] - 0.2)
+    group.cuts(VIA1, PAD[1], STUB[0], strap_end, STUB[1] - 0.2)
+    group.stack(METAL1, METAL5, PAD[0], STUB[0], PAD[1], STUB[1] - 0.2)
+    group.label(base, METAL2, (PAD[1] + first) / 2, (STUB[0] + STUB[1] - 0.2) / 2, port=False)
+
+    # ballast: upper head on the strap, lower head up to the top plate and the feed arm
+    group.place(resistor, RESISTOR_X, RESISTOR_Y, BALLAST_W)
+    head_left, head_right = RESISTOR_X + 0.02, RESISTOR_X + BALLAST_W - 0.02
+    group.rect(METAL1, head_left, RESISTOR_Y + BALLAST_L + 0.13, head_right, STUB[0] + 0.5)
+    group.rect(METAL1, head_left, LANDING_PAD[0], head_right, RESISTOR_Y - 0.13)
+    group.stack(METAL1, TOPMETAL1, head_left, LANDING_PAD[0], head_right, LANDING_PAD[1])
+    group.rect(TOPMETAL1, CAP_RIGHT - PLATE_INSET - 1.0, ARM[0], head_right, LANDING_PAD[1])
+    group.cuts(TOPVIA2, head_left, ARM[0], head_right, ARM[1])
+
+    # bypass
+    group.place(capacitor, CAP_LEFT, CAP_BOTTOM, BYPASS)
+
+
+def draw_side(side, hbt, resistor, capacitor, names):
+    inp, outp, ep, bases = names
+
+    # substrate ring
+    side.rect(ACTIV, 0.5, BOTTOM + 0.5, 0.5 + RING_WIDTH, TOP - 0.5)
+    side.rect(PSD, 0.3, BOTTOM + 0.3, 0.7 + RING_WIDTH, TOP - 0.3)
+    side.rect(METAL1, 0.5, BOTTOM + 0.5, 0.5 + RING_WIDTH, TOP - 0.5)
+    side.cuts(CONT, 0.5, BOTTOM + 0.5, 0.5 + RING_WIDTH, TOP - 0.5, pitch=0.5)
+    for y0 in (BOTTOM + 0.5, TOP - 0.5 - RING_WIDTH):
+        side.rect(ACTIV, 0.5, y0, CENTRE, y0 + RING_WIDTH)
+        side.rect(PSD, 0.3, y0 - 0.2, CENTRE, y0 + RING_WIDTH + 0.2)
+        side.rect(METAL1, 0.5, y0, CENTRE, y0 + RING_WIDTH)
+        side.cuts(CONT, 0.5 + RING_WIDTH + 0.2, y0, CENTRE - 0.3, y0 + RING_WIDTH, pitch=0.5)
+
+    # collector band joining the two stacks
+    inner = 2 * MIDDLE - FIRST_CENTRE
+    side.rect(TOPMETAL2, FIRST_CENTRE - COLLECTOR_HALF, COLLECTOR_PAD[0], inner + COLLECTOR_HALF, COLLECTOR_PAD[1])
+    side.label(outp, TOPMETAL2, MIDDLE, (COLLECTOR_PAD[0] + COLLECTOR_PAD[1]) / 2)
+
+    # emitter bus: Metal3 landing over the emitters, then Metal5 alone down to the lower edge
+    # The bus keeps off Metal3 and Metal4 below the landing, because those lie closest to the
+    # substrate and the base straps.
+    bus_left = FIRST_CENTRE - SPAN / 2 - BUS_EDGE
+    bus_right = 2 * MIDDLE - bus_left
+    side.rect(METAL3, bus_left, LANDING[0], bus_right, LANDING[1])
+    side.stack(METAL3, METAL5, bus_left, LANDING[0], bus_right, BUS_TOP, pitch=0.49)
+    side.rect(METAL5, bus_left, BOTTOM + 0.5, bus_right, BUS_TOP)
+    side.label(ep, METAL5, MIDDLE, BOTTOM + 1.0)
+
+    # feed: trunk from the outer edge along the bottom, stem up the middle, arms out to both groups
+    # The arms keep 10 um below the collector band, where the extraction finds no coupling to it.
+    side.rect(TOPMETAL2, 0.5, TRUNK[0], MIDDLE + STEM_HALF, TRUNK[1])
+    side.rect(TOPMETAL2, MIDDLE - STEM_HALF, TRUNK[0], MIDDLE + STEM_HALF, ARM[1])
+    side.rect(TOPMETAL2, RESISTOR_X, ARM[0], 2 * MIDDLE - RESISTOR_X, ARM[1])
+    side.label(inp, TOPMETAL2, 1.0, (TRUNK[0] + TRUNK[1]) / 2)
+
+    for flip, base in zip((False, True), bases):
+        draw_group(Group(side, flip), hbt, resistor, capacitor, base)
+
+
+def build(out):
+    library = gdstk.Library("bilkora_driver", unit=1e-6, precision=1e-9)
+    hbt = pcell("npn13G2", "driver_device", Nx=str(EMITTERS))
+    resistor = pcell("rppd", "driver_ballast", w=f"{BALLAST_W}u", l=f"{BALLAST_L}u", b="0")
+    capacitor = pcell("cmim", "driver_bypass", w=f"{BYPASS}u", l=f"{BYPASS}u")
+
+    top = gdstk.Cell("driver")
+    draw_side(GridSide(top, False, WIDTH), hbt, resistor, capacitor, ("inp", "outp", "ep", ("bp1", "bp2")))
+    draw_side(GridSide(top, True, WIDTH), hbt, resistor, capacitor, ("inn", "outn", "en", ("bn1", "bn2")))
+    Side(top, False, WIDTH).label("gnd", METAL1, 1.0, 0.0)
+
+    library.add(top, hbt, resistor, capacitor)
+    os.makedirs(os.path.dirname(out), exist_ok=True)
+    library.write_gds(out)
+    return top
+
+
+if __name__ == "__main__":
+    build(sys.argv[1] if len(sys.argv) > 1 else "build/gds/driver.gds")
