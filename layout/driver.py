@@ -34,23 +34,22 @@ FIRST_CENTRE = RESISTOR_X + BALLAST_W + 1.3 + DEVICE_HALF
 PITCH = 10.8
 MIDDLE = FIRST_CENTRE + PITCH / 2
 STUB = (-2.6, -1.1)
-COLLECTOR_TAB = (1.02, 2.0)
-COLLECTOR_PAD = (2.0, 4.3)
-VIA1_TOP = 3.4
+COLLECTOR_TAB = (1.02, 2.3)
+VIA1_BOTTOM = 1.5
+COLLECTOR_PAD = (2.3, 4.6)
 COLLECTOR_HALF = 1.15
 BUS_EDGE = 1.2
 LANDING = (-1.3, 0.1)
 BUS_TOP = -0.6
 LANDING_PAD = (-7.2, -5.0)
 ARM = (-10.7, -8.5)
-TRUNK = (-14.7, -12.7)
+TRUNK = (-15.0, -12.7)
+PLANE_RIGHT = RESISTOR_X - 2.0
 STEM_HALF = 1.5
-TOP = 6.9
+TOP = 7.4
 BOTTOM = -15.2
 CENTRE = MIDDLE + (MIDDLE - CAP_LEFT) + RIM + 1.0
 WIDTH = 2 * CENTRE
-
-
 GRID = 0.005
 
 
@@ -115,10 +114,12 @@ def draw_group(group, hbt, resistor, capacitor, base):
         middle = first + emitter * EMITTER_PITCH
         group.cuts(VIA2, middle - 0.7, -0.75, middle + 0.7, LANDING[1] - 0.06, pitch=0.45)
 
-    # collector: a tab over the whole contact, then a narrow stack up to the band
-    group.rect(METAL1, first - 0.9, COLLECTOR_TAB[0], first + SPAN + 0.9, COLLECTOR_TAB[1])
-    group.rect(METAL1, centre - COLLECTOR_HALF, COLLECTOR_TAB[1] - 0.1, centre + COLLECTOR_HALF, VIA1_TOP)
-    group.cuts(VIA1, centre - COLLECTOR_HALF, COLLECTOR_PAD[0], centre + COLLECTOR_HALF, VIA1_TOP)
+    # collector: Via1 along the whole contact, then a stack as narrow as its current allows
+    tab_left, tab_right = first - 0.9, first + SPAN + 0.9
+    group.rect(METAL1, tab_left, COLLECTOR_TAB[0], tab_right, COLLECTOR_TAB[1])
+    group.cuts(VIA1, tab_left, VIA1_BOTTOM, tab_right, COLLECTOR_TAB[1])
+    group.rect(METAL2, tab_left, VIA1_BOTTOM, tab_right, COLLECTOR_TAB[1])
+    group.rect(METAL2, centre - COLLECTOR_HALF, VIA1_BOTTOM, centre + COLLECTOR_HALF, COLLECTOR_PAD[1])
     group.stack(METAL2, TOPMETAL2, centre - COLLECTOR_HALF, COLLECTOR_PAD[0], centre + COLLECTOR_HALF,
                 COLLECTOR_PAD[1])
 
@@ -172,8 +173,12 @@ def draw_side(side, hbt, resistor, capacitor, names):
     side.rect(METAL5, bus_left, BOTTOM + 0.5, bus_right, BUS_TOP)
     side.label(ep, METAL5, MIDDLE, BOTTOM + 1.0)
 
-    # feed: trunk from the outer edge along the bottom, stem up the middle, arms out to both groups
-    # The arms keep 10 um below the collector band, where the extraction finds no coupling to it.
+    # feed: a plane over the outer bypass, a trunk along the bottom, a stem up the middle and
+    # arms out to both groups
+    # The plane lies over the outer top plate with no via to it, so both groups are fed from the
+    # stem alone. The arms keep 10 um below the collector band, where the extraction finds no
+    # coupling to it.
+    side.rect(TOPMETAL2, 0.5, TRUNK[0], PLANE_RIGHT, CAP_TOP)
     side.rect(TOPMETAL2, 0.5, TRUNK[0], MIDDLE + STEM_HALF, TRUNK[1])
     side.rect(TOPMETAL2, MIDDLE - STEM_HALF, TRUNK[0], MIDDLE + STEM_HALF, ARM[1])
     side.rect(TOPMETAL2, RESISTOR_X, ARM[0], 2 * MIDDLE - RESISTOR_X, ARM[1])
@@ -181,6 +186,38 @@ def draw_side(side, hbt, resistor, capacitor, names):
 
     for flip, base in zip((False, True), bases):
         draw_group(Group(side, flip), hbt, resistor, capacitor, base)
+
+
+def wiring():
+    """Rows of (part, metals, length, width) for one side, in um: the wires that carry current
+    and that the capacitance-only extraction leaves without inductance or resistance."""
+    landing = RESISTOR_X + BALLAST_W / 2
+    bus_width = 2 * (MIDDLE - FIRST_CENTRE + SPAN / 2 + BUS_EDGE)
+    return [
+        ("base feed, plane over the outer bypass", ("TopMetal2",), PLANE_RIGHT - 1.0, CAP_TOP - TRUNK[0]),
+        ("base feed, trunk to the middle", ("TopMetal2",), MIDDLE - PLANE_RIGHT, TRUNK[1] - TRUNK[0]),
+        ("base feed, stem up to the arms", ("TopMetal2",), (ARM[0] + ARM[1] - TRUNK[0] - TRUNK[1]) / 2,
+         2 * STEM_HALF),
+        ("base feed, arm from the middle to a group", ("TopMetal2",), MIDDLE - landing, ARM[1] - ARM[0]),
+        ("base feed, landing into the top plate", ("TopMetal1",), landing - (CAP_RIGHT - PLATE_INSET),
+         LANDING_PAD[1] - ARM[0]),
+        ("base strap, bypass rim to the device", ("Metal1", "Metal2"), FIRST_CENTRE - (PAD[0] + PAD[1]) / 2,
+         STUB[1] - 0.2 - STUB[0]),
+        ("emitter bus, landing to ep", ("Metal5",), (LANDING[0] + BUS_TOP) / 2 - (BOTTOM + 1.0), bus_width),
+        ("collector band, a device to outp", ("TopMetal2",), MIDDLE - FIRST_CENTRE,
+         COLLECTOR_PAD[1] - COLLECTOR_PAD[0]),
+    ]
+
+
+def print_wiring():
+    import estimate
+    print("| Part | Metal | Length (um) | Width (um) | L (pH) | R (ohm) |")
+    print("|---|---|---|---|---|---|")
+    for name, layers, length, width in wiring():
+        thickness = sum(estimate.METALS[layer][1] for layer in layers)
+        print(f"| {name} | {' + '.join(layers)} | {length:.1f} | {width:.1f} | "
+              f"{estimate.strip_inductance_ph(length, width, thickness):.1f} | "
+              f"{estimate.strip_resistance(length, width, layers):.3f} |")
 
 
 def build(out):
@@ -201,4 +238,7 @@ def build(out):
 
 
 if __name__ == "__main__":
-    build(sys.argv[1] if len(sys.argv) > 1 else "build/gds/driver.gds")
+    if sys.argv[1:] == ["--wiring"]:
+        print_wiring()
+    else:
+        build(sys.argv[1] if len(sys.argv) > 1 else "build/gds/driver.gds")
