@@ -30,10 +30,11 @@ build/model/bilkora_pa.osdi: model/bilkora_pa.va
 	mkdir -p build/model
 	openvaf $< -o $@
 
-layout: build/gds/pu.gds
+DRAWN := pre driver pu bias
+layout: $(DRAWN:%=build/gds/%.gds)
 
-build/gds/pu.gds: layout/pu.py layout/draw.py layout/pcell.py | packages
-	$(PYTHON) layout/pu.py $@
+build/gds/%.gds: layout/%.py layout/draw.py layout/pcell.py | packages
+	$(PYTHON) layout/$*.py $@
 
 # A missed row is printed here and gated by make test; a bench that cannot run fails.
 typical: rtl layout

@@ -85,16 +85,21 @@ def output_post():
     return script(BENCHES / "output_post.py")
 
 
+# blocks drawn by layout/NAME.py, each checked by signoff/NAME.toml
+DRAWN = ("pre", "driver", "pu", "bias")
+
+
 def extracted_netlist(folder):
-    """A copy of netlist/ with the drawn power unit's extraction in place of its schematic."""
-    subprocess.run(["signoff", "extract", "signoff/pu.toml", "pu"], cwd=ROOT, check=True)
-    extracted = ROOT / "build" / "extracted" / "pu.spice"
-    if not extracted.is_file():
-        raise SimulationError(f"{extracted} was not written")
+    """A copy of netlist/ with each drawn block's extraction in place of its schematic."""
     folder = Path(folder).resolve()
     shutil.rmtree(folder, ignore_errors=True)
     shutil.copytree(ROOT / "netlist", folder)
-    shutil.copy(extracted, folder / "pu.spice")
+    for block in DRAWN:
+        subprocess.run(["signoff", "extract", f"signoff/{block}.toml", block], cwd=ROOT, check=True)
+        extracted = ROOT / "build" / "extracted" / f"{block}.spice"
+        if not extracted.is_file():
+            raise SimulationError(f"{extracted} was not written")
+        shutil.copy(extracted, folder / f"{block}.spice")
     return folder
 
 

@@ -3,7 +3,7 @@
 * and its base feeds in series (doc/margin.rst). The two secondaries step the driver's load down
 * to the power units' inputs.
 .subckt splitter inp inn vcc ap an act bp bn bct gnd lp=228.5p ls=35.95p k=0.780 kab=0.3 cp=11.24f cs=9.092f
-+ lfeed=23.2p rfeed=0.249
++ lfeed=23.2p rfeed=0.249 lcol=0.46p rcol=0.017
 
 * winding halves; each secondary couples to the primary by k overall
 .param khalf = 0.4
@@ -14,14 +14,14 @@
 .param lsh = {ls/(2*(1+khalf))}
 
 * primary, centre tap on vcc
-lp1 inp p1a {lph*47/48}
+lp1 wp p1a {lph*47/48}
 rp1 p1a p1b {w0*lph/48}
 rp1s p1b vcc {w0*lph/14.4}
 lp1s p1b vcc {w0*lph/(14.4*2*3.14159265*20e9)}
 lp2 vcc p2a {lph*47/48}
 rp2 p2a p2b {w0*lph/48}
-rp2s p2b inn {w0*lph/14.4}
-lp2s p2b inn {w0*lph/(14.4*2*3.14159265*20e9)}
+rp2s p2b wn {w0*lph/14.4}
+lp2s p2b wn {w0*lph/(14.4*2*3.14159265*20e9)}
 
 * secondary a, centre tap to the bias
 la1 sap a1a {lsh*47/48}
@@ -60,9 +60,15 @@ kab21 la2 lb1 {kab4}
 kab22 la2 lb2 {kab4}
 
 * tuning
-xcp inp inn cap_cmim w={sqrt(cp/1.5e-3)} l={sqrt(cp/1.5e-3)}
+xcp wp wn cap_cmim w={sqrt(cp/1.5e-3)} l={sqrt(cp/1.5e-3)}
 xcsa sap san cap_cmim w={sqrt(cs/1.5e-3)} l={sqrt(cs/1.5e-3)}
 xcsb sbp sbn cap_cmim w={sqrt(cs/1.5e-3)} l={sqrt(cs/1.5e-3)}
+
+* driver collector band (lcol, rcol, estimated in doc/layout.rst)
+lcp inp cp1 {lcol}
+rcp cp1 wp {rcol}
+lcn inn cn1 {lcol}
+rcn cn1 wn {rcol}
 
 * base feeds
 * The power unit's extraction holds no wire inductance or resistance, so its port strip
