@@ -57,9 +57,4 @@ xmcharge vb gate vcc vcc sg13_lv_pmos w=30e-6 l=0.2e-6 ng=4 as=7.95e-12 ad=5.7e-
 * power-down
 * 2 um discharge vb in a few ns on entering sleep; in wake it leaks 7 nA at ff_hot against the 3 mA reference
 xmpd vb pd gnd gnd sg13_lv_nmos w=2e-6 l=0.13e-6 ng=1 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6
-
-* wire estimates
-cwvb vb gnd 15f
-cwgate gate gnd 3f
-cwsense sense gnd 2f
 .ends bias
