@@ -59,6 +59,7 @@ years at 105 C, which covers 85 C). At 85 C the bench reference is 3.58 mA, 1.19
 Path                  Drawn                                       Limit    DC at 85 C
 ====================  ==========================================  =======  ===============================
 collector, a device   Metal1 tab 1.8 um (1 mA/um), 8 Via1          1.8 mA   1.19 mA
+collector contact     PCell's 1.65 um bar, 5 contacts' worth      1.5 mA   1.19 mA
 emitter, a device     PCell's 8 Via1, 9 Via2, 22 Via1 on the pad  3.2 mA   1.19 mA
 rsil head             contact bar in place of 16 contacts         1.76 mA  1.19 mA
 vb bus                Metal3 to Metal5, 2.4 um                    14.4 mA  1.19 mA and the base currents
