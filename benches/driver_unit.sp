@@ -35,16 +35,16 @@ vsrc src 0 dc 0 ac 1
 rsrc src rfin 50
 xin rfin inp inn ctin 0 inbalun
 xpre inp inn prep pren pep pen 0 pre
-xlpep pep 0 coil l=205p
-xlpen pen 0 coil l=205p
+xepp pep 0 emitter_pre
+xepn pen 0 emitter_pre
 xinter prep pren vcc drvp drvn ctdrv 0 interstage
 
 * the driver, with zero-volt sources in its base and collector leads
 vbasep drvp basep 0
 vbasen drvn basen 0
 xdut basep basen colp coln dep den 0 driver
-xldep dep 0 coil l=28p
-xlden den 0 coil l=28p
+xedp dep 0 emitter_driver
+xedn den 0 emitter_driver
 vcolp dcp colp 0
 vcoln dcn coln 0
 

@@ -41,14 +41,14 @@ vbasn bin inn dc 0
 xdut inp inn outp outn pep pen 0 pre
 vcolp outp prep dc 0
 vcoln outn pren dc 0
-xlpep pep 0 coil l=205p
-xlpen pen 0 coil l=205p
+xepp pep 0 emitter_pre
+xepn pen 0 emitter_pre
 
 * the rest of the chain, as in bilkora_core
 xinter prep pren vcc drvp drvn ctdrv 0 interstage
 xdrv drvp drvn dcp dcn dep den 0 driver
-xldep dep 0 coil l=28p
-xlden den 0 coil l=28p
+xedp dep 0 emitter_driver
+xedn den 0 emitter_driver
 xsplit dcp dcn vcc ap an cta bp bn ctb 0 splitter
 xpua ap an oap oan eap ean pd 0 pu
 xpub bp bn obp obn ebp ebn pd 0 pu

@@ -80,14 +80,10 @@ def centre_tap_feeds(netlist=NETLIST):
 def present_inductance(stage, netlist=NETLIST):
     """The emitter inductance now in the netlist, so that it can be taken out of the matrix."""
     netlist = Path(netlist)
-    if stage == "pu":
-        text = (netlist / "emitter.spice").read_text()
-        found = re.search(r"(?m)^xcoil\s+\S+\s+\S+\s+coil\s+l=(\S+)", text)
-    else:
-        # the pre-driver's and the driver's coils sit in bilkora_core, named after their emitter nodes
-        node = {"pre": "pep", "driver": "dep"}[stage]
-        text = (netlist / "bilkora_core.spice").read_text()
-        found = re.search(rf"(?m)^xl{node}\s+{node}\s+\S+\s+coil\s+l=(\S+)", text)
+    name = {"pre": "emitter_pre", "driver": "emitter_driver", "pu": "emitter"}[stage]
+    text = (netlist / "emitter.spice").read_text()
+    block = re.search(rf"(?ms)^\.subckt\s+{name}\s.*?^\.ends", text)
+    found = block and re.search(r"(?m)^xcoil\s+\S+\s+\S+\s+coil\s+l=(\S+)", block[0])
     if not found:
         raise ValueError(f"no emitter inductance found for the stage {stage}")
     return float(found[1].lower().rstrip("h").replace("p", "e-12"))

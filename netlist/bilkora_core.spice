@@ -24,25 +24,10 @@ xpua ap an oap oan eap ean pd gnd pu
 xpub bp bn obp obn ebp ebn pd gnd pu
 
 * emitter returns
-* Pre-driver: 205 pH against the stability search's least stable value (doc/stability.rst);
-* gm*w*Le stays above 3 at every corner, so the stage's transconductance is close to 1/(w*Le)
-* and hardly follows fT. Keep each l a plain number, because bilkora.stability reads it.
-lbpep pep pep1 5.0p
-rbpep pep1 pep2 0.28
-xlpep pep2 gnd coil l=205p
-lbpen pen pen1 5.0p
-rbpen pen1 pen2 0.28
-xlpen pen2 gnd coil l=205p
-* The drawn emitter buses (lb, rb, estimated in doc/layout.rst) sit in series with the coils.
-* Driver: 28 pH against the search's least stable value, fitted with the windings for gain at
-* ss_hot against the spread to tt.
-lbdep dep dep1 3.6p
-rbdep dep1 dep2 0.081
-xldep dep2 gnd coil l=31p
-lbden den den1 3.6p
-rbden den1 den2 0.081
-xlden den2 gnd coil l=31p
-* Power units
+xepp pep gnd emitter_pre
+xepn pen gnd emitter_pre
+xedp dep gnd emitter_driver
+xedn den gnd emitter_driver
 xeap eap gnd emitter
 xean ean gnd emitter
 xebp ebp gnd emitter

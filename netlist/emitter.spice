@@ -1,4 +1,6 @@
-* emitter: a power-unit side's emitter return from its drawn bus to ground
+* emitter returns from the drawn emitter buses to ground, one for each stage
+* Keep each coil's l a plain number, because bilkora.stability reads it from the xcoil line.
+
 .subckt emitter e gnd
 
 * drawn bus and group straps
@@ -8,6 +10,31 @@ remit bus tap 0.025
 
 * coil
 * 22.4 pH plus the bus stays at or above the stability search's least value (doc/stability.rst).
-* Keep l a plain number, because bilkora.stability reads it from this line.
 xcoil tap gnd coil l=22.4p
 .ends emitter
+
+* emitter_pre: a pre-driver side
+.subckt emitter_pre e gnd
+
+* drawn bus down to the port
+lemit e bus 5.0p
+remit bus tap 0.28
+
+* coil
+* 205 pH against the stability search's least stable value (doc/stability.rst). gm*w*Le stays
+* above 3 at every corner, so the stage's transconductance is close to 1/(w*Le) and hardly follows fT.
+xcoil tap gnd coil l=205p
+.ends emitter_pre
+
+* emitter_driver: a driver side
+.subckt emitter_driver e gnd
+
+* drawn bus down to the port
+lemit e bus 3.6p
+remit bus tap 0.081
+
+* coil
+* 31 pH, above the stability search's least value, and 3 pH over the 28 pH of the schematic
+* driver, so the RF-supply power at tt stays under 115 mW once the drawn wiring is folded in.
+xcoil tap gnd coil l=31p
+.ends emitter_driver
