@@ -39,9 +39,9 @@ xbalun oap oan obp obn vcc rfout gnd balun
 * bias line, 5 ohm to each centre tap so the taps are separate nets
 * (base current times 5 ohm stays under 1.5 mV at ss_hot)
 xbias vb fc pd vcc gnd bias
-* the macro's iref pin to the bias block; in series with the reference current source, so its
-* resistance moves nothing but the source's headroom
-rroute iref vb 0.5
+* the bias block's drawn route from its iref entry to the reference collectors (doc/layout.rst);
+* in series with the reference current source, so it moves nothing but the source's headroom
+rroute iref vb 0.114
 xfin vb ctin gnd rsil w=6e-6 l=3e-6 b=0
 xfdrv vb ctdrv gnd rsil w=6e-6 l=3e-6 b=0
 xfa vb cta gnd rsil w=6e-6 l=3e-6 b=0
