@@ -59,8 +59,8 @@ signoff:
 tables: packages
 	$(PYTHON) -m bilkora.tables
 
-# The search runs on the schematic, then again with the drawn power unit's
-# extracted netlist in place of netlist/pu.spice.
+# The search runs on the schematics, then again with the drawn blocks'
+# extracted netlists in place of theirs.
 stability: packages layout
 	$(PYTHON) -m bilkora.stability
 	$(PYTHON) -m bilkora.stability --extracted --folder build/stability/extracted

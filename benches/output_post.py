@@ -26,11 +26,11 @@ DEVICES = len(re.findall(r"(?m)^XRp\d+ ", (Path(__file__).resolve().parent.paren
 FEEDS = {"pre": "xinter", "drv": "xsplit"}
 
 # Undriven DC collector current of each side at tt in mA, from the power bench's
-# operating point (signoff sim, tt, power unit extracted, netlist of this revision). They
+# operating point (signoff sim, tt, drawn blocks extracted, netlist of this revision). They
 # follow the netlist, so take them again whenever a stage's bias or size changes.
 NOMINAL_MA = {
-    "pua_p": 12.485, "pua_n": 12.485, "pub_p": 12.485, "pub_n": 12.485,
-    "pre_p": 2.980, "pre_n": 2.980, "drv_p": 6.365, "drv_n": 6.365,
+    "pua_p": 12.500, "pua_n": 12.500, "pub_p": 12.500, "pub_n": 12.500,
+    "pre_p": 2.940, "pre_n": 2.940, "drv_p": 6.295, "drv_n": 6.295,
 }
 NOMINAL_KELVIN = 300.15
 

@@ -1,5 +1,5 @@
 """The short benches and the power bench at the crossings that the specification's ranges allow, outside CI,
-with the drawn power unit extracted."""
+with the four drawn blocks extracted."""
 
 import re
 import sys

@@ -1,4 +1,4 @@
-"""Plots of the datasheet, from the amplifier with its drawn power unit extracted."""
+"""Plots of the datasheet, from the amplifier with its four drawn blocks extracted."""
 
 import argparse
 import csv
@@ -28,7 +28,7 @@ PLOTS = spice.ROOT / "doc" / "plots"
 BUILD = spice.ROOT / "build" / "datasheet"
 NETLIST = BUILD / "netlist"
 VALUES = spice.ROOT / "build" / "signoff" / "bilkora" / "spec" / "values.csv"
-GDS = spice.ROOT / "build" / "gds" / "pu.gds"
+GDS = spice.ROOT / "build" / "gds"
 
 WORKERS = 3
 # mismatch samples of the rows gain_mismatch and pout_samples in signoff/bilkora.toml
@@ -42,7 +42,7 @@ WAKE_SETTLED = 200e-9
 WAKE_WINDOW = (-2e-9, 30e-9)
 WAKE_BAND = 0.05
 
-# Only these netlists have the power unit extracted. A run with --schematic is refused.
+# Only these netlists have the drawn blocks extracted. A run with --schematic is refused.
 EXTRACTED = {"configured", "layout"}
 SAMPLE_PLACE = re.compile(r"^(\w+) sample (\d+)$")
 
@@ -297,12 +297,12 @@ def plot_gain(curves):
     axis.axvspan(57, 64, color="0.9")
     axis.axhline(12, color="k", linewidth=0.8, linestyle="--")
     axis.set(xlabel="frequency (GHz)", ylabel="S21 (dB)", xlim=(1, 120), ylim=(-30, 25),
-             title="Small-signal gain, power unit extracted, sp bench")
+             title="Small-signal gain, active blocks extracted, sp bench")
     axis.grid(True, linewidth=0.3)
     axis.legend(fontsize=8)
     save(figure, "gain_corners.png")
 
-    print("gain (sp bench, power unit extracted):")
+    print("gain (sp bench, active blocks extracted):")
     for corner, curve in curves.items():
         centre, least = band_figures(*curve)
         print(f"  {corner}: {centre:.2f} dB at 60 GHz, least {least:.2f} dB from 57 to 64 GHz")
@@ -328,10 +328,10 @@ def plot_drive(sweeps, values=VALUES):
     for axis in (left, right):
         axis.grid(True, linewidth=0.3)
     left.legend(fontsize=8, title="dashed: envelope model" if modelled else None, title_fontsize=7)
-    figure.suptitle("60 GHz drive, power unit extracted, pae bench (4 ns a level)", fontsize=10)
+    figure.suptitle("60 GHz drive, active blocks extracted, pae bench (4 ns a level)", fontsize=10)
     save(figure, "drive_corners.png")
 
-    print("drive (pae bench, power unit extracted, 4 ns a level):")
+    print("drive (pae bench, active blocks extracted, 4 ns a level):")
     for corner, (levels, pout, pae) in sweeps.items():
         compression = compression_point(levels, pout)
         at_zero = pout[list(levels).index(0)]
@@ -378,10 +378,10 @@ def plot_wake(table, figures):
     for axis in (top, middle, bottom):
         axis.grid(True, linewidth=0.3)
         axis.tick_params(labelsize=7)
-    figure.suptitle("Wake-up at tt, power unit extracted, wake bench (count 0)", fontsize=10)
+    figure.suptitle("Wake-up at tt, active blocks extracted, wake bench (count 0)", fontsize=10)
     save(figure, "wake_tt.png")
 
-    print("wake-up at tt (wake bench, power unit extracted, first segment):")
+    print("wake-up at tt (wake bench, active blocks extracted, first segment):")
     print(f"  collector currents within 5% {figures['settle_ns']:.2f} ns after the en edge "
           f"(from the plotted curves {settle * 1e9:.2f} ns)")
     print(f"  fc {figures['fc_ns']:.2f} ns, vb within 2 mV at {figures['vb_settle_ns']:.2f} ns, "
@@ -396,12 +396,12 @@ def plot_sleep(currents):
     axis.axhline(SLEEP_LIMIT_UA * 1e3, color="k", linewidth=0.8, linestyle="--")
     axis.text(temperatures[0], SLEEP_LIMIT_UA * 1e3 * 0.6, "limit at 85 C", fontsize=8, va="top")
     axis.set(xlabel="temperature (C)", ylabel="RF-supply current (nA)", ylim=(None, 3 * SLEEP_LIMIT_UA * 1e3))
-    axis.set_title("Sleep current at ff, 1.26 V, power unit extracted, sleep bench", fontsize=10)
+    axis.set_title("Sleep current at ff, 1.26 V, active blocks extracted, sleep bench", fontsize=10)
     axis.grid(True, linewidth=0.3)
     axis.grid(True, which="minor", linewidth=0.2, color="0.92")
     save(figure, "sleep_ff.png")
 
-    print("sleep current at ff, 1.26 V (sleep bench, power unit extracted):")
+    print("sleep current at ff, 1.26 V (sleep bench, active blocks extracted):")
     print("  " + ", ".join(f"{t:+.0f} C {i:.3g} nA" for t, i in zip(temperatures, nanoamps)))
 
 
@@ -420,10 +420,10 @@ def plot_mismatch(gains, outputs, values=VALUES):
         axis.set(xlabel="mismatch sample", ylabel=label, xticks=numbers)
         axis.tick_params(labelsize=7)
         axis.grid(True, linewidth=0.3)
-    figure.suptitle("Mismatch at tt, power unit extracted, signoff run (sp and power benches)", fontsize=10)
+    figure.suptitle("Mismatch at tt, active blocks extracted, signoff run (sp and power benches)", fontsize=10)
     save(figure, "mismatch_tt.png")
 
-    print(f"mismatch at tt ({len(gains)} samples, power unit extracted, signoff run with {shown(values)}):")
+    print(f"mismatch at tt ({len(gains)} samples, active blocks extracted, signoff run with {shown(values)}):")
     for name, samples, unit in (("gain at 60 GHz", gains, "dB"), ("output at 0 dBm in", outputs, "dBm")):
         mean, sigma = samples.mean(), samples.std(ddof=1)
         print(f"  {name}: {samples.min():.2f} to {samples.max():.2f} {unit}, mean {mean:.2f}, "
@@ -431,12 +431,15 @@ def plot_mismatch(gains, outputs, values=VALUES):
 
 
 def plot_layout():
-    if not GDS.is_file():
-        raise DatasheetError(f"{GDS} is missing, run make layout first")
-    spice.script(spice.ROOT / "layout" / "plot.py", "layout_plot").main(str(GDS), str(PLOTS / "pu_layout.png"))
-    top = next(cell for cell in gdstk.read_gds(str(GDS)).top_level() if cell.name == "pu")
-    (x0, y0), (x1, y1) = top.bounding_box()
-    print(f"layout: power unit {x1 - x0:.1f} by {y1 - y0:.1f} um ({shown(GDS)})")
+    plot = spice.script(spice.ROOT / "layout" / "plot.py", "layout_plot")
+    for block in spice.DRAWN:
+        gds = GDS / f"{block}.gds"
+        if not gds.is_file():
+            raise DatasheetError(f"{gds} is missing, run make layout first")
+        plot.main(str(gds), str(PLOTS / f"{block}_layout.png"))
+        top = next(cell for cell in gdstk.read_gds(str(gds)).top_level() if cell.name == block)
+        (x0, y0), (x1, y1) = top.bounding_box()
+        print(f"layout: {block} {x1 - x0:.1f} by {y1 - y0:.1f} um ({shown(gds)})")
 
 
 def main(argv=None):

@@ -1,4 +1,4 @@
-"""The VSWR and overdrive benches over every corner and load phase, with the drawn power unit extracted, outside CI."""
+"""The VSWR and overdrive benches over every corner and load phase, with the four drawn blocks extracted, outside CI."""
 
 import argparse
 import cmath
@@ -201,8 +201,8 @@ def table(results, commit, bounds, command="make ruggedness"):
     failed = sum(1 for _, _, error in results if error)
     misses = sum(1 for case, figures, error in results if not error and missed(case[0], figures, bounds))
     lines = [".. Written by bilkora/ruggedness.py (make ruggedness); edits here are lost at the next sweep.", "",
-             f"``{command}`` on commit {commit}, with the drawn power unit extracted (capacitance only) and "
-             f"every other block as its schematic. Of {len(results)} cases, {failed} failed to simulate and "
+             f"``{command}`` on commit {commit}, with the four drawn blocks extracted (capacitance only) and "
+             f"the windings, coils and feeds as schematics. Of {len(results)} cases, {failed} failed to simulate and "
              f"{misses} missed a project row of the VSWR or overdrive bench. A peak Vce above 2.0 V or a least Vce "
              "below 0.4 V lies beyond the fitted range of the model card SPICE-Parameter HBT-Transistor (nom.), so the figures of such "
              "a case are an extrapolation.", ""]

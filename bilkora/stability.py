@@ -113,7 +113,7 @@ def main(arguments=None):
     parser.add_argument("--jobs", type=int, default=3)
     parser.add_argument("--netlist", default=str(NETLIST))
     parser.add_argument("--extracted", action="store_true",
-                        help="take the drawn power unit's extraction in place of netlist/pu.spice")
+                        help="take the drawn blocks' extractions in place of their schematics")
     options = parser.parse_args(arguments)
     if options.extracted:
         options.netlist = str(spice.extracted_netlist(Path(options.folder) / "netlist"))

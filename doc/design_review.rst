@@ -141,7 +141,7 @@ every fix, and no requirement was eased.
      - serious
      - a project row on the model's own 60 GHz gain
      - project row model_gain at every corner; the [[fault]]
-       pre_ballast_bypass, which it catches (``doc/envelope_model.rst``)
+       interstage_tuning_decimal, which it catches (``doc/envelope_model.rst``)
    * - Mismatch arms taken as collector voltages, which the shared balun load
        ties together (0.17 degrees against 3.9 degrees of phase spread).
      - moderate
@@ -177,7 +177,9 @@ every fix, and no requirement was eased.
      - moderate
      - circuit faults go in blocks that stay schematic, and a slip in the
        unit is the layout fault
-     - the [[fault]] entries of signoff/bilkora.toml and signoff/pu.toml
+     - the [[fault]] entries of signoff/bilkora.toml (windings of the
+       interstage and the output balun, which stay schematic) and
+       signoff/pu.toml (layout)
    * - Model wake-up level: a lag driven by en itself settles at the logic
        level, so the model's gain reads 0.67 to 2.41 dB high.
      - moderate
@@ -195,9 +197,8 @@ Third round: ruggedness, the whole active core drawn, and the four-way version
 The built amplifier was read again with two probes of the extracted amplifier
 beside it (3:1 loads at eight phases and 30 ns runs of the power bench), and a
 reviewer who had no part in the plan worked cases from the kit's model cards.
-Findings 24, 25 and 28 also reach into the drawn bias block and the four-way
-version, which are later work, so their last column says what is covered now
-and what is not.
+Findings 25 and 28 also reach into the four-way version, which is later
+work, so their last column says what is covered now and what is not.
 
 .. list-table::
    :header-rows: 1
@@ -238,9 +239,9 @@ and what is not.
      - serious
      - the resistor becomes a kit rsil in the netlist and the layout when the
        bias block is drawn
-     - not covered yet: the bias block is still a schematic, and its
-       emitter resistor (now 0.73 ohm for three devices) is still an
-       Rparasitic. The mirror row holds it at every corner on the schematic
+     - three rsil of 2.19 ohm, one a reference device (0.73 ohm for the
+       three), drawn in ``layout/bias.py``; LVS of signoff/bias.toml compares
+       them; the mirror row at every corner with all four blocks extracted
    * - A larger reference averages nothing, because the kit draws the same
        10% area sigma on each instance whatever its Nx.
      - moderate

@@ -109,12 +109,12 @@ the specification's 12 dB at every corner, and the model's output and supply
 current at 0 dBm against the transistors' drive sweep.
 
 Because the fit follows the transistors, gain_err_db stays small when the
-amplifier itself loses gain. The planted fault ``pre_ballast_bypass`` shrinks
-the pre-driver's ballast bypass capacitors from 14 um to 1.4 um square, so the
-100 ohm ballast sits in series with each base at 60 GHz. In a run of the model
-bench at ss_hot on a patched copy (``signoff sim``), the transistors' gain fell
-to 10.14 dB, the model's to 10.09 dB, gain_err_db was 0.043 dB, and the row on
-the model's own gain failed.
+amplifier itself loses gain. The planted fault ``interstage_tuning_decimal``
+enters the interstage primary's tuning capacitor as 2.355 fF instead of
+23.55 fF, so the primary resonates far above the band and the sp bench's gain
+falls to 4.64 dB at ss_hot (``signoff sim`` on a patched copy of commit
+fec93f3, all four blocks extracted). The row on the model's own gain fails at
+every corner, while gain_err_db stays small.
 
 Results
 -------

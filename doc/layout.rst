@@ -1,5 +1,302 @@
-Power unit layout
-=================
+Layout
+======
+
+The four active blocks of the amplifier are drawn: the pre-driver ``pre``, the
+driver ``driver``, the bias block ``bias`` and the power unit ``pu``, which
+``bilkora_core`` places twice. Each is a short gdstk script in ``layout/``
+that places IHP's device PCells, run one at a time in the kit's KLayout Python
+by ``layout/pcell.py``, and draws the wiring between them. The scripts share
+the layer table, cut arrays, via stacks, labels and the mirrored side of
+``layout/draw.py``, and nothing else. ``make layout`` writes
+``build/gds/NAME.gds`` for each block, and ``signoff/NAME.toml`` checks it:
+DRC in the kit's KLayout deck, LVS against ``netlist/NAME.spice``, the
+capacitance-only extraction and one row on the block alone at the five
+corners. ``signoff/bilkora.toml`` lists all four with their layout keys, so
+every bench of the amplifier simulates them extracted.
+
+Every differential pair is mirror-symmetric about its centre line, with its
+HBTs in the PCell's own orientation on both sides. The extraction holds no
+inductance and gives the wires no resistance, so each script's ``wiring()``
+estimates the wires that carry signal or bias current from their drawn length
+and width, with the strip formulas of ``layout/estimate.py``, and the values
+are folded into the lumped parts outside the blocks.
+
+.. list-table:: Drawn wiring folded into the lumped parts, one side
+   :header-rows: 1
+
+   * - Block and wire
+     - L (pH)
+     - R (ohm)
+     - Folded into
+   * - pre-driver base feed
+     - 7.1
+     - 0.67
+     - input balun secondary ends (``lfeed``, ``rfeed``)
+   * - pre-driver collector riser
+     - 0.8
+     - 0.009
+     - interstage primary ends (``lcol``, ``rcol``)
+   * - pre-driver emitter bus
+     - 5.0
+     - 0.28
+     - ``emitter_pre`` (``lemit``, ``remit``), ahead of the 205 pH coil
+   * - driver base feed
+     - 19.5
+     - 0.42
+     - interstage secondary ends (``lfeed``, ``rfeed``)
+   * - driver collector band
+     - 0.46
+     - 0.017
+     - splitter primary ends (``lcol``, ``rcol``)
+   * - driver emitter bus
+     - 3.6
+     - 0.081
+     - ``emitter_driver`` (``lemit``, ``remit``), ahead of the 31 pH coil
+   * - bias iref route
+     - 3.4
+     - 0.114
+     - ``rroute`` in ``bilkora_core``
+   * - power unit feed, bus and band
+     - see `Wire inductance and resistance`_
+     -
+     - splitter secondaries, balun primaries, ``emitter``
+
+The driver's base feed is the largest part. It is longer than the interstage's
+own half-winding (about 10.6 pH), because the feed must reach two groups a
+side. With every fold in place and all four blocks extracted, the sp bench
+needed no refit of the windings (13.95 dB at ss_hot with the 28 pH driver coil,
+``signoff sim`` sp on commit a51f4d3's tree before the coil change). The
+driver's coil then went from 28 to 31 pH, to keep the RF-supply power at tt
+under the 115 mW target of ``doc/margin.rst`` (115.9 mW at 28 pH, 113.3 mW at
+31 pH, power bench at tt, all four blocks extracted).
+
+Pre-driver
+----------
+
+The pre-driver ``pre`` is drawn by ``layout/pre.py`` and checked by
+``signoff/pre.toml``. Each side is one npn13G2 PCell of Nx = 3, with its
+14 x 14 um cmim bypass on the outer side and its rppd ballast under the base
+stub. The p side is drawn once and mirrored about the centre line, and both
+HBTs keep the PCell's own orientation. The collector rises through a via stack
+into TopMetal2 at the top edge, the emitters drop to the bottom edge, and the
+base comes in from the side, so no two of them cross. A substrate ring on gnd
+surrounds the cell, which is 66.8 x 20.2 um (1350 um2).
+
+.. figure:: plots/pre_layout.png
+
+   The drawn pre-driver, main layers only (``python3 layout/plot.py``).
+
+inp enters the bypass top plate (TopMetal1) from the side, and the bottom
+plate (Metal5) drops through a via stack into a 1.2 um Metal1 stub on the base
+contact. A TopMetal1 line joins the plate and the ballast's lower head to the
+input shunt, which lies across the centre line. Over the emitters the bus is
+Metal3 to Metal5, and from there only a 4 um Metal5 strip runs down, because
+capacitance from ep to ground sits across the 205 pH coil and costs gain.
+
+========== ============ ===============================================
+Port       Metal        Place
+========== ============ ===============================================
+inp, inn   TopMetal1    left and right edges, level with the base stub
+outp, outn TopMetal2    top edge, on each collector riser
+ep, en     Metal5       bottom edge, on each emitter bus
+gnd        Metal1       substrate ring, middle of the bottom edge
+bp, bn     Metal1       base stub, text only
+========== ============ ===============================================
+
+``python3 layout/pre.py --wiring`` estimates the wires of one side, which the
+extraction leaves without L and R, by ``layout/estimate.py``'s strip formulas.
+The plate row is an upper bound, as the current crosses through the MIM.
+
+============================================ ========= ====== ====== ====== =======
+Part                                         Metal     l (um) w (um) L (pH) R (ohm)
+============================================ ========= ====== ====== ====== =======
+base feed, inp port to the bypass plate      TopMetal1 1.1    2.4    0.2    0.009
+bypass plates, across                        TopMetal1 14.0   14.0   4.0    0.021
+base tab, bypass rim to the via stack        Metal5    1.0    2.4    0.2    0.043
+base stub, via stack to the middle emitter   Metal1    5.2    1.2    2.6    0.595
+emitter bus over the device                  Metal3-5  1.0    6.1    0.3    0.006
+emitter bus, down to the ep port             Metal5    10.6   4.0    4.7    0.273
+collector riser, stack to the outp port      TopMetal2 3.8    6.1    0.8    0.009
+shunt line, bypass plate to the shunt        TopMetal1 14.6   2.2    7.4    0.140
+============================================ ========= ====== ====== ====== =======
+
+The four base rows (7.1 pH, 0.67 ohm) fold into the input balun's secondary
+half (``lfeed``, ``rfeed``), the two emitter rows (5.0 pH, 0.28 ohm) into the
+pre-driver's emitter return (``emitter_pre`` in ``netlist/emitter.spice``), and
+the riser into the interstage primary half (``lcol``, ``rcol``). The shunt line
+is in series with 191 ohm and is left out.
+
+The electromigration limits are the average current densities of the kit's
+technology LEF (Metal1 1 mA/um, Metal5 2 mA/um, TopMetal2 16 mA/um, Via1 to
+Via4 0.4 mA and TopVia1 1.4 mA a cut). The LEF states no temperature, and the
+power unit's section takes the same values from the SG13G2 Process
+Specification (Section 2.15) at 105 C, which covers 85 C. A side draws 3.69 mA
+at ff_hot undriven and 4.18 mA with 0 dBm in (``signoff sim
+signoff/bilkora.toml power --corner ff_hot``, schematic), so the collector tab
+binds at 1.3 times the driven current.
+
+================ ================================================ =======
+Path, one side   Drawn                                            Limit
+================ ================================================ =======
+collector tab    Metal1, 5.5 um across the collector contact      5.5 mA
+collector cuts   22 Via1, 60 of each of Via2 to Via4, 10 TopVia1  8.8 mA
+collector riser  TopMetal2, 6.1 um                                98 mA
+emitter cuts     27 Via2, 48 of each of Via3 and Via4             10.8 mA
+emitter bus      Metal5, 4 um                                     8 mA
+================ ================================================ =======
+
+``signoff run signoff/pre.toml`` ends SIGNOFF PASS (no DRC violation, 7
+devices and 7 ports matched), and its extraction gives both sides the same
+capacitances (5.7 fF from each base to ground, 3.4 fF from each collector).
+Its bench and row are under `Unit rows`_.
+
+Driver
+------
+
+The driver is drawn by ``layout/driver.py`` and checked by ``signoff/driver.toml``
+against ``netlist/driver.spice``. A side holds two npn13G2 PCells of Nx = 3, each
+with its own rppd ballast and cap_cmim bypass, as two groups mirrored about the
+side's own middle (bypass, ballast column, device, device, ballast column,
+bypass), so both devices see the same wiring. The n side mirrors the p side
+about the centre line, and every HBT keeps the PCell's own orientation. The cell
+is 132.6 x 22.1 um (2930.5 um2).
+
+.. figure:: plots/driver_layout.png
+
+   The drawn driver, main layers only (``python3 layout/plot.py``).
+
+Each collector takes Via1 along its whole contact and rises in a 2.3 um stack to
+a short TopMetal2 band (outp, top edge). The emitters land on Metal3 and drop to
+a Metal5 bus that runs straight down to ep at the lower edge. Each base is
+strapped along its whole contact on Metal1 and Metal2, out under the bus to the
+bottom plate of its bypass, and the ballast beside the bypass joins the strap to
+the top plate. inp enters on a TopMetal2 plane over the outer bypass (not
+connected to it) and runs along the bottom to a stem in the middle of the side,
+whose arms reach both top plates. The arms stay 10.8 um below the band, because
+at 7 um they gave 0.40 fF from inp to outp. The trunk runs 4.25 um under the
+outer arm, and their mutual inductance (about 3.2 pH) leaves the outer group's
+feed about 6.5 pH shorter than the inner group's.
+
+============  =========  ================================================
+Port          Metal      Place
+============  =========  ================================================
+inp, inn      TopMetal2  left and right edges, along the bottom
+outp, outn    TopMetal2  middle of each collector band, at the top edge
+ep, en        Metal5     middle of each emitter bus, at the lower edge
+gnd           Metal1     substrate ring, labelled at the left edge
+============  =========  ================================================
+
+The base nodes carry text labels (bp1, bp2, bn1, bn2, counted from the outer
+edge) on their Metal2 straps. The extraction holds capacitance only, so
+``python3 layout/driver.py --wiring`` lists the wires of one side that carry
+current, with the strip formulas of ``layout/estimate.py``:
+
+======================================  ===============  ===========  ======  =======
+Part                                    Metal            l x w (um)   L (pH)  R (ohm)
+======================================  ===============  ===========  ======  =======
+Base feed, plane over the outer bypass  TopMetal2        15.0 x 18.0  4.0     0.012
+Base feed, trunk to the middle          TopMetal2        17.9 x 2.3   9.0     0.113
+Base feed, stem up to the arms          TopMetal2        4.2 x 3.0    1.1     0.021
+Base feed, arm to a group               TopMetal2        13.9 x 2.2   6.4     0.092
+Base feed, landing into the top plate   TopMetal1        3.3 x 5.7    0.7     0.012
+Base strap, bypass rim to the device    Metal1 + Metal2  10.1 x 1.3   5.7     0.454
+Emitter bus, landing to ep              Metal5           13.2 x 16.9  3.6     0.081
+Collector band, a device to outp        TopMetal2        5.4 x 2.3    1.7     0.034
+======================================  ===============  ===========  ======  =======
+
+The widths follow the maximum current densities of the SG13G2 Process
+Specification, Rev. 1.2, Section 2.15, which hold for 11 years at 105 C and so
+cover 85 C. The DC current is largest at ff_hot, 8.0 mA a side and 4.0 mA a
+device (driver_unit bench, extracted). Base currents are tens of microamperes,
+and the substrate ring carries none.
+
+================================  ==================================================  ==========  =======
+Path (one device unless noted)    Drawn                                               Limit (mA)  DC (mA)
+================================  ==================================================  ==========  =======
+Collector tab                     Metal1 5.5 um, 22 Via1                              5.5         4.0
+Collector stack                   Metal2 to Metal5 2.3 um, 25 cuts of each Via2 to
+                                  Via4, 4 TopVia1, 1 TopVia2                          4.6         4.0
+Collector band                    TopMetal2 2.3 um                                    36.8        4.0
+Emitter cuts, one emitter         6 Via2                                              2.4         1.3
+Emitter landing and bus, a side   34 cuts of each Via3 and Via4, Metal5 16.9 um       13.6        8.0
+================================  ==================================================  ==========  =======
+
+Bias block
+----------
+
+The bias block is drawn by ``layout/bias.py`` from IHP's PCells and is 78.9 x 38.6 um (3046 um2). The 30 x 30 um
+bypass fills the left side. Right of it the three reference devices and the replica sit in one row at an 8 um
+pitch, and the fast-charge logic lies under the row: PMOS on a vcc rail, five Metal3 tracks, NMOS on the ring.
+A Metal3 spine beside the bypass joins the vb bus, the charge source, the power-down switch and the top plate.
+
+.. figure:: plots/bias_layout.png
+
+   The drawn bias block, main layers only (``python3 layout/plot.py``).
+
+Every column is the same: an npn13G2 (Nx = 1) in the PCell's orientation, its collector up to the vb bus, its
+base stub down to the base line and its emitter strap down to the pad over its rsil. The replica has its emitter
+switch where a reference has its rsil, so it sees the reference's own wiring. iref enters over the middle device
+and splits equally, and the emitter currents return along a ground bus under the rsil row to the gnd port over
+the middle device. Substrate taps ring the block.
+
+=====  =========  ================================================================
+Port   Metal      Place
+=====  =========  ================================================================
+vb     TopMetal1  left edge on the bypass's top plate, toward the centre-tap feeds
+vb     TopMetal1  top edge over the middle device, where iref enters
+gnd    TopMetal1  ground bus over the middle device
+vcc    Metal2     right edge, on the vcc rail
+fc     Metal2     right edge, end of the fc track
+pd     Metal2     right edge, end of the pd track
+=====  =========  ================================================================
+
+The extraction gives the wires no resistance or inductance, so ``python3 layout/bias.py --wiring`` estimates
+them from the script's constants with the strip formulas of ``layout/estimate.py``.
+
+===============================================  =========  ======  =====  =====  ======
+Part                                             Metal      l (um)  w      pH     ohm
+===============================================  =========  ======  =====  =====  ======
+vb bus, iref entry to an outer collector         M3 to M5   8.0     2.4    3.4    0.114
+vb bus, first collector to the spine             M3 to M5   9.0     2.4    4.0    0.129
+vb strap, spine to the top plate                 TM1        4.5     4.0    1.2    0.024
+top plate, strap to the vb port                  TM1        29.0    29.0   8.6    0.021
+vb port strap                                    TM1        3.0     6.0    0.7    0.011
+spine, bus to the charge source                  M3         21.5    2.0    14.7   1.109
+spine, charge source to the power-down switch    M3         6.5     2.0    3.0    0.332
+emitter strap, each device                       M3 to M5   3.7     3.0    1.1    0.042
+ground bus, outer device to the gnd port         M1 to TM1  8.0     3.0    2.6    0.028
+base line, base resistor to the far base         M2         21.5    0.8    17.4   2.768
+replica base drop, vb bus to the base line       M3         4.4     1.2    2.0    0.378
+sense line, replica collector to the comparator  M3         59.5    0.6    62.3   10.21
+vcc rail, port to the charge source              M1, M2     39.0    1.2    32.4   1.899
+===============================================  =========  ======  =====  =====  ======
+
+The vb path from the bus to the port (0.19 ohm, 15 pH) is common to the four centre-tap feeds and is left out,
+because each feed is 5 ohm. The iref route (0.114 ohm) is ``rroute`` in ``bilkora_core``, in series with the
+reference current source, so it moves nothing. The emitter strap and the
+ground bus add 0.04 to 0.07 ohm to each 2.19 ohm rsil, which lifts vb by at most 0.1 mV at 1 mA.
+
+Wire widths follow the maximum current densities of the SG13G2 Process Specification (Rev. 1.2, Section 2.15, 11
+years at 105 C, which covers 85 C). At 85 C the bench reference is 3.58 mA, 1.19 mA a device.
+
+====================  ==========================================  =======  ===============================
+Path                  Drawn                                       Limit    DC at 85 C
+====================  ==========================================  =======  ===============================
+collector, a device   Metal1 tab 1.8 um (1 mA/um), 8 Via1          1.8 mA   1.19 mA
+collector contact     PCell's 1.65 um bar, 5 contacts' worth      1.5 mA   1.19 mA
+emitter, a device     PCell's 8 Via1, 9 Via2, 22 Via1 on the pad  3.2 mA   1.19 mA
+rsil head             contact bar in place of 16 contacts         1.76 mA  1.19 mA
+vb bus                Metal3 to Metal5, 2.4 um                    14.4 mA  1.19 mA and the base currents
+iref entry            4 TopVia1 (1.4 mA each)                     5.6 mA   3.58 mA
+ground bus            Metal1 to TopMetal1, 3 um                   72 mA    3.58 mA at the port
+spine and its strap   Metal3 2 um, 3 TopVia1                      4 mA     base currents, under 0.6 mA
+====================  ==========================================  =======  ===============================
+
+The specification limits rsil by its contacts, and the kit's rsil PCell rates each at 0.11 mA. The charge source
+and the vcc rail carry up to 3 mA for about a nanosecond at each wake-up and nothing at DC.
+
+Power unit
+----------
 
 The power unit ``pu`` is drawn by ``layout/pu.py``, a gdstk script that places
 IHP's device PCells and draws the wiring between them. ``make layout`` writes
@@ -20,7 +317,7 @@ two sides along the bottom.
    The drawn power unit, main layers only (``python3 layout/plot.py``).
 
 Device choice
--------------
+~~~~~~~~~~~~~
 
 The kit's fixed one-emitter ``npn13G2`` cell from ``sg13g2_pr.gds`` was drawn
 first, as an array of twelve cells a side. After extraction the array's wiring
@@ -58,7 +355,7 @@ The sizes are constants at the top of ``layout/pu.py`` and must match
 ``netlist/pu.spice``. The cell is 140.4 x 58.5 um (8206 um2).
 
 Ports
------
+~~~~~
 
 Every port is a pin label on metal in the top cell. The group base nodes are
 text labels on the Metal2 base stubs, so benches can probe
@@ -90,7 +387,7 @@ text labels on the Metal2 base stubs, so benches can probe
      - base stub of each group, counted from the outer edge
 
 Floor plan
-----------
+~~~~~~~~~~
 
 The group column repeats at 22 um, which is the bypass with its Metal5 rim
 and a 0.8 um gap, so the devices sit at that pitch too and every device sees
@@ -127,7 +424,7 @@ the pd line. The substrate ring (Activ, pSD, contacts and Metal1) surrounds
 both sides and is the gnd port.
 
 Wire inductance and resistance
-------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The extraction holds capacitance only, so the inductance and resistance of the
 wires are estimated by ``python3 layout/estimate.py`` from the constants in
@@ -239,7 +536,7 @@ return to ground outside the core. The ring only ties the substrate and sinks
 the sleep switches' leakage.
 
 Electromigration
-----------------
+~~~~~~~~~~~~~~~~
 
 The widths are checked against the maximum current densities of the SG13G2
 Process Specification, Rev. 1.2, Section 2.15 (11 years at 105 C, which covers
@@ -279,7 +576,7 @@ Base currents are tens of microamperes, far under every base wire's limit and
 the rppd's 1.2 mA/um.
 
 Verification
-------------
+~~~~~~~~~~~~
 
 ``signoff run signoff/pu.toml`` runs the kit's KLayout DRC deck, Magic and
 netgen LVS, the capacitance extraction, the unit's own bench at the five
@@ -312,7 +609,7 @@ base stub of the n side's middle group short of its base contact, so that
 device's base floats, and LVS catches it.
 
 Results
--------
+~~~~~~~
 
 ``signoff run signoff/pu.toml`` on this layout ends SIGNOFF PASS. The kit's
 DRC deck finds no violation, LVS matches 20 devices and 8 ports against
@@ -396,7 +693,7 @@ rows, cost 0.34 dB at ss_hot on the same bench
 (``doc/failures/pu_layout_unequal_rows.md``).
 
 Open items
-----------
+~~~~~~~~~~
 
 - The emitter ports are on the buses under the device rows, with the bypass
   row between them and the cell's lower edge, so the coils reach them from
@@ -404,3 +701,59 @@ Open items
   holds it yet. A floor plan with the bus on the lower edge was drawn and
   passed DRC and LVS, but it cost 0.34 dB at ss_hot on the unit bench
   (``doc/failures/pu_layout_edge_bus.md``), so it was not kept.
+
+Unit rows
+---------
+
+Each drawn block has one row on itself at the five corners. The pre-driver's
+and the driver's benches (``benches/pre_unit.sp``, ``benches/driver_unit.sp``)
+build the whole chain from 50 ohm to 50 ohm as ``bilkora_core`` does, with
+every other block schematic, and take the 60 GHz operating power gain at the
+block's own ports: the power into the next winding over the power into its
+bases. Each limit is the least figure over the five corners of the block's
+schematic with the wire loads that the networks were fitted with (2 and 3 fF a
+node for the pre-driver, 3 and 5 fF for the driver), less 0.5 dB for the drawn
+wiring. The bias block's bench (``benches/bias_unit.sp``) times vb from the
+power-down edge to within 2 mV of its final value, against 25 ns.
+
+.. list-table:: Unit gain at 60 GHz (dB), ``signoff sim ... --schematic`` on commit 2cb72eb's netlists
+   :header-rows: 1
+
+   * - Corner
+     - pre, fitted schematic
+     - pre, bare schematic
+     - driver, fitted schematic
+     - driver, bare schematic
+   * - tt
+     - 1.70
+     - 1.31
+     - 9.88
+     - 10.12
+   * - ss_hot
+     - 2.32
+     - 1.93
+     - 8.54
+     - 8.71
+   * - ss_cold
+     - 2.63
+     - 2.27
+     - 9.03
+     - 9.29
+   * - ff_hot
+     - 0.71
+     - 0.24
+     - 10.78
+     - 10.98
+   * - ff_cold
+     - 1.01
+     - 0.61
+     - 11.23
+     - 11.54
+
+The rows are 0.2 dB for the pre-driver and 8.0 dB for the driver. The
+extracted figures are in the README's table and the datasheet. The extracted
+pre-driver reads above its bare schematic, because its drawn collector
+capacitance (3.4 fF) stands in for the 3 fF that the interstage was tuned
+with. The drawn driver loses up to 0.64 dB against its bare schematic at
+ff_cold, most of it to 4.9 fF from each collector to ground in its via stacks
+(``doc/failures/driver_layout_collector_capacitance.md``).

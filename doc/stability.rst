@@ -35,52 +35,76 @@ Results
 
 The table is the output of ``make stability`` on the netlists of this
 revision, at all five corners. ``make stability`` runs the search twice: on
-the schematic, and again with the drawn power unit's extracted netlist
-(``signoff extract signoff/pu.toml pu``) in place of ``netlist/pu.spice``.
-The gain is the maximum available or stable gain of the stage at 60 GHz at
-ss_hot with the chosen coil, and the loss is what the coil costs against
-grounded emitters. The worst point is where the chosen coil has the least
-margin.
+the schematics, and again with the four drawn blocks' extracted netlists
+(``signoff extract signoff/NAME.toml NAME``) in place of theirs, with the
+drawn wiring folded into the windings and emitter returns in both runs. The
+gain is the maximum available or stable gain of the stage at 60 GHz at ss_hot
+with the chosen coil, and the loss is what the coil costs against grounded
+emitters. The worst point is where the chosen coil has the least margin.
 
 .. list-table::
    :header-rows: 1
 
    * - Stage
+     - Run
      - Least stable coil
      - In the netlist
      - Gain at ss_hot
      - Loss
      - Worst point
    * - pre
+     - schematic
      - 10 pH
-     - 205 pH
-     - 8.72 dB
-     - 1.12 dB
-     - K 1.070 at ff_cold, differential, 72 GHz
+     - 205 pH coil plus 5.0 pH drawn
+     - 8.67 dB
+     - 1.10 dB
+     - K 1.070 at ff_cold, differential, 70 GHz
+   * - pre
+     - extracted
+     - 10 pH
+     - 205 pH coil plus 5.0 pH drawn
+     - 8.48 dB
+     - 1.17 dB
+     - K 1.116 at ff_cold, differential, 69 GHz
    * - driver
-     - 15 pH
-     - 28 pH
-     - 9.25 dB
-     - 3.62 dB
-     - K 1.005 at ff_cold, differential, 61 GHz
-   * - pu, schematic
+     - schematic
+     - 20 pH
+     - 31 pH coil plus 3.6 pH drawn
+     - 9.06 dB
+     - 3.76 dB
+     - K 1.015 at ff_cold, differential, 57 GHz
+   * - driver
+     - extracted
+     - 20 pH
+     - 31 pH coil plus 3.6 pH drawn
+     - 8.86 dB
+     - 3.92 dB
+     - K 1.063 at ff_cold, differential, 57 GHz
+   * - pu
+     - schematic
      - 15 pH
      - 22.4 pH coil plus 1.6 pH drawn
      - 6.32 dB
-     - 3.92 dB
-     - K 1.026 at ff_cold, differential, 54 GHz
-   * - pu, extracted
+     - 3.91 dB
+     - K 1.027 at ff_cold, differential, 53 GHz
+   * - pu
+     - extracted
      - 15 pH
      - 22.4 pH coil plus 1.6 pH drawn
      - 3.31 dB
      - -3.52 dB
      - \|delta\| 0.947 at ff_cold, differential, 1 GHz
 
-The power unit's emitter path is the drawn bus (``lemit`` in
-``netlist/emitter.spice``, 1.6 pH) in series with the lumped coil (22.4 pH). The
-routine reads only the coil from that block's ``xcoil`` line and tries each candidate
-as the whole path from emitter to ground, so it is the coil plus ``lemit``
-(24 pH) that must stay at or above its answer.
+The driver's least value rose from 15 to 20 pH against the previous revision,
+because its base feed (19.5 pH a side) now sits in the interstage's secondary.
+It carries 31 pH.
+
+Each stage's emitter path is its drawn bus (``lemit`` in
+``netlist/emitter.spice``) in series with its lumped coil, and each stage has
+its own block there (``emitter_pre``, ``emitter_driver``, ``emitter``). The
+routine reads only the coil from that block's ``xcoil`` line and tries each
+candidate as the whole path from emitter to ground, so it is the coil plus
+``lemit`` that must stay at or above its answer.
 
 The extracted power unit gives the same least coil as the schematic. Its gain
 and loss columns read oddly, and the likely reason is the embedding. The routine
@@ -105,9 +129,9 @@ degenerated pre-driver (gm w Le above 3) has a transconductance close to
 1/(w Le) at every corner, so it adds gain that hardly follows fT, and the
 205 pH and 28 pH were fitted with the windings for gain at ss_hot against the
 spread from ss_hot to tt, the input match at every corner and the supply
-power at tt (``doc/margin.rst``). The first cut's reason, the 120 mW at tt, is
-now met with about 7 mW to spare (113.0 mW, power bench, tt, power unit
-extracted).
+power at tt (``doc/margin.rst``). Once the pre-driver and the driver were drawn
+and their wiring folded in, the driver's coil went to 31 pH to hold the
+supply power at tt under 115 mW (``doc/layout.rst``).
 
 With the coils of the netlist the sp bench holds K above 6.5 and \|delta\| under
 0.95 from 1 to 120 GHz at every corner (``signoff sim`` sp, five corners,

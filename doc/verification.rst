@@ -387,6 +387,17 @@ ic_shift row is missed at every crossing, as it is at the corners
 (``doc/ic_shift.rst``). The peak Vce of 2.50 V at that crossing is the largest
 seen at a crossing, and its least base current (10.1 uA) is positive.
 
+Operating point
+---------------
+
+Most benches find their operating point only on the second try. ngspice's
+direct Newton iteration puts a non-finite dissipation into an HBT's thermal
+node, the model prints "The temperature limiting function received NaN", and
+gmin stepping then converges (``doc/failures/op_temperature_nan.md``). The
+bench ``op_check`` compares each stage side's collector current at the
+operating point with the end of an 80 ns power-up from zero that never uses
+it, and the project row op_gap holds the largest gap at 1% at every corner.
+
 Model, logic and planted faults
 -------------------------------
 
@@ -401,17 +412,23 @@ project, and every one of them was caught in the CI run of commit a9c1c87.
    * - Fault
      - Slip
      - Caught by
-   * - ``bias_charge_gate_phase``
-     - the fast-charge gate takes fcb instead of fc
+   * - ``balun_secondary_supply``
+     - the cold end of power unit b's output secondary tied to vcc instead
+       of gnd
      - row sleep
-   * - ``pre_ballast_bypass``
-     - the pre-driver's ballast bypass capacitors drawn 1.4 um square
-       instead of 14 um
-     - project row model_gain, 10.09 dB at ss_hot and 11.38 dB at ss_cold,
-       while gain_err_db stayed under 0.05 dB
+   * - ``interstage_tuning_decimal``
+     - the interstage primary's tuning capacitor entered as 2.355 fF instead
+       of 23.55 fF
+     - project row model_gain
    * - ``count_compare``
      - the sequencer's counter compares with ``>`` instead of ``>=``
      - row sequencer_bench, 182 failures
    * - ``layout_floating_base``
      - a power-unit base left unconnected in the layout
      - LVS of signoff/pu.toml
+
+The two circuit faults used to sit in the pre-driver (its ballast bypass
+capacitors a tenth of their size) and in the bias block (the charge gate
+driven from the wrong phase of fc). Once those blocks were drawn, every bench
+simulates their extracted netlists, so a patch to their schematics reaches no
+bench, and both faults moved to windings that stay schematic.

@@ -1,6 +1,6 @@
 # Bilkora
 
-Bilkora is a 60 GHz power amplifier hard macro on IHP SG13G2, the output stage of a short-range burst-mode transmitter between accelerator modules. It takes 0 dBm from a 50 ohm single-ended input and delivers at least 10 dBm into 50 ohm through three degenerated differential common-emitter stages of npn13G2 and a two-way parallel combining balun. A single-Vbe mirror biases every stage from a bench reference proportional to absolute temperature (3 mA at 27 C), and a SystemVerilog sequencer fast-charges the bias on the enable edge, so the amplifier sleeps below 1 uA between bursts and wakes in a few nanoseconds. The two power units are drawn (layout/pu.py) and every bench simulates them extracted. A Verilog-A envelope model (model/bilkora_pa.va), fitted to the transistors at each corner, covers gain, compression, supply current and wake-up for system simulation.
+Bilkora is a 60 GHz power amplifier hard macro on IHP SG13G2, the output stage of a short-range burst-mode transmitter between accelerator modules. It takes 0 dBm from a 50 ohm single-ended input and delivers at least 10 dBm into 50 ohm through three degenerated differential common-emitter stages of npn13G2 and a two-way parallel combining balun. A single-Vbe mirror biases every stage from a bench reference proportional to absolute temperature (3 mA at 27 C), and a SystemVerilog sequencer fast-charges the bias on the enable edge, so the amplifier sleeps below 1 uA between bursts and wakes in a few nanoseconds. Its four active blocks, the pre-driver, the driver, the bias block and the power unit (placed twice), are drawn by short gdstk scripts in layout/, and every bench simulates them extracted. A Verilog-A envelope model (model/bilkora_pa.va), fitted to the transistors at each corner, covers gain, compression, supply current and wake-up for system simulation.
 
 ```
                 vcc            vcc              vcc                  vcc
@@ -97,7 +97,7 @@ Two commands do everything on a fresh machine with the tools below. Both install
 
 | Command | What it does |
 |---|---|
-| `make` | compiles the sequencer and the envelope model, draws the power unit, then runs at the typical corner the amplifier's sp, power, sleep and wake benches, the model's fit, the sequencer's testbench and its flow, and prints their figures |
+| `make` | compiles the sequencer and the envelope model, draws the four active blocks, then runs at the typical corner the amplifier's sp, power, sleep and wake benches, the model's fit, the sequencer's testbench and its flow, and prints their figures |
 | `make test` | what CI runs: pytest, then `signoff run` on each configuration in signoff/ |
 
 The project needs these tools of the machine image, which no registry serves:
@@ -109,8 +109,8 @@ The project needs these tools of the machine image, which no registry serves:
 | Icarus Verilog | the sequencer's testbench and reset test, and the sequencer in the wake bench (d_cosim) |
 | OpenVAF | compiles the envelope model for ngspice |
 | OpenROAD flow scripts at `$FLOW_HOME`, with Yosys, OpenROAD and KLayout | the sequencer's flow (flow/run.sh) |
-| KLayout's Python (`$PYTHON_EXE`) | IHP's PCells of the power unit's devices |
-| Magic and Netgen | the power unit's extraction and LVS, run by `signoff` |
+| KLayout's Python (`$PYTHON_EXE`) | IHP's PCells of the drawn blocks' devices |
+| Magic and Netgen | the drawn blocks' extraction and LVS, run by `signoff` |
 
 The Python packages are in requirements.txt (numpy, scipy, scikit-rf, gdstk, matplotlib, pytest). All of them are served by PyPI.
 
@@ -118,20 +118,20 @@ Other targets:
 
 | Target | What it does |
 |---|---|
-| `make layout` | draws build/gds/pu.gds |
+| `make layout` | draws build/gds/pre.gds, driver.gds, pu.gds and bias.gds |
 | `make tables` | npn13G2 sizing tables (tables/, doc/tables.rst) |
-| `make stability` | the emitter-coil search on each stage at every corner, on the schematic and with the extracted power unit (doc/stability.rst) |
+| `make stability` | the emitter-coil search on each stage at every corner, on the schematics and with the drawn blocks extracted (doc/stability.rst) |
 | `make schematic` | the main benches and the model's fit with every block as its schematic, for the datasheet's schematic table |
-| `make datasheet` | the plots of doc/datasheet.rst, from the amplifier with the power unit extracted and from the mismatch samples and model cards of the latest `signoff run` |
+| `make datasheet` | the plots of doc/datasheet.rst, from the amplifier with the drawn blocks extracted and from the mismatch samples and model cards of the latest `signoff run` |
 | `make crossings` | the short benches at the crossings of the specification's ranges (doc/verification.rst) |
-| `make ruggedness` | the VSWR and overdrive benches at eight load phases, five corners and both drive levels, and overdrive into 50 ohm, with the power unit extracted (doc/ruggedness.rst) |
+| `make ruggedness` | the VSWR and overdrive benches at eight load phases, five corners and both drive levels, and overdrive into 50 ohm, with the drawn blocks extracted (doc/ruggedness.rst) |
 
 ## Where things are
 
 | Folder | Contents |
 |---|---|
 | netlist/ | one hand-written SPICE subcircuit a block, bilkora_core at the top |
-| layout/ | the power unit's gdstk script, its wire estimates and its plot |
+| layout/ | one gdstk script a drawn block, the drawing helpers they share, the wire estimates and the layout plot |
 | rtl/ | the sequencer |
 | tb/ | the sequencer's testbench, reset test and their script |
 | flow/ | the sequencer's OpenROAD flow script, constraints and settings |
