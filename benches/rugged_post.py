@@ -17,8 +17,10 @@ PERIODS = output.PERIODS
 # Rth Cth of the npn13G2's self-heating, the least spacing of the two settling windows
 THERMAL_SPACING = 5.5e-9
 FITTED_VCE = output.FITTED_VCE
-# A side's three device currents must add up to its feed winding's DC current.
-KIRCHHOFF_TOLERANCE = 0.01
+# A side's three device probes must add up to its feed winding's DC current. The npn13G2's
+# [ic] reads 0.3% high with a Vce trough of 0.24 V and up to 1.2% in overdrive at ss_hot, so
+# 3% passes that and still fails a missing, doubled or reversed device.
+PROBE_TOLERANCE = 0.03
 
 FILES = {"late": "rugged.txt", "early": "rugged_early.txt", "operating": "rugged_op.txt"}
 
@@ -111,10 +113,15 @@ def rugged_figures(late, early, operating):
         current = output.mean(time, output.column(late, nodes["current"]), start, end)
         figures[f"ic_{stem}_ma"] = current * 1e3
         totals[nodes["side"]] = totals.get(nodes["side"], 0.0) + current
+    # The probes only split the side's current. Each device gets its share of the winding's
+    # exact DC current, because the model's [ic] reads up to about 1.2% high in saturation.
     for side, total in totals.items():
         winding = abs(output.mean(time, output.column(late, sides[side]), start, end))
-        if abs(total - winding) > KIRCHHOFF_TOLERANCE * winding:
+        if abs(total - winding) > PROBE_TOLERANCE * winding:
             raise MeasureError(f"the devices of {side} carry {total * 1e3:.4g} mA against {winding * 1e3:.4g} mA in its feed winding")
+        for stem, nodes in groups().items():
+            if nodes["side"] == side:
+                figures[f"ic_{stem}_ma"] *= winding / total
         figures[f"ic_{side}_ma"] = winding * 1e3
     figures["ic_max_ma"] = max(figures[f"ic_{stem}_ma"] for stem in groups())
 

@@ -202,6 +202,31 @@ def test_device_currents_that_miss_their_winding_fail(scale):
         figures(table)
 
 
+@pytest.mark.parametrize("high", [1.015, 1.025])
+def test_device_currents_take_their_share_of_the_winding(high):
+    # probes that read high in saturation, one device more than the others
+    table = late()
+    for stem, factor in (("pua_p1", high), ("pua_p2", 1.0), ("pua_p3", 1.0)):
+        name = post.groups()[stem]["current"]
+        table[name] = table[name] * factor
+    found = figures(table)
+    total = high + 2.0
+    assert found["ic_pua_p1_ma"] == pytest.approx(15.0 * high / total, rel=1e-6)
+    assert found["ic_pua_p2_ma"] == pytest.approx(15.0 / total, rel=1e-6)
+    assert found["ic_pua_p_ma"] == pytest.approx(15.0, rel=1e-6)
+    assert found["ic_max_ma"] == pytest.approx(15.0 * high / total, rel=1e-6)
+
+
+@pytest.mark.parametrize("scale", [1.04, 0.96])
+def test_device_probes_beyond_the_tolerance_fail(scale):
+    table = late()
+    for stem in ("pub_n1", "pub_n2", "pub_n3"):
+        name = post.groups()[stem]["current"]
+        table[name] = table[name] * scale
+    with pytest.raises(post.MeasureError, match="feed winding"):
+        figures(table)
+
+
 def test_settled_case_shows_no_drift():
     found = figures()
     assert found["settle_db"] == pytest.approx(0.0, abs=1e-4)
