@@ -109,12 +109,14 @@ the specification's 12 dB at every corner, and the model's output and supply
 current at 0 dBm against the transistors' drive sweep.
 
 Because the fit follows the transistors, gain_err_db stays small when the
-amplifier itself loses gain. The planted fault ``interstage_tuning_decimal``
-enters the interstage primary's tuning capacitor as 2.355 fF instead of
-23.55 fF, so the primary resonates far above the band and the sp bench's gain
-falls to 4.64 dB at ss_hot (``signoff sim`` on a patched copy of commit
-fec93f3, all four blocks extracted). The row on the model's own gain fails at
-every corner, while gain_err_db stays small.
+amplifier itself loses gain. The planted fault ``interstage_coupling_transposed``
+enters the interstage's coupling as 0.580 instead of 0.850. In a run of the
+model bench on a patched copy of commit ef572af (``signoff sim``, ss_hot, tt
+and ff_cold, all four blocks extracted), the transistors' gain fell to 11.10 dB
+at ss_hot, the model's to 11.09 dB, gain_err_db was 0.010 dB, and the row on
+the model's own gain failed. A first choice of fault, the interstage's tuning
+capacitor a tenth of its size, cost about 10 dB, and the drive sweep then never
+reached compression, so the fit stopped and the fault caught nothing.
 
 Results
 -------

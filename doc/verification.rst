@@ -416,9 +416,8 @@ project, and every one of them was caught in the CI run of commit a9c1c87.
      - the cold end of power unit b's output secondary tied to vcc instead
        of gnd
      - row sleep
-   * - ``interstage_tuning_decimal``
-     - the interstage primary's tuning capacitor entered as 2.355 fF instead
-       of 23.55 fF
+   * - ``interstage_coupling_transposed``
+     - the interstage's coupling entered as 0.580 instead of 0.850
      - project row model_gain
    * - ``count_compare``
      - the sequencer's counter compares with ``>`` instead of ``>=``
