@@ -141,7 +141,7 @@ every fix, and no requirement was eased.
      - serious
      - a project row on the model's own 60 GHz gain
      - project row model_gain at every corner; the [[fault]]
-       interstage_tuning_decimal, which it catches (``doc/envelope_model.rst``)
+       interstage_coupling_transposed, which it catches (``doc/envelope_model.rst``)
    * - Mismatch arms taken as collector voltages, which the shared balun load
        ties together (0.17 degrees against 3.9 degrees of phase spread).
      - moderate
