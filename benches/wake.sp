@@ -68,9 +68,9 @@ xcore rfin rfout vcc 0 iref fc pd bilkora_core
 rsource rfin 0 50
 rload rfout 0 50
 
-* The replica comparator saturates during fast-charge, and at ss_cold the default gmin of
-* 1e-12 left its currents chattering until the step failed (doc/failures/wake_ss_cold_replica_saturation.md).
-.option method=gear reltol=1e-4 gmin=1e-13
+* Trapezoidal integration, because the replica comparator saturates deeply during fast-charge
+* and gear's steps failed on it at ss_cold (doc/failures/wake_ss_cold_replica_saturation.md).
+.option reltol=1e-4
 .csparam half = {vlogic/2}
 .csparam second = {seg2}
 .save v(en) v(fc) v(xcore.vb)
