@@ -10,12 +10,13 @@ from the bench with a reference proportional to absolute temperature (3 mA at
 27 C), biases every base through the centre taps of the windings, and a
 SystemVerilog sequencer fast-charges it on the enable edge.
 
-The power units are drawn, and the signed-off figures are from the amplifier
-with the power unit extracted (capacitance only, with the drawn wiring's
-inductance and resistance folded into the lumped parts) and every other block
-as its schematic. Each table below says which netlist it comes from: the
-extracted amplifier, the all-schematic amplifier, or the Verilog-A envelope
-model (``doc/envelope_model.rst``).
+The four active blocks (pre-driver, driver, bias block and power unit) are
+drawn, and the signed-off figures are from the amplifier with all four
+extracted (capacitance only, with the drawn wiring's inductance and resistance
+folded into the lumped parts) and the windings, coils and feeds as their
+schematics. Each table below says which netlist it comes from: the extracted
+amplifier, the all-schematic amplifier, or the Verilog-A envelope model
+(``doc/envelope_model.rst``).
 
 Ports
 -----
@@ -90,13 +91,13 @@ Operating conditions
    * - Source and load
      - 50 ohm, 60 GHz (57 to 64 GHz band)
 
-Results, extracted power unit
------------------------------
+Results, extracted blocks
+-------------------------
 
-These are from ``signoff run`` in CI on a clean clone of commit 705db96, at
+These are from ``signoff run`` in CI on a clean clone of commit f38113f, at
 the five corners (tt at 1.2 V and 27 C, ss at 1.14 V and ff at 1.26 V, each at
--20 and 85 C), with the bench reference of 3 mA at 27 C. The README has the
-full table.
+-20 and 85 C), with the bench reference of 3 mA at 27 C and all four active
+blocks extracted. The README has the full table.
 
 .. list-table::
    :header-rows: 1
@@ -107,65 +108,65 @@ full table.
      - Range over corners
    * - Small-signal gain at 60 GHz
      - at least 12 dB
-     - 14.32 dB (ss_hot)
-     - 14.32 to 16.89 dB
+     - 13.68 dB (ss_hot)
+     - 13.68 to 16.32 dB
    * - Gain droop, 57 to 64 GHz
      - at most 3 dB
-     - 1.78 dB (ff_hot)
-     - 0.91 to 1.78 dB
+     - 0.85 dB (ss_hot)
+     - 0.60 to 0.85 dB
    * - Rollett K, 1 to 120 GHz
      - above 1
-     - 6.51 (ff_cold)
-     - 6.51 to 11.01
+     - 7.79 (ff_cold)
+     - 7.79 to 12.45
    * - Output at 0 dBm in
      - at least 10 dBm
-     - 12.88 dBm (ss_hot)
-     - 12.88 to 14.94 dBm
+     - 12.65 dBm (ss_hot)
+     - 12.65 to 15.04 dBm
    * - RF-supply power at 0 dBm in, tt
      - at most 120 mW
-     - 114.1 mW
+     - 113.3 mW
      -
    * - Enable to collector currents within 5%
      - at most 25 ns
-     - 3.31 ns (ff_hot)
-     - 1.62 to 3.31 ns
+     - 3.26 ns (ff_hot)
+     - 1.41 to 3.26 ns
    * - Sleep current, ff_hot
      - at most 1 uA
      - 0.027 uA
      -
    * - RF-supply power and the reference's from 1.2 V, tt (project row)
      - at most 120 mW
-     - 117.7 mW
+     - 116.9 mW
      -
    * - RF-supply power over ten mismatch samples, tt (stretch)
      - at most 120 mW
-     - 117.1 mW
-     - 110.8 to 117.1 mW
+     - 118.2 mW
+     - 111.6 to 118.2 mW
    * - Gain over ten mismatch samples, tt
      - at least 12 dB
-     - 15.48 dB
-     - 15.48 to 16.09 dB
+     - 15.06 dB
+     - 15.06 to 15.70 dB
    * - Peak PAE, tt (stretch)
      - at least 10%
-     - 24.3%
+     - 26.1%
      -
    * - Input return loss, 57 to 64 GHz (stretch)
      - at least 10 dB
-     - 12.34 dB (ff_cold)
-     - 12.34 to 13.39 dB
+     - 11.49 dB (ss_cold)
+     - 11.49 to 13.45 dB
 
 Results, schematic
 ------------------
 
-These are from ``make schematic`` on commit a9c1c87, with the earlier bench
-reference of one device at 2 mA (``signoff sim`` of the
+These are from ``make schematic`` on commit f38113f (``signoff sim`` of the
 sp, power, pae, wake, sleep, kick and model benches with ``--schematic``, no
-mismatch samples), with every block, the power unit too, as its schematic.
-The lumped parts were refitted to the extracted power unit, whose wiring adds
-about 200 fF, so the schematic amplifier is tuned for a load it does not
-have. It has 0.8 to 2.1 dB more gain than the extracted one, runs further into
-compression with 0 dBm in, and draws 135.5 mW at tt. That view is not the
-one that is signed off, and its misses are listed here for the record.
+mismatch samples), with every block, the four drawn ones too, as its
+schematic. The drawn blocks' schematics hold no wire loads, and the lumped
+parts were fitted with the extracted blocks, whose wiring adds about 440 fF,
+so the schematic amplifier is tuned for loads it does not have. It has 0.2 to
+1.3 dB more gain than the extracted one, runs further into compression with
+0 dBm in, and draws 129.4 mW at tt. That view is not the one that is signed
+off, and its misses are listed here for the record.
 
 .. list-table::
    :header-rows: 1
@@ -176,50 +177,44 @@ one that is signed off, and its misses are listed here for the record.
      - Range over corners
    * - Small-signal gain at 60 GHz
      - at least 12 dB
-     - 15.07 dB (ss_hot)
-     - 15.07 to 18.94 dB
+     - 13.85 dB (ss_hot)
+     - 13.85 to 17.65 dB
    * - Gain droop, 57 to 64 GHz
      - at most 3 dB
-     - 1.30 dB (ff_hot)
-     - 0.46 to 1.30 dB
+     - 1.16 dB (ff_hot)
+     - 0.17 to 1.16 dB
    * - Rollett K, 1 to 120 GHz
      - above 1
-     - 5.69 (ff_cold)
-     - 5.69 to 9.73
+     - 5.81 (ff_cold)
+     - 5.81 to 9.93
    * - Output at 0 dBm in
      - at least 10 dBm
-     - 12.80 dBm (ss_hot)
-     - 12.80 to 15.09 dBm
+     - 12.35 dBm (ss_hot)
+     - 12.35 to 14.76 dBm
    * - RF-supply power at 0 dBm in, tt
      - at most 120 mW
-     - 135.5 mW (missed)
+     - 129.4 mW (missed)
      -
    * - Enable to collector currents within 5%
      - at most 25 ns
-     - 4.39 ns (ff_hot)
-     - 1.95 to 4.39 ns
+     - 3.30 ns (ff_hot)
+     - 1.58 to 3.30 ns
    * - Sleep current, ff_hot
      - at most 1 uA
      - 0.027 uA
      -
    * - Least DC base current under drive (project row)
      - at least 0
-     - -2.37 uA (ff_cold, missed)
+     - -0.57 uA (ff_cold, missed)
      -
    * - Model's gain against the transistors
      - at most 0.5 dB
-     - 0.058 dB (ss_hot)
-     - 0.003 to 0.058 dB, tt not run
+     - 0.056 dB (ss_cold)
+     - 0.011 to 0.056 dB
    * - Peak PAE, tt (stretch)
      - at least 10%
-     - not run
+     - 18.3%
      -
-
-At tt the PAE deck, and the model bench's drive sweep built from it, stopped
-with "timestep too small" on the final 1 fs step of the +6 dBm run. Moving the
-stop time by 0.5 ps lets that run finish, so it is a step-size accident at the
-end of the transient rather than a fault of the circuit
-(``doc/failures/pae_final_step.md``). Those two figures were not run again.
 
 Results, envelope model
 -----------------------
@@ -240,94 +235,107 @@ simulates the compiled model.
      - ff_cold
    * - Model's gain at 60 GHz (dB)
      - at least 12 (project row)
-     - 15.81
-     - 14.27
-     - 15.50
-     - 15.91
-     - 16.87
+     - 15.29
+     - 13.61
+     - 14.80
+     - 15.44
+     - 16.27
    * - Model's gain less the transistors' (dB)
      - at most 0.5
-     - 0.024
-     - 0.049
-     - 0.046
-     - 0.018
-     - 0.022
+     - 0.038
+     - 0.069
+     - 0.073
+     - 0.025
+     - 0.050
    * - Model's output at 0 dBm in (dBm)
      -
-     - 14.13
-     - 12.81
-     - 13.31
-     - 14.61
-     - 14.98
+     - 14.15
+     - 12.61
+     - 13.34
+     - 14.51
+     - 15.05
    * - Output less the transistors' drive sweep (dB)
      -
-     - -0.03
-     - -0.07
-     - -0.10
+     - -0.02
+     - -0.04
+     - -0.06
      - 0.00
-     - +0.05
+     - +0.02
    * - Model's RF-supply current at 0 dBm in (mA)
      -
-     - 97.3
-     - 89.4
-     - 83.7
-     - 114.7
-     - 107.9
+     - 97.2
+     - 88.9
+     - 83.6
+     - 113.6
+     - 108.2
    * - Current against the transistors' drive sweep
      -
-     - +2.3%
-     - +1.1%
-     - +0.7%
-     - +3.5%
-     - +3.1%
+     - +2.9%
+     - +2.0%
+     - +1.6%
+     - +4.0%
+     - +2.8%
    * - Model's enable to supply current within 5% (ns)
      -
-     - 2.44
-     - 2.64
-     - 3.19
-     - 1.95
-     - 2.06
+     - 2.34
+     - 2.59
+     - 3.10
+     - 1.84
+     - 1.94
 
-The fitted parameters of each corner in ``doc/envelope_model.rst`` are those of the CI run of a9c1c87, with the 2 mA reference.
+The fitted parameters of each corner in ``doc/envelope_model.rst`` are those of the CI run of a9c1c87, with the 2 mA reference and only the power unit drawn. They were not updated here.
 
 Plots
 -----
 
-Every plot comes from ``make datasheet`` on commit a9c1c87 with the power unit
-extracted, and the mismatch plot and the model's curves from the CI run of
-that commit. That commit had the earlier bench reference of one device at
-2 mA, which set the undriven currents within 1.1% of today's at every corner.
-The plots were not drawn again for the reference of three devices at 3 mA.
+Every plot comes from ``make datasheet`` on commit f38113f with the four
+active blocks extracted, and the mismatch plot from the CI run of that commit
+(its ``spec/values.csv``).
 
 .. image:: plots/gain_corners.png
 
 Gain from 1 to 120 GHz at the five corners (sp bench). The gain at 60 GHz is
-14.30 dB at ss_hot and 16.87 dB at ff_cold, and the least gain from 57 to
-64 GHz is 13.60 dB at ss_hot.
+13.68 dB at ss_hot and 16.32 dB at ff_cold, and the least gain from 57 to
+64 GHz is 12.83 dB at ss_hot.
 
 .. image:: plots/drive_corners.png
 
 Output power and PAE against available input power at tt, ss_hot and ff_cold
 (PAE bench, 4 ns a level, so a level can read up to 0.1 dB low), with the
-envelope model of each corner dashed. The 1 dB compression point is at -1.8,
--1.4 and -2.3 dBm in, and the peak PAE is 24.3, 21.1 and 25.3% at +4 dBm.
+envelope model of each corner dashed. The 1 dB compression point is at -0.5,
+0.0 and -0.9 dBm in, and the peak PAE is 26.3% (+4 dBm), 22.9% (+6 dBm) and
+27.0% (+4 dBm).
 
 .. image:: plots/wake_tt.png
 
 The wake-up at tt with the sequencer in Icarus (wake bench, en just after a
-clock edge). The collector currents are within 5% 2.47 ns after the edge,
-fc lasts 15.11 ns, and ready rises as fc falls. vb is within 2 mV at 9.15 ns.
+clock edge). The collector currents are within 5% 1.96 ns after the edge,
+fc lasts 15.13 ns, and ready rises as fc falls. vb is within 2 mV at
+15.71 ns, a tail set by the reference devices' self-heating
+(``doc/bias.rst``).
 
 .. image:: plots/sleep_ff.png
 
 Sleep current at ff and 1.26 V from -20 to 85 C (sleep bench). It rises from
-0.48 nA to 27 nA, against the limit of 1 uA at 85 C.
+0.43 nA to 27 nA, against the limit of 1 uA at 85 C.
 
 .. image:: plots/mismatch_tt.png
 
 Gain and output over the ten fixed-seed mismatch samples of CI at tt. The gain
-is 15.51 to 16.26 dB and the output 13.92 to 14.58 dBm, a mean less three
-standard deviations of 15.26 dB and 13.60 dBm.
+is 15.06 to 15.70 dB and the output 13.96 to 14.34 dBm, a mean less three
+standard deviations of 14.81 dB and 13.79 dBm.
+
+.. image:: plots/pre_layout.png
+
+The drawn pre-driver, 66.8 by 20.2 um.
+
+.. image:: plots/driver_layout.png
+
+The drawn driver, 132.6 by 22.1 um.
+
+.. image:: plots/bias_layout.png
+
+The drawn bias block, 78.9 by 38.6 um.
 
 .. image:: plots/pu_layout.png
 
@@ -406,26 +414,27 @@ Ruggedness
 
 The amplifier was also driven into 3:1 loads (gamma of 0.5 at eight phases)
 with 0 dBm in, and with +6 dBm in into the same loads and into 50 ohm, by
-``make ruggedness`` (``benches/vswr.sp`` and ``benches/overdrive.sp``, power
-unit extracted, every other block as its schematic). The runs were started on
-commit 7832106, whose netlists and decks are those of the commit that this
-page describes, and all 85 cases ran. The page below was measured again from
-those runs after the table gained its summary. The design notes are in
+``make ruggedness`` (``benches/vswr.sp`` and ``benches/overdrive.sp``, the four
+active blocks extracted, the windings, coils and feeds as schematics) on
+commit f38113f, and all 85 cases ran. The design notes are in
 ``doc/ruggedness.rst``.
 
-Every case met the project's own rows. The peak collector-base voltage is at
-most 2.65 V against the 5.1 V vbc_max of the model card SPICE-Parameter
-HBT-Transistor (nom.), and the largest DC current of a power-unit device is
-10.95 mA (+6 dBm into 16.7 ohm at ff_cold, 32.8 mA a side) against the 12 mA
-that the collector tab's wiring carries. Every case settled, with drifts of at
-most 0.013 dB in the output, 0.35 mV in vb and 0.57 uA in the least base
-current over 5.5 ns. At the fast corners a power-unit base current reverses
-into the high-impedance loads (down to -10.0 uA at 0 dBm and -32.7 uA at
-+6 dBm, both at ff_hot), while at tt and the slow corners every base current
-stays positive. The supply reaches 207 mW and the peak Vce 3.49 V, both at
-+6 dBm into 3:1 at ff_cold. 66 of the 85 cases have a peak Vce above the card's
-fitted 2.0 V, so their figures are extrapolations of the model. The least
-output into a 3:1 load with 0 dBm in is 10.49 dBm (ss_hot, 19.2 + j18.1 ohm).
+83 cases met every project row. Two missed the row on vb's drift between the
+two windows (at most 0.5 mV): +6 dBm into 150 ohm at tt (0.80 mV) and at
+ss_cold (0.54 mV), a thermal tail of the reference devices that the 5.5 ns
+spacing does not cover. The peak collector-base voltage is at most 2.84 V
+against the 5.1 V vbc_max of the model card SPICE-Parameter HBT-Transistor
+(nom.), and the largest DC current of a power-unit device is 11.73 mA (+6 dBm
+into 16.7 ohm at ff_cold) against the 12 mA that the collector tab's wiring
+carries. The drifts over 5.5 ns are at most 0.018 dB in the output and
+0.98 uA in the least base current. At the fast corners a power-unit base
+current reverses into the high-impedance loads (down to -9.2 uA at 0 dBm at
+ff_hot and -32.1 uA at +6 dBm at ff_cold), while at tt and the slow corners
+every base current stays positive. The supply reaches 221 mW and the peak Vce
+3.67 V, both at +6 dBm at ff_cold. 66 of the 85 cases leave the card's fitted
+Vce range of 0.4 to 2.0 V at the peak or the trough, so their figures are
+extrapolations of the model. The least output into a 3:1 load with 0 dBm in
+is 10.21 dBm (ss_hot, 16.7 ohm).
 
 In CI the same rows run at ss_hot, ff_hot and ff_cold on the phases 0, 45, 90
 and 180 degrees, which bind in this sweep. Overdrive into 50 ohm runs in the

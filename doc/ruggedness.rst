@@ -3,8 +3,9 @@ Ruggedness
 
 Bilkora is specified into 50 ohm, but the link's antenna and package present a
 mismatch, and the stage ahead of the amplifier can deliver more than 0 dBm. Two
-benches drive the amplifier as it is signed off (power unit extracted, every
-other block as its schematic, 50 ohm source exactly as in the power bench) into
+benches drive the amplifier as it is signed off (the four active blocks
+extracted, the windings, coils and feeds as their schematics, 50 ohm source
+exactly as in the power bench) into
 loads of VSWR 3:1 (gamma of magnitude 0.5), and report what limits the power
 unit there: the peak voltages across its devices, their DC currents, and the
 base currents that a mismatched load can reverse.
@@ -149,13 +150,16 @@ and takes its DFT with the helpers of ``benches/output_post.py``.
    * - ``settle_db``, ``settle_vb_mv``, ``settle_ib_ua``
      - the three drifts above
    * - ``beyond_fit``
-     - 1 where the peak Vce is above 2.0 V, else 0
+     - 1 where the peak Vce is above 2.0 V or the least Vce below 0.4 V,
+       else 0
 
 The device currents are read as ``@q.xcore.xpua.xqp1.qnpn13g2[ic]`` and so on,
-because the extraction keeps the instance names XQp1 to XQn3. Each side's
-three currents must add up to its feed winding's DC current within 1%, and a
-case that misses is an error, so a wrong vector or sign cannot pass as a
-figure. In the extraction the three devices of a side share their collector
+because the extraction keeps the instance names XQp1 to XQn3. They only split
+the side's current: each device gets its share of the feed winding's DC
+current, because the model's [ic] reads up to about 1.2% high in deep
+saturation (``doc/failures/overdrive_device_probe.md``). The three probes must
+add up to the winding's current within 3%, and a case that misses is an
+error, so a wrong vector or sign cannot pass as a figure. In the extraction the three devices of a side share their collector
 and emitter nets, so their Vce is the same and their Vcb differs only by their
 base nodes.
 
@@ -165,10 +169,10 @@ an error.
 
 The model card (SPICE-Parameter HBT-Transistor (nom.)) was fitted for Vce from
 0.4 to 2.0 V and states vbc_max of 5.1 V. Its avalanche is the weak-avalanche
-form, so no breakdown can be simulated and a case above 2.0 V is an
-extrapolation. The script then prints ``beyond_fit = 1`` and a note that says
-so. The swing can also take Vce under the fitted 0.4 V at its trough, which
-``vce_least_v`` shows and ``beyond_fit`` does not flag.
+form, so no breakdown can be simulated, and a case above 2.0 V or below 0.4 V
+at its trough is an extrapolation. The script then prints ``beyond_fit = 1``
+and a note for each end that the swing leaves, and the power bench's post
+script does the same for the 50 ohm case.
 
 Rows
 ----
@@ -213,39 +217,54 @@ Sweep
 
 ``make ruggedness`` runs both benches at the eight phases from 0 to 315 degrees
 at the five corners, and the overdrive bench into 50 ohm, 85 runs with the
-drawn power unit extracted. It runs eight at a time (``--jobs``), and
+four drawn blocks extracted. It runs eight at a time (``--jobs``), and
 ``--benches``, ``--corners`` and ``--phases`` (with -1 for 50 ohm) restrict the
 cases. It writes a page of every case (``doc/ruggedness_sweep.rst``) with the
 load that the deck printed, each figure, the CPU time of the run and whether
 the case met the project rows. A case that fails to simulate or to measure
-stays in the table with its reason, and the command then exits non-zero. No
-full sweep has been recorded yet.
+stays in the table with its reason, and the command then exits non-zero.
 
 Results
 -------
 
-``make ruggedness`` ran once, on commit 7832106 with the reference of three
-devices at 3 mA, and every one of the 85 cases met the project rows. The
-datasheet's section Ruggedness has the whole table with its worst cases, and
-``doc/ruggedness_sweep.rst`` is the page that the sweep writes. A run took 104
-to 411 s of ngspice analysis time with eight runs at once on 8 cores, 5.5 CPU
-hours in all.
+``make ruggedness`` last ran on commit f38113f, with all four active blocks
+extracted. The page says "with uncommitted changes", and those were edits of
+documents and of signoff/pending's text only. Of the 85 cases, 83 met every
+project row and two missed overdrive_settled_vb: +6 dBm into 150 ohm (phase 0)
+at tt moved vb by 0.80 mV between the two windows, and at ss_cold by
+0.54 mV, against 0.5 mV. Neither corner runs in CI, and at the CI corners
+the same case reached 0.46 mV at ss_hot. The datasheet's section Ruggedness
+has the whole table with its worst cases, and ``doc/ruggedness_sweep.rst`` is
+the page that the sweep writes. A run took 59 to 187 s of ngspice analysis
+time with eight runs at once on 8 cores, 2.7 CPU hours in all.
 
-Two figures are worth a note. The largest device current, 10.95 mA at +6 dBm
-into 16.7 ohm at ff_cold, leaves 9% to the collector tab's 12 mA. It comes
+The two misses are the reference's own thermal tail. The windows are 5.5 ns
+apart, one thermal time constant of the power unit's devices, but ngspice
+gives the one-emitter reference devices a time constant of 11.3 ns
+(``doc/bias.rst``, section Settling of vb), so more of vb's drift is still to
+come after the early window than the spacing assumed. The earlier sweep, on
+commit 7832106 with only the power unit drawn, met the row in every case
+(largest 0.32 mV). These two cases are recorded here as missed and stay open.
+A longer run, with the windows two reference time constants apart, would tell
+a slow drift from a settled one, and was not made.
+
+Two figures are worth a note. The largest device current, 11.73 mA at +6 dBm
+into 16.7 ohm at ff_cold, leaves 2% to the collector tab's 12 mA. It comes
 from the rectification that ``doc/ic_shift.rst`` works out, because the low
 load lets the side swing more current at the same voltage. The reversed base
-currents at the fast corners (down to -32.7 uA a group at +6 dBm into
-30 + j40 ohm at ff_hot) are the avalanche current that the high-impedance loads
-draw from the collector swing. They return through the ballasts into vb, and
-the largest group's base node moved by at most 11 mV at the fast corners, so
-the low base impedance holds. At tt and the slow corners every base current
-stays positive.
+currents at the fast corners (down to -32.1 uA a group at +6 dBm into
+30 + j40 ohm at ff_cold) are the avalanche current that the high-impedance
+loads draw from the collector swing. They return through the ballasts into
+vb, and the largest group's base node moved by at most 16 mV at the fast
+corners, so the low base impedance holds. At tt and the slow corners every
+base current stays positive. The least Vce, 0.17 V at +6 dBm into
+69 + j65 ohm at ff_cold, lies under the card's fitted 0.4 V, as the troughs
+of 47 cases do, and 66 of the 85 cases are flagged beyond the fit.
 
-In CI the rows take 24 runs, and the CI run of commit 705db96 (README) gave the
+In CI the rows take 24 runs, and the CI run of commit f38113f (README) gave the
 same figures as the sweep for those cases. They are placed ahead of the other
 project rows in ``signoff/bilkora.toml``, so their long runs start first, and
-that run took 25 min 52 s of wall time on 8 cores in all.
+that run took 15 min 30 s of wall time on 8 cores in all.
 
 Before the reference was changed, the first runs of the benches (commit
 bda1a67, reference of one Nx = 2 device at 2 mA) gave the same picture within

@@ -116,7 +116,7 @@ half the schematic's, and with them left out it matches the schematic to
 0.3%, while no single group of capacitors (base side or collector and emitter
 side) accounts for it alone. We have not traced it further. K and delta are
 judged on the same matrices, so the answer holds for the stage as the routine
-embeds it, and the sp bench of the whole amplifier (K above 6.5) agrees.
+embeds it, and the sp bench of the whole amplifier (K above 7.7) agrees.
 
 Every stage carries at least the routine's value. The runs of margin attempt 1
 (one-emitter power unit, schematic) chose 10, 15 and 20 pH, and the sp-bench
@@ -133,9 +133,9 @@ power at tt (``doc/margin.rst``). Once the pre-driver and the driver were drawn
 and their wiring folded in, the driver's coil went to 31 pH to hold the
 supply power at tt under 115 mW (``doc/layout.rst``).
 
-With the coils of the netlist the sp bench holds K above 6.5 and \|delta\| under
-0.95 from 1 to 120 GHz at every corner (``signoff sim`` sp, five corners,
-power unit extracted).
+With the coils of the netlist the sp bench holds K above 7.7 and \|delta\| under
+0.95 from 1 to 120 GHz at every corner (CI run of commit f38113f, all four
+active blocks extracted).
 
 The earlier table (first cut, 0.5 mA an emitter, power unit of 24 emitters a
 side) had 30, 10 and 10 pH as the least values and 350, 22 and 10 pH in the

@@ -6,10 +6,10 @@ run by ``signoff`` at the five corners, with a short post script where a deck
 writes waveforms instead of printing its figures. The sections below were
 written when each bench was repaired, on the netlists of commit 13a2a72 with
 the power unit as a schematic, and their figures are from those runs unless
-they say otherwise. Since then the power unit has been drawn, and every bench
-simulates it extracted, and the bench reference is three devices at 3 mA
-(``doc/bias.rst``). The CI run of commit 705db96 (README) gave these figures for
-the same rows, with the power unit extracted:
+they say otherwise. Since then all four active blocks have been drawn, and
+every bench simulates them extracted, and the bench reference is three devices
+at 3 mA (``doc/bias.rst``). The CI run of commit f38113f (README) gave these
+figures for the same rows, with the four blocks extracted:
 
 .. list-table::
    :header-rows: 1
@@ -21,19 +21,21 @@ the same rows, with the power unit extracted:
    * - ``phase_imbalance``, standard deviation over ten samples at tt
      - 2.22 deg
    * - ``combining_efficiency``, mean over ten samples at tt
-     - 0.99885
+     - 0.99886
    * - ``pout_mismatch``, mean less three standard deviations at tt
-     - 13.84 dBm
+     - 13.79 dBm
    * - ``active_mismatch``, every sample at tt
-     - 110.8 to 117.1 mW (met, stretch)
+     - 111.6 to 118.2 mW (met, stretch)
    * - ``active_reference``, tt
-     - 117.7 mW
+     - 116.9 mW
    * - ``wake_mismatch``, every sample at tt
-     - 1.93 to 2.03 ns
+     - 1.92 to 2.08 ns
    * - ``kick_decay``, five corners
-     - at most 0.00061 (ff_cold)
+     - at most 0.00062 (ff_cold)
    * - ``mirror``, five corners
-     - at most 6.66% (ss_hot)
+     - at most 6.46% (ss_hot)
+   * - ``op_gap``, five corners
+     - at most 0.023% (ff_cold)
 
 Output power at 60 GHz
 ----------------------
@@ -404,7 +406,7 @@ Model, logic and planted faults
 The envelope model's bench and the sequencer's testbench, reset test and flow
 are described in ``doc/envelope_model.rst`` and ``doc/sequencer.rst``. Each
 planted fault is a patch that ``signoff run`` applies to a copy of the
-project, and every one of them was caught in the CI run of commit a9c1c87.
+project, and every one of them was caught in the CI run of commit f38113f.
 
 .. list-table::
    :header-rows: 1
@@ -415,10 +417,10 @@ project, and every one of them was caught in the CI run of commit a9c1c87.
    * - ``balun_secondary_supply``
      - the cold end of power unit b's output secondary tied to vcc instead
        of gnd
-     - row sleep
+     - row sleep, 530 mA at ff_hot
    * - ``interstage_coupling_transposed``
      - the interstage's coupling entered as 0.580 instead of 0.850
-     - project row model_gain
+     - project row model_gain, 11.09 dB at ss_hot
    * - ``count_compare``
      - the sequencer's counter compares with ``>`` instead of ``>=``
      - row sequencer_bench, 182 failures

@@ -14,82 +14,93 @@ rfin -[inbalun]=[pre]=[interstage]=[driver]=[splitter]=+=[pu a]=+=[balun]- rfout
 
 ## Results
 
-The tables are the ones printed by `signoff run` in `.ci/run` on a clean clone of commit 705db96 (2026-12-22), with an empty HOME. CI took 25 min 52 s of wall time on 8 cores, with 296 pytest tests passed. Every transistor row was simulated with the drawn power unit extracted (capacitance only, with the drawn wiring's inductance and resistance folded into the lumped parts outside the core, doc/layout.rst) and every other block as its schematic. The model rows compare the envelope model, fitted in the same bench at each corner, with that amplifier. The sequencer's rows come from its RTL in Icarus and from the kit's stock OpenROAD flow (routed netlist, slow and fast corners). The VSWR and overdrive rows (3:1 loads at 0 and +6 dBm in, doc/ruggedness.rst) run at ss_hot, ff_hot and ff_cold on the four load phases that bind in the full sweep of `make ruggedness`. signoff/bilkora.toml ended SIGNOFF OPEN, with its one failing row, ic_shift, on signoff/pending and recorded as out of reach after three attempts, and signoff/pu.toml ended SIGNOFF PASS. Rows marked stretch gate nothing.
+The tables are the ones printed by `signoff run` in `.ci/run` on a clean clone of commit f38113f (2026-12-22), with an empty HOME. CI took 15 min 30 s of wall time on 8 cores, with 323 pytest tests passed. Every transistor row was simulated with the four drawn blocks extracted (pre-driver, driver, bias block and power unit, capacitance only, with the drawn wiring's inductance and resistance folded into the lumped parts outside them, doc/layout.rst) and the windings, coils and feeds as schematics. The model rows compare the envelope model, fitted in the same bench at each corner, with that amplifier. The sequencer's rows come from its RTL in Icarus and from the kit's stock OpenROAD flow (routed netlist, slow and fast corners). The VSWR and overdrive rows (3:1 loads at 0 and +6 dBm in, doc/ruggedness.rst) run at ss_hot, ff_hot and ff_cold on the four load phases that bind in the full sweep of `make ruggedness`. signoff/bilkora.toml ended SIGNOFF OPEN, with its one failing row, ic_shift, on signoff/pending and recorded as out of reach after three attempts, and signoff/pre.toml, driver.toml, bias.toml and pu.toml ended SIGNOFF PASS. Rows marked stretch gate nothing.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
-| Small-signal gain at 60 GHz | at least 12 | 14.318 | dB | ss_hot | 14.318 | 16.889 | met | extracted power unit |
-| Peak gain less the least gain from 57 to 64 GHz | at most 3 | 1.7805 | dB | ff_hot | 0.90716 | 1.7805 | met | extracted power unit |
-| Rollett K, least from 1 to 120 GHz | at least 1 | 6.5063 |  | ff_cold | 6.5063 | 11.007 | met | extracted power unit |
-| \|delta\|, greatest from 1 to 120 GHz | at most 1 | 0.94573 |  | ss_cold | 0.94572 | 0.94573 | met | extracted power unit |
-| Output at 60 GHz with 0 dBm input, slow, 1.14 V, 85 C | at least 10 | 12.881 | dBm | ss_hot | 12.881 | 12.881 | met | extracted power unit |
-| Output at 60 GHz with 0 dBm input, typical | at least 10 | 14.156 | dBm | tt | 14.156 | 14.156 | met | extracted power unit |
-| Output at 60 GHz with 0 dBm input, every corner | at least 10 | 12.881 | dBm | ss_hot | 12.881 | 14.944 | met | extracted power unit |
-| Enable edge to every RF collector current within 5% of settled | at most 25 | 3.3053 | ns | ff_hot | 1.6192 | 3.3053 | met | extracted power unit |
-| RF-supply sleep current, bench reference off | at most 1 | 0.027026 | uA | ff_hot | 0.027026 | 0.027026 | met | extracted power unit |
-| Active RF-supply power with 0 dBm input | at most 120 | 114.09 | mW | tt | 114.09 | 114.09 | met | extracted power unit |
-| Small-signal gain at 60 GHz over mismatch | at least 12 | 15.477 | dB | tt sample 7 | 15.477 | 16.092 | met | extracted power unit |
-| Envelope model's 60 GHz gain against the transistors | at most 0.5 | 0.04902 | dB | ss_hot | 0.01806 | 0.04902 | met | model against extracted power unit |
+| Small-signal gain at 60 GHz | at least 12 | 13.682 | dB | ss_hot | 13.682 | 16.324 | met | extracted blocks |
+| Peak gain less the least gain from 57 to 64 GHz | at most 3 | 0.85343 | dB | ss_hot | 0.59879 | 0.85343 | met | extracted blocks |
+| Rollett K, least from 1 to 120 GHz | at least 1 | 7.7858 |  | ff_cold | 7.7858 | 12.451 | met | extracted blocks |
+| \|delta\|, greatest from 1 to 120 GHz | at most 1 | 0.94573 |  | ss_cold | 0.94572 | 0.94573 | met | extracted blocks |
+| Output at 60 GHz with 0 dBm input, slow, 1.14 V, 85 C | at least 10 | 12.647 | dBm | ss_hot | 12.647 | 12.647 | met | extracted blocks |
+| Output at 60 GHz with 0 dBm input, typical | at least 10 | 14.17 | dBm | tt | 14.17 | 14.17 | met | extracted blocks |
+| Output at 60 GHz with 0 dBm input, every corner | at least 10 | 12.647 | dBm | ss_hot | 12.647 | 15.04 | met | extracted blocks |
+| Enable edge to every RF collector current within 5% of settled | at most 25 | 3.2638 | ns | ff_hot | 1.4134 | 3.2638 | met | extracted blocks |
+| RF-supply sleep current, bench reference off | at most 1 | 0.026903 | uA | ff_hot | 0.026903 | 0.026903 | met | extracted blocks |
+| Active RF-supply power with 0 dBm input | at most 120 | 113.32 | mW | tt | 113.32 | 113.32 | met | extracted blocks |
+| Small-signal gain at 60 GHz over mismatch | at least 12 | 15.056 | dB | tt sample 2 | 15.056 | 15.697 | met | extracted blocks |
+| Envelope model's 60 GHz gain against the transistors | at most 0.5 | 0.0728 | dB | ss_cold | 0.02473 | 0.0728 | met | model against extracted blocks |
 | Failures of the sequencer's self-checking bench | at most 0 | 0 |  | tt | 0 | 0 | met | RTL |
 | Unknown outputs of the sequencer in the reset test | at most 0 | 0 |  | tt | 0 | 0 | met | RTL |
-| Routing and DRC violations of the sequencer's flow | at most 0 | 0 |  | tt | 0 | 0 | met | routed sequencer |
-| Worst setup or hold slack of the sequencer, slow corner, 5% derate | at least 0 | 0.2443 | ns | tt | 0.2443 | 0.2443 | met | routed sequencer |
-| Worst setup or hold slack of the sequencer, fast corner, 5% derate | at least 0 | 0.0743 | ns | tt | 0.0743 | 0.0743 | met | routed sequencer |
-| Peak power-added efficiency at 60 GHz, typical | at least 10 | 24.289 | % | tt | 24.289 | 24.289 | met (stretch) | extracted power unit |
-| Input return loss, least from 57 to 64 GHz | at least 10 | 12.344 | dB | ff_cold | 12.344 | 13.388 | met (stretch) | extracted power unit |
-| Peak collector-emitter voltage with 0 dBm input | no limit | 2.1515 | V | tt | 1.8552 | 2.4468 | measured (stretch) | extracted power unit |
-| Power units' amplitude imbalance at 60 GHz, standard deviation | no limit | 0.4924 | dB | tt, sigma of 10 samples | 0.4924 | 0.4924 | measured (stretch) | extracted power unit |
-| Power units' phase imbalance at 60 GHz, standard deviation | no limit | 2.2193 | deg | tt, sigma of 10 samples | 2.2193 | 2.2193 | measured (stretch) | extracted power unit |
-| Combining efficiency of the two power units at 60 GHz, mean | no limit | 0.99885 |  | tt, mean of 10 samples | 0.99885 | 0.99885 | measured (stretch) | extracted power unit |
-| Peak collector-base voltage of a power-unit device, 0 dBm into 3:1, the vbc_max of the model card SPICE-Parameter HBT-Transistor (nom.) | at most 5.1 | 1.9156 | V | ff_cold phase=45 | 1.0153 | 1.9156 | met | extracted power unit |
-| Largest DC collector current of a power-unit device, 0 dBm into 3:1, the collector tab's electromigration limit (Power unit layout, Electromigration) | at most 12 | 9.2873 | mA | ff_cold phase=180 | 4.62 | 9.2873 | met | extracted power unit |
-| Output of the late 20-period window less the early one, 5.5 ns before, 0 dBm into 3:1 | at least -0.05, at most 0.05 | 0.012199 | dB | ff_cold phase=180 | -0.0021011 | 0.012199 | met | extracted power unit |
-| vb of the late 20-period window less the early one, 0 dBm into 3:1 | at least -0.5, at most 0.5 | -0.13211 | mV | ff_cold phase=90 | -0.13211 | 0.10776 | met | extracted power unit |
-| Least DC base current of a power-unit group, late window less early, 0 dBm into 3:1 | at least -1, at most 1 | 0.24432 | uA | ff_cold phase=90 | -0.2071 | 0.24432 | met | extracted power unit |
-| Least DC base current of a power-unit group, 0 dBm into 3:1 | no limit | 24.35 | uA | ss_hot phase=0 | -10.009 | 35.532 | measured (stretch) | extracted power unit |
-| Largest shift of a power-unit group's DC base node from its undriven value, 0 dBm into 3:1 | no limit | 2.8274 | mV | ss_hot phase=0 | 0.94455 | 7.0757 | measured (stretch) | extracted power unit |
-| Peak collector-emitter voltage of a power-unit device, 0 dBm into 3:1 | no limit | 2.1866 | V | ss_hot phase=0 | 1.7565 | 2.7662 | measured (stretch) | extracted power unit |
-| RF-supply power, 0 dBm into 3:1 | no limit | 91.713 | mW | ss_hot phase=0 | 91.713 | 167.83 | measured (stretch) | extracted power unit |
-| 60 GHz power delivered into the load, 0 dBm into 3:1 | no limit | 12.267 | dBm | ss_hot phase=0 | 10.605 | 13.771 | measured (stretch) | extracted power unit |
-| Peak Vce above the model card's fitted 2.0 V, so the case is an extrapolation (1), 0 dBm into 3:1 | no limit | 1 |  | ss_hot phase=0 | 0 | 1 | measured (stretch) | extracted power unit |
-| Peak collector-base voltage of a power-unit device, +6 dBm into 3:1, the vbc_max of the model card SPICE-Parameter HBT-Transistor (nom.) | at most 5.1 | 2.6541 | V | ff_cold phase=45 | 1.2807 | 2.6541 | met | extracted power unit |
-| Largest DC collector current of a power-unit device, +6 dBm into 3:1, the collector tab's electromigration limit (Power unit layout, Electromigration) | at most 12 | 10.952 | mA | ff_cold phase=180 | 4.0546 | 10.952 | met | extracted power unit |
-| Output of the late 20-period window less the early one, 5.5 ns before, +6 dBm into 3:1 | at least -0.05, at most 0.05 | 0.011729 | dB | ff_cold phase=0 | 0.00055842 | 0.011729 | met | extracted power unit |
-| vb of the late 20-period window less the early one, +6 dBm into 3:1 | at least -0.5, at most 0.5 | 0.34537 | mV | ss_hot phase=0 | -0.18916 | 0.34537 | met | extracted power unit |
-| Least DC base current of a power-unit group, late window less early, +6 dBm into 3:1 | at least -1, at most 1 | 0.57365 | uA | ff_hot phase=0 | -0.20457 | 0.57365 | met | extracted power unit |
-| Least DC base current of a power-unit group, +6 dBm into 3:1 | no limit | 42.333 | uA | ss_hot phase=0 | -32.749 | 48.812 | measured (stretch) | extracted power unit |
-| Largest shift of a power-unit group's DC base node from its undriven value, +6 dBm into 3:1 | no limit | 18.595 | mV | ss_hot phase=0 | 1.306 | 20.118 | measured (stretch) | extracted power unit |
-| Peak collector-emitter voltage of a power-unit device, +6 dBm into 3:1 | no limit | 2.3711 | V | ss_hot phase=0 | 1.9806 | 3.4932 | measured (stretch) | extracted power unit |
-| RF-supply power, +6 dBm into 3:1 | no limit | 88.4 | mW | ss_hot phase=0 | 88.4 | 206.92 | measured (stretch) | extracted power unit |
-| 60 GHz power delivered into the load, +6 dBm into 3:1 | no limit | 13.421 | dBm | ss_hot phase=0 | 12.241 | 15.296 | measured (stretch) | extracted power unit |
-| Peak Vce above the model card's fitted 2.0 V, so the case is an extrapolation (1), +6 dBm into 3:1 | no limit | 1 |  | ss_hot phase=0 | 0 | 1 | measured (stretch) | extracted power unit |
-| Ring-down 1 ns after a kick against its first 0.3 ns, at each centre tap, each unit's p against n base, and unit a's bases against unit b's | at most 0.1 | 0.0006116 |  | ff_cold | 0.00055095 | 0.0006116 | met | extracted power unit |
-| Output of the last 20-period window less the one before | at least -0.05, at most 0.05 | 0.00037429 | dB | ss_cold | -0.00026812 | 0.00037429 | met | extracted power unit |
-| Least DC base current of a power-unit device under drive | at least 0 | 2.6052 | uA | ff_cold | 2.6052 | 28.316 | met | extracted power unit |
-| Peak Vce with 0 dBm input above the model card's fitted 2.0 V, so the case is an extrapolation (1) | no limit | 1 |  | tt | 0 | 1 | measured (stretch) | extracted power unit |
-| Largest shift of a side's DC collector current under drive | at most 25 | 86.724 | % | ff_cold | 19.592 | 86.724 | missed | extracted power unit |
-| Largest deviation of a side's undriven DC collector current from its tt value scaled with the reference (proportional to absolute temperature) | at most 10 | 6.6641 | % | ss_hot | 0.01315 | 6.6641 | met | extracted power unit |
-| Active RF-supply power with 0 dBm input plus the bench reference's power from a 1.2 V bias supply | at most 120 | 117.69 | mW | tt | 117.69 | 117.69 | met | extracted power unit |
-| Output at 60 GHz with 0 dBm input over mismatch, mean less three standard deviations | at least 10 | 13.839 | dBm | tt, 3sigma of 10 samples | 13.839 | 14.487 | met (stretch) | extracted power unit |
-| Output at 60 GHz with 0 dBm input, each mismatch sample (for the datasheet's spread) | no limit | 14.115 | dBm | tt sample 1 | 13.93 | 14.281 | measured (stretch) | extracted power unit |
-| Active RF-supply power with 0 dBm input over mismatch, every sample | at most 120 | 117.13 | mW | tt sample 7 | 110.8 | 117.13 | met (stretch) | extracted power unit |
-| Enable edge to every RF collector current within 5% of settled, over mismatch | at most 25 | 2.0308 | ns | tt sample 10 | 1.9276 | 2.0308 | met (stretch) | extracted power unit |
-| Fast-charge length, count tied to 0, en just before and just after a clk edge | no limit | 15.118 | ns | tt | 10.287 | 15.157 | measured (stretch) | extracted power unit |
-| vb less its settled value when fast-charge is released | no limit | 1.6687 | mV | tt | 1.5473 | 3.2356 | measured (stretch) | extracted power unit |
-| Enable edge to vb within 2 mV of its settled value | no limit | 15.655 | ns | tt | 14.317 | 16.84 | measured (stretch) | extracted power unit |
-| Envelope model's own 60 GHz gain, the specification's 12 dB | at least 12 | 14.269 | dB | ss_hot | 14.269 | 16.867 | met | model |
-| Envelope model's output at 0 dBm in less the transistors' drive sweep | no limit | -0.027165 | dB | tt | -0.099729 | 0.04686 | measured (stretch) | model against extracted power unit |
-| Envelope model's RF-supply current at 0 dBm in against the transistors' drive sweep | no limit | 2.3461 | % | tt | 0.65412 | 3.526 | measured (stretch) | model against extracted power unit |
-| Envelope model's enable edge to supply current within 5% of settled | no limit | 2.44 | ns | tt | 1.95 | 3.19 | measured (stretch) | model |
+| Routing and DRC violations of the sequencer's flow | at most 0 | 0 |  | tt | 0 | 0 | met | routed gate netlist |
+| Worst setup or hold slack of the sequencer, slow corner, 5% derate | at least 0 | 0.2443 | ns | tt | 0.2443 | 0.2443 | met | routed gate netlist |
+| Worst setup or hold slack of the sequencer, fast corner, 5% derate | at least 0 | 0.0743 | ns | tt | 0.0743 | 0.0743 | met | routed gate netlist |
+| Peak power-added efficiency at 60 GHz, typical | at least 10 | 26.109 | % | tt | 26.109 | 26.109 | met (stretch) | extracted blocks |
+| Input return loss, least from 57 to 64 GHz | at least 10 | 11.487 | dB | ss_cold | 11.487 | 13.454 | met (stretch) | extracted blocks |
+| Peak collector-emitter voltage with 0 dBm input | no limit | 2.1506 | V | tt | 1.8299 | 2.4651 | measured (stretch) | extracted blocks |
+| Power units' amplitude imbalance at 60 GHz, standard deviation | no limit | 0.49046 | dB | tt, sigma of 10 samples | 0.49046 | 0.49046 | measured (stretch) | extracted blocks |
+| Power units' phase imbalance at 60 GHz, standard deviation | no limit | 2.218 | deg | tt, sigma of 10 samples | 2.218 | 2.218 | measured (stretch) | extracted blocks |
+| Combining efficiency of the two power units at 60 GHz, mean | no limit | 0.99886 |  | tt, mean of 10 samples | 0.99886 | 0.99886 | measured (stretch) | extracted blocks |
+| Peak collector-base voltage of a power-unit device, 0 dBm into 3:1, the vbc_max of the model card SPICE-Parameter HBT-Transistor (nom.) | at most 5.1 | 1.9706 | V | ff_cold phase=0 | 0.96933 | 1.9706 | met | extracted blocks |
+| Largest DC collector current of a power-unit device, 0 dBm into 3:1, the collector tab's electromigration limit (Power unit layout, Electromigration) | at most 12 | 9.0191 | mA | ff_cold phase=180 | 4.6379 | 9.0191 | met | extracted blocks |
+| Output of the late 20-period window less the early one, 5.5 ns before, 0 dBm into 3:1 | at least -0.05, at most 0.05 | 0.016974 | dB | ff_cold phase=180 | -0.00032054 | 0.016974 | met | extracted blocks |
+| vb of the late 20-period window less the early one, 0 dBm into 3:1 | at least -0.5, at most 0.5 | -0.12921 | mV | ff_hot phase=0 | -0.12921 | 0.10845 | met | extracted blocks |
+| Least DC base current of a power-unit group, late window less early, 0 dBm into 3:1 | at least -1, at most 1 | 0.34194 | uA | ff_cold phase=180 | -0.1626 | 0.34194 | met | extracted blocks |
+| Least DC base current of a power-unit group, 0 dBm into 3:1 | no limit | 24.536 | uA | ss_hot phase=0 | -9.2159 | 33.701 | measured (stretch) | extracted blocks |
+| Largest shift of a power-unit group's DC base node from its undriven value, 0 dBm into 3:1 | no limit | 2.5734 | mV | ss_hot phase=0 | 1.0167 | 6.0216 | measured (stretch) | extracted blocks |
+| Peak collector-emitter voltage of a power-unit device, 0 dBm into 3:1 | no limit | 2.1852 | V | ss_hot phase=0 | 1.7173 | 2.7977 | measured (stretch) | extracted blocks |
+| RF-supply power, 0 dBm into 3:1 | no limit | 91.017 | mW | ss_hot phase=0 | 91.017 | 162.36 | measured (stretch) | extracted blocks |
+| 60 GHz power delivered into the load, 0 dBm into 3:1 | no limit | 12.266 | dBm | ss_hot phase=0 | 10.206 | 13.659 | measured (stretch) | extracted blocks |
+| Peak Vce above the model card's fitted 2.0 V or least Vce below its 0.4 V, so the case is an extrapolation (1), 0 dBm into 3:1 | no limit | 1 |  | ss_hot phase=0 | 0 | 1 | measured (stretch) | extracted blocks |
+| Peak collector-base voltage of a power-unit device, +6 dBm into 3:1, the vbc_max of the model card SPICE-Parameter HBT-Transistor (nom.) | at most 5.1 | 2.8386 | V | ff_cold phase=0 | 1.3501 | 2.8386 | met | extracted blocks |
+| Largest DC collector current of a power-unit device, +6 dBm into 3:1, the collector tab's electromigration limit (Power unit layout, Electromigration) | at most 12 | 11.729 | mA | ff_cold phase=180 | 3.904 | 11.729 | met | extracted blocks |
+| Output of the late 20-period window less the early one, 5.5 ns before, +6 dBm into 3:1 | at least -0.05, at most 0.05 | 0.01219 | dB | ff_cold phase=180 | -0.0025152 | 0.01219 | met | extracted blocks |
+| vb of the late 20-period window less the early one, +6 dBm into 3:1 | at least -0.5, at most 0.5 | 0.45747 | mV | ss_hot phase=0 | -0.27294 | 0.45747 | met | extracted blocks |
+| Least DC base current of a power-unit group, late window less early, +6 dBm into 3:1 | at least -1, at most 1 | 0.57732 | uA | ff_hot phase=180 | -0.19936 | 0.57732 | met | extracted blocks |
+| Least DC base current of a power-unit group, +6 dBm into 3:1 | no limit | 69.139 | uA | ss_hot phase=0 | -32.124 | 82.984 | measured (stretch) | extracted blocks |
+| Largest shift of a power-unit group's DC base node from its undriven value, +6 dBm into 3:1 | no limit | 27.868 | mV | ss_hot phase=0 | 1.1005 | 33.904 | measured (stretch) | extracted blocks |
+| Peak collector-emitter voltage of a power-unit device, +6 dBm into 3:1 | no limit | 2.4595 | V | ss_hot phase=0 | 2.0398 | 3.6705 | measured (stretch) | extracted blocks |
+| RF-supply power, +6 dBm into 3:1 | no limit | 86.715 | mW | ss_hot phase=0 | 86.715 | 221.35 | measured (stretch) | extracted blocks |
+| 60 GHz power delivered into the load, +6 dBm into 3:1 | no limit | 13.921 | dBm | ss_hot phase=0 | 12.669 | 15.776 | measured (stretch) | extracted blocks |
+| Peak Vce above the model card's fitted 2.0 V or least Vce below its 0.4 V, so the case is an extrapolation (1), +6 dBm into 3:1 | no limit | 1 |  | ss_hot phase=0 | 1 | 1 | measured (stretch) | extracted blocks |
+| largest gap between a stage side's collector current at the operating point and at the end of an 80 ns power-up from zero; the operating point recovers by gmin stepping at most corners (doc/failures/op_temperature_nan.md) | at most 1 | 0.023361 | % | ff_cold | 0.011353 | 0.023361 | met | extracted blocks |
+| Ring-down 1 ns after a kick against its first 0.3 ns, at each centre tap, each unit's p against n base, and unit a's bases against unit b's | at most 0.1 | 0.00061936 |  | ff_cold | 0.00056721 | 0.00061936 | met | extracted blocks |
+| Output of the last 20-period window less the one before | at least -0.05, at most 0.05 | 0.00057516 | dB | ff_cold | -0.00015704 | 0.00057516 | met | extracted blocks |
+| Least DC base current of a power-unit device under drive | at least 0 | 2.9367 | uA | ff_cold | 2.9367 | 27.518 | met | extracted blocks |
+| Peak Vce with 0 dBm input above the model card's fitted 2.0 V or least Vce below its 0.4 V, so the case is an extrapolation (1) | no limit | 1 |  | tt | 0 | 1 | measured (stretch) | extracted blocks |
+| Largest shift of a side's DC collector current under drive | at most 25 | 89.378 | % | ff_cold | 16.331 | 89.378 | missed | extracted blocks |
+| Largest deviation of a side's undriven DC collector current from its tt value scaled with the reference (proportional to absolute temperature) | at most 10 | 6.4646 | % | ss_hot | 0.01472 | 6.4646 | met | extracted blocks |
+| Active RF-supply power with 0 dBm input plus the bench reference's power from a 1.2 V bias supply | at most 120 | 116.92 | mW | tt | 116.92 | 116.92 | met | extracted blocks |
+| Output at 60 GHz with 0 dBm input over mismatch, mean less three standard deviations | at least 10 | 13.791 | dBm | tt, 3sigma of 10 samples | 13.791 | 14.541 | met (stretch) | extracted blocks |
+| Output at 60 GHz with 0 dBm input, each mismatch sample (for the datasheet's spread) | no limit | 14.283 | dBm | tt sample 1 | 13.959 | 14.342 | measured (stretch) | extracted blocks |
+| Active RF-supply power with 0 dBm input over mismatch, every sample | at most 120 | 118.17 | mW | tt sample 7 | 111.55 | 118.17 | met (stretch) | extracted blocks |
+| Enable edge to every RF collector current within 5% of settled, over mismatch | at most 25 | 2.0824 | ns | tt sample 10 | 1.9233 | 2.0824 | met (stretch) | extracted blocks |
+| Fast-charge length, count tied to 0, en just before and just after a clk edge | no limit | 15.128 | ns | tt | 10.295 | 15.183 | measured (stretch) | extracted blocks |
+| vb less its settled value when fast-charge is released | no limit | 1.5187 | mV | tt | 1.3304 | 3.0214 | measured (stretch) | extracted blocks |
+| Enable edge to vb within 2 mV of its settled value | no limit | 15.706 | ns | tt | 13.305 | 16.819 | measured (stretch) | extracted blocks |
+| Envelope model's own 60 GHz gain, the specification's 12 dB | at least 12 | 13.613 | dB | ss_hot | 13.613 | 16.274 | met | model |
+| Envelope model's output at 0 dBm in less the transistors' drive sweep | no limit | -0.023507 | dB | tt | -0.064295 | 0.017804 | measured (stretch) | model against extracted blocks |
+| Envelope model's RF-supply current at 0 dBm in against the transistors' drive sweep | no limit | 2.9241 | % | tt | 1.6213 | 4.0061 | measured (stretch) | model against extracted blocks |
+| Envelope model's enable edge to supply current within 5% of settled | no limit | 2.34 | ns | tt | 1.84 | 3.1 | measured (stretch) | model |
 | Unknown outputs of the routed gate netlist in the reset test | at most 0 | 0 |  | tt | 0 | 0 | met | routed gate netlist |
 
-The power unit alone (signoff/pu.toml, drawn and extracted): DRC zero errors, LVS a match, 8206 um2, 202.8 fF of extracted wiring, and the project row on the unit between its drive and its share of the balun:
+Each drawn block alone (signoff/NAME.toml): DRC zero errors and LVS a match for all four, and one project row on the block at the five corners.
+
+| Block | Area (um2) | Extracted wiring (fF) |
+|---|---|---|
+| pre-driver | 1350 | 51.1 |
+| driver | 2930 | 94.8 |
+| bias block | 3046 | 91.8 |
+| power unit | 8206 | 202.8 |
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
-| 60 GHz operating power gain of one power unit into its share of the balun, the budget's 7 dB a stage | at least 7 | 7.5958 | dB | ss_hot | 7.5958 | 9.7093 | met | extracted power unit |
+| 60 GHz operating power gain of the pre-driver from the input balun into the interstage, in the whole chain with the drawn wiring folded in; the least figure of its schematic with the wire loads the networks were fitted with (0.71 dB at ff_hot) less 0.5 dB for drawn wiring, rounded down (doc/layout.rst) | at least 0.2 | 0.78496 | dB | ff_hot | 0.78496 | 2.6899 | met | extracted pre-driver |
+| 60 GHz operating power gain of the driver from the interstage into the splitter, in the whole chain with the drawn wiring folded in; the least figure of its schematic with the wire loads the networks were fitted with (8.54 dB at ss_hot) less 0.5 dB for drawn wiring, rounded down (doc/layout.rst) | at least 8 | 8.3355 | dB | ss_hot | 8.3355 | 10.899 | met | extracted driver |
+| Time from the enable edge until vb stays within 2 mV of its final value, with the whole core loading vb. The limit is the specification's 25 ns from enable to settled, which the bias block alone must not use up | at most 25 | 14.753 | ns | ff_hot | 3.4731 | 14.753 | met | extracted bias block |
+| 60 GHz operating power gain of one power unit into its share of the balun, the budget's 7 dB a stage | at least 7 | 7.5964 | dB | ss_hot | 7.5964 | 9.7092 | met | extracted power unit |
 
-All four planted faults were caught in that run: a wrong phase of fc on the bias block's charge gate (sleep row, 1313 uA at ff_hot), the pre-driver's ballast bypass drawn a tenth of its size (the model's own gain row, 10.12 dB at ss_hot), an off-by-one compare in the sequencer's counter (its testbench), and an unconnected base in the power unit's layout (LVS).
+All four planted faults were caught in that run: the cold end of power unit b's output secondary tied to vcc (sleep row, 530 mA at ff_hot), the interstage's coupling entered as 0.580 instead of 0.850 (the model's own gain row, 11.09 dB at ss_hot), an off-by-one compare in the sequencer's counter (its testbench, 182 failures), and an unconnected base in the power unit's layout (LVS of signoff/pu.toml).
 
 ## Set-up and use
 
