@@ -16,7 +16,6 @@ PERIODS = output.PERIODS
 
 # Rth Cth of the npn13G2's self-heating, the least spacing of the two settling windows
 THERMAL_SPACING = 5.5e-9
-FITTED_VCE = output.FITTED_VCE
 # A side's three device probes must add up to its feed winding's DC current. The npn13G2's
 # [ic] reads 0.3% high with a Vce trough of 0.24 V and up to 1.2% in overdrive at ss_hot, so
 # 3% passes that and still fails a missing, doubled or reversed device.

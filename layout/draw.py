@@ -84,6 +84,18 @@ class Side:
             else:
                 self.rect(layer, x0, y0, x1, y1)
 
+    def substrate_ring(self, bottom, top, centre, width):
+        """A side's half of the gnd tap ring: the outer strip and the top and bottom strips to the centre line."""
+        self.rect(ACTIV, 0.5, bottom + 0.5, 0.5 + width, top - 0.5)
+        self.rect(PSD, 0.3, bottom + 0.3, 0.7 + width, top - 0.3)
+        self.rect(METAL1, 0.5, bottom + 0.5, 0.5 + width, top - 0.5)
+        self.cuts(CONT, 0.5, bottom + 0.5, 0.5 + width, top - 0.5, pitch=0.5)
+        for y0 in (bottom + 0.5, top - 0.5 - width):
+            self.rect(ACTIV, 0.5, y0, centre, y0 + width)
+            self.rect(PSD, 0.3, y0 - 0.2, centre, y0 + width + 0.2)
+            self.rect(METAL1, 0.5, y0, centre, y0 + width)
+            self.cuts(CONT, 0.5 + width + 0.2, y0, centre - 0.3, y0 + width, pitch=0.5)
+
     def place(self, component, x, y, span=0.0):
         """Place a component in its own orientation; span is its extent to the right of its origin."""
         self.cell.add(gdstk.Reference(component, (self.x(x + span) if self.mirror else x, y)))

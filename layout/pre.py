@@ -6,8 +6,7 @@ import sys
 import gdstk
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import (ACTIV, CONT, METAL1, METAL2, METAL3, METAL5, PSD, TOPMETAL1, TOPMETAL2,  # noqa: E402
-                  VIA1, VIA2, Side, pcell)
+from draw import (METAL1, METAL2, METAL3, METAL5, TOPMETAL1, TOPMETAL2, VIA1, VIA2, Side, pcell)  # noqa: E402
 
 # sizes, kept equal to netlist/pre.spice
 EMITTERS = 3
@@ -55,15 +54,7 @@ def draw_side(side, hbt, resistor, capacitor, names):
     inp, outp, ep, base = names
 
     # substrate ring
-    side.rect(ACTIV, 0.5, BOTTOM + 0.5, 0.5 + RING_WIDTH, TOP - 0.5)
-    side.rect(PSD, 0.3, BOTTOM + 0.3, 0.7 + RING_WIDTH, TOP - 0.3)
-    side.rect(METAL1, 0.5, BOTTOM + 0.5, 0.5 + RING_WIDTH, TOP - 0.5)
-    side.cuts(CONT, 0.5, BOTTOM + 0.5, 0.5 + RING_WIDTH, TOP - 0.5, pitch=0.5)
-    for y0 in (BOTTOM + 0.5, TOP - 0.5 - RING_WIDTH):
-        side.rect(ACTIV, 0.5, y0, CENTRE, y0 + RING_WIDTH)
-        side.rect(PSD, 0.3, y0 - 0.2, CENTRE, y0 + RING_WIDTH + 0.2)
-        side.rect(METAL1, 0.5, y0, CENTRE, y0 + RING_WIDTH)
-        side.cuts(CONT, 0.5 + RING_WIDTH + 0.2, y0, CENTRE - 0.3, y0 + RING_WIDTH, pitch=0.5)
+    side.substrate_ring(BOTTOM, TOP, CENTRE, RING_WIDTH)
 
     # device, in the PCell's own orientation
     side.place(hbt, FIRST, 0.0, SPAN)

@@ -5,8 +5,8 @@ import sys
 import gdstk
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import (ACTIV, CONT, METAL1, METAL2, METAL3, METAL5, POLY, PSD, TOPMETAL1, TOPMETAL2,  # noqa: E402
-                  VIA1, VIA2, Side, pcell)
+from draw import (CONT, METAL1, METAL2, METAL3, METAL5, POLY, TOPMETAL1, TOPMETAL2, VIA1, VIA2,  # noqa: E402
+                  Side, pcell)
 
 # sizes, kept equal to netlist/pu.spice
 GROUPS = 3
@@ -61,15 +61,7 @@ def draw_side(side, hbt, resistor, capacitor, switch, names):
     inp, outp, emp, bases = names
 
     # substrate ring
-    side.rect(ACTIV, 0.5, BOTTOM + 0.5, 0.5 + RING_WIDTH, TOP - 0.5)
-    side.rect(PSD, 0.3, BOTTOM + 0.3, 0.7 + RING_WIDTH, TOP - 0.3)
-    side.rect(METAL1, 0.5, BOTTOM + 0.5, 0.5 + RING_WIDTH, TOP - 0.5)
-    side.cuts(CONT, 0.5, BOTTOM + 0.5, 0.5 + RING_WIDTH, TOP - 0.5, pitch=0.5)
-    for y0 in (BOTTOM + 0.5, TOP - 0.5 - RING_WIDTH):
-        side.rect(ACTIV, 0.5, y0, CENTRE, y0 + RING_WIDTH)
-        side.rect(PSD, 0.3, y0 - 0.2, CENTRE, y0 + RING_WIDTH + 0.2)
-        side.rect(METAL1, 0.5, y0, CENTRE, y0 + RING_WIDTH)
-        side.cuts(CONT, 0.5 + RING_WIDTH + 0.2, y0, CENTRE - 0.3, y0 + RING_WIDTH, pitch=0.5)
+    side.substrate_ring(BOTTOM, TOP, CENTRE, RING_WIDTH)
 
     # collector band and emitter bus
     # The bus reaches up over the emitters, so a device's emitter path is its own Via2 cuts and nothing more.
