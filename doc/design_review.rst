@@ -263,7 +263,10 @@ work, so their last column says what is covered now and what is not.
        0.005 dB); the ruggedness cases judge settling on the output, vb and
        the least base current with windows 5.5 ns apart
      - project rows vswr_settled, vswr_settled_vb, vswr_settled_base and
-       their overdrive twins
+       their overdrive twins; met in CI, but the sweep of commit f38113f
+       missed overdrive_settled_vb at tt and ss_cold (0.80 and 0.54 mV),
+       because ngspice gives the one-emitter reference devices an 11.3 ns
+       time constant (``doc/ruggedness.rst``); open
    * - A four-way with one bench reference a chain can lose one chain's
        bias alone and still raise READY.
      - moderate
