@@ -38,3 +38,18 @@ remit bus tap 0.081
 * driver, so the RF-supply power at tt stays under 115 mW once the drawn wiring is folded in.
 xcoil tap gnd coil l=31p
 .ends emitter_driver
+
+* emitter_pre4: a pre-driver side of the four-way version
+.subckt emitter_pre4 e gnd
+
+* drawn bus down to the port, as the two-way's
+lemit e bus 5.0p
+remit bus tap 0.28
+
+* coil
+* The input balun splits the drive in two, 3 dB less to each chain. 125 pH against the
+* two-way's 205 pH wins the 3 dB back, so each driver sees the two-way's drive and the
+* four-way's gain at tt is the two-way's plus 3 dB (doc/four_way.rst); it stays far above
+* the stability search's least value (doc/stability.rst).
+xcoil tap gnd coil l=125p
+.ends emitter_pre4
