@@ -19,11 +19,15 @@ REPLICA_CURRENT = 20e-6
 BIAS_SUPPLY = 1.2
 REFERENCE = "i(vreference)"
 
+# power-unit instances with their port names, and the windings that feed the
+# pre-driver and driver collectors, in the two-way's core and the four-way's
 UNITS = {"pua": "a", "pub": "b"}
+FEEDS = {"pre": "xinter", "drv": "xsplit"}
+UNITS4 = {"pua1": "a1", "pub1": "b1", "pua2": "a2", "pub2": "b2"}
+FEEDS4 = {"pre1": "xinter1", "drv1": "xsplit1", "pre2": "xinter2", "drv2": "xsplit2"}
 
 # ballasted groups a side, as the power unit's netlist has them
 DEVICES = len(re.findall(r"(?m)^XRp\d+ ", (Path(__file__).resolve().parent.parent / "netlist" / "pu.spice").read_text()))
-FEEDS = {"pre": "xinter", "drv": "xsplit"}
 
 # Undriven DC collector current of each side at tt in mA, from the power bench's
 # operating point (signoff sim, tt, drawn blocks extracted, netlist of this revision). They
@@ -31,6 +35,13 @@ FEEDS = {"pre": "xinter", "drv": "xsplit"}
 NOMINAL_MA = {
     "pua_p": 12.500, "pua_n": 12.500, "pub_p": 12.500, "pub_n": 12.500,
     "pre_p": 2.940, "pre_n": 2.940, "drv_p": 6.295, "drv_n": 6.295,
+}
+# The four-way's chains, each side as the two-way's, from its own power bench at tt
+# (signoff sim, drawn blocks extracted). The pre-driver's smaller emitter coil has less
+# DC resistance, so its current is 3% above the two-way's.
+NOMINAL4_MA = {
+    "pua_p": 12.498, "pua_n": 12.498, "pub_p": 12.498, "pub_n": 12.498,
+    "pre_p": 3.0385, "pre_n": 3.0385, "drv_p": 6.2941, "drv_n": 6.2941,
 }
 NOMINAL_KELVIN = 300.15
 
@@ -162,11 +173,11 @@ def replica_ballast(operating):
     return ballast
 
 
-def base_currents(table, ballast, start, stop):
+def base_currents(table, ballast, start, stop, units=UNITS):
     """DC base current in uA of each ballasted group (pua_p1 and so on), from the drop across its ballast."""
     time = column(table, "time")
     found = {}
-    for unit, port in UNITS.items():
+    for unit, port in units.items():
         for side in "pn":
             feed = column(table, f"v(xcore.{port}{side})")
             for k in range(1, DEVICES + 1):
@@ -175,13 +186,13 @@ def base_currents(table, ballast, start, stop):
     return found
 
 
-def sides():
-    """Figure stem and feed-winding current of each of the eight sides."""
+def sides(units=UNITS, feeds=FEEDS):
+    """Figure stem and feed-winding current of each stage side."""
     found = {}
-    for unit, port in UNITS.items():
+    for unit, port in units.items():
         found[f"{unit}_p"] = f"i(l.xcore.xbalun.l{port}p1)"
         found[f"{unit}_n"] = f"i(l.xcore.xbalun.l{port}p2)"
-    for stage, instance in FEEDS.items():
+    for stage, instance in feeds.items():
         found[f"{stage}_p"] = f"i(l.xcore.{instance}.lp1)"
         found[f"{stage}_n"] = f"i(l.xcore.{instance}.lp2)"
     return found
@@ -193,6 +204,18 @@ def reference_scale(temperature):
     if kelvin <= 0:
         raise MeasureError(f"{temperature:g} C is below absolute zero")
     return kelvin / NOMINAL_KELVIN
+
+
+def chain_nominal(stems, nominal=NOMINAL_MA):
+    """The two-way's tt current for each side of a four-way chain (pua1_p takes pua_p's),
+    because each chain is the two-way's with the same bias."""
+    found = {}
+    for stem in stems:
+        key = re.sub(r"\d(?=_[pn]$)", "", stem)
+        if key not in nominal:
+            raise MeasureError(f"no nominal current is set for {stem}")
+        found[stem] = nominal[key]
+    return found
 
 
 def mirror_deviation(undriven, temperature, nominal=NOMINAL_MA):
@@ -220,9 +243,11 @@ def corner_temperature(environment=os.environ):
         raise MeasureError(f"SIGNOFF_TEMP is not a number: {text!r}") from None
 
 
-def power_figures(table, operating, temperature):
+def power_figures(table, operating, temperature, units=UNITS, feeds=FEEDS):
     """Figures from the driven waveforms, the undriven operating point and the
     corner temperature in C."""
+    stages = sides(units, feeds)
+    nominal = NOMINAL_MA if units is UNITS else chain_nominal(stages, NOMINAL4_MA)
     start, middle, end = windows(table)
     time = column(table, "time")
     figures = {}
@@ -236,7 +261,7 @@ def power_figures(table, operating, temperature):
 
     # collector-emitter swing, one side of a unit at a time
     peaks, troughs = [], []
-    for port in UNITS.values():
+    for port in units.values():
         for side in "pn":
             vce = column(table, f"v(xcore.o{port}{side})") - column(table, f"v(xcore.e{port}{side})")
             peaks.append(peak(time, vce, middle, end))
@@ -247,7 +272,7 @@ def power_figures(table, operating, temperature):
 
     # collector currents, driven against undriven
     shifts = []
-    for stem, name in sides().items():
+    for stem, name in stages.items():
         driven = abs(mean(time, column(table, name), middle, end))
         undriven = abs(column(operating, name)[0])
         if undriven <= 0:
@@ -256,10 +281,11 @@ def power_figures(table, operating, temperature):
         figures[f"ic0_{stem}_ma"] = undriven * 1e3
         shifts.append(abs(driven - undriven) / undriven * 100)
     figures["ic_shift_pct"] = max(shifts)
-    figures["mirror_pct"] = mirror_deviation({stem: figures[f"ic0_{stem}_ma"] for stem in sides()}, temperature)
+    figures["mirror_pct"] = mirror_deviation({stem: figures[f"ic0_{stem}_ma"] for stem in stages}, temperature,
+                                             nominal)
 
     # base currents from the drop across each ballast
-    bases = base_currents(table, replica_ballast(operating), middle, end)
+    bases = base_currents(table, replica_ballast(operating), middle, end, units)
     for stem, current in bases.items():
         figures[f"ib_{stem}_ua"] = current
     figures["ib_min_ua"] = min(bases.values())
@@ -306,14 +332,15 @@ def pae_tables(folder):
 
 
 def main(argv):
-    if len(argv) < 2 or argv[1] not in ("power", "pae"):
-        print("usage: output_post.py power|pae [folder]", file=sys.stderr)
+    if len(argv) < 2 or argv[1] not in ("power", "power4", "pae"):
+        print("usage: output_post.py power|power4|pae [folder]", file=sys.stderr)
         return 2
     folder = Path(argv[2] if len(argv) > 2 else os.environ.get("SIGNOFF_DIR", "."))
+    topology = (UNITS4, FEEDS4) if argv[1] == "power4" else (UNITS, FEEDS)
     try:
-        if argv[1] == "power":
+        if argv[1] != "pae":
             figures = power_figures(read_table(folder / "power.txt"), read_table(folder / "power_op.txt", False),
-                                    corner_temperature())
+                                    corner_temperature(), *topology)
         else:
             figures = pae_figures(pae_tables(folder))
     except MeasureError as error:
@@ -321,7 +348,7 @@ def main(argv):
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    if argv[1] == "power":
+    if argv[1] != "pae":
         for note in fit_notes(figures):
             print(note)
     return 0

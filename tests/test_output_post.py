@@ -394,3 +394,77 @@ def test_pae_files_found_by_level(tmp_path):
 
 def test_pae_without_files_fails(tmp_path):
     assert post.main(["output_post.py", "pae", str(tmp_path)]) == 1
+
+
+# the four-way's topology
+
+def synthetic_four(low_unit="pub2", low_side="n", scale=0.5):
+    """A four-way table at known values, with one power-unit group's base drop scaled."""
+    time = np.arange(0, 2e-9 + 0.125e-12, 0.25e-12)
+    table = {"time": time, "v(rfout)": np.sqrt(2) * np.sin(2 * np.pi * F * time),
+             "v(vcc)": np.full_like(time, 1.2), "i(vcc)": np.full_like(time, -0.2),
+             "v(rep)": np.full_like(time, 80.0 * post.REPLICA_CURRENT),
+             post.REFERENCE: np.full_like(time, 6e-3)}
+    for unit, port in post.UNITS4.items():
+        for side in "pn":
+            table[f"v(xcore.o{port}{side})"] = 1.2 + 0.5 * np.sin(2 * np.pi * F * time)
+            table[f"v(xcore.e{port}{side})"] = np.zeros_like(time)
+            table[f"v(xcore.{port}{side})"] = np.full_like(time, 0.9)
+            drop = 0.8e-3 * (scale if (unit, side) == (low_unit, low_side) else 1)
+            for k in range(1, post.DEVICES + 1):
+                table[f"v(xcore.x{unit}.b{side}{k})"] = np.full_like(time, 0.9 - drop)
+    stems = post.sides(post.UNITS4, post.FEEDS4)
+    nominal = post.chain_nominal(stems, post.NOMINAL4_MA)
+    for stem, name in stems.items():
+        table[name] = np.full_like(time, nominal[stem] * 1e-3)
+    return table
+
+
+def four_way_figures(table):
+    stems = post.sides(post.UNITS4, post.FEEDS4)
+    point = {"x": np.array([0.9]), "v(rep)": table["v(rep)"][:1].copy()}
+    for name in stems.values():
+        point[name] = table[name][:1]
+    return post.power_figures(table, point, 27.0, post.UNITS4, post.FEEDS4)
+
+
+def test_four_way_sides_name_each_chain():
+    stems = post.sides(post.UNITS4, post.FEEDS4)
+    assert len(stems) == 16
+    assert stems["pua2_n"] == "i(l.xcore.xbalun.la2p2)"
+    assert stems["pre1_p"] == "i(l.xcore.xinter1.lp1)"
+    assert stems["drv2_n"] == "i(l.xcore.xsplit2.lp2)"
+
+
+def test_chain_nominal_takes_the_side_of_its_stage():
+    nominal = post.chain_nominal(["pua1_p", "pre2_n", "drv1_p"], post.NOMINAL4_MA)
+    assert nominal == {"pua1_p": post.NOMINAL4_MA["pua_p"], "pre2_n": post.NOMINAL4_MA["pre_n"],
+                       "drv1_p": post.NOMINAL4_MA["drv_p"]}
+    with pytest.raises(post.MeasureError):
+        post.chain_nominal(["tail1_p"], post.NOMINAL4_MA)
+
+
+def test_four_way_figures():
+    # sqrt(2) V into 50 ohm is 20 mW; 0.2 A from 1.2 V is 240 mW; half the drop is 5 uA
+    figures = four_way_figures(synthetic_four())
+    assert figures["pout_dbm"] == pytest.approx(10 * math.log10(20), abs=0.01)
+    assert figures["prf_mw"] == pytest.approx(240.0, rel=1e-6)
+    assert figures["ptotal_mw"] == pytest.approx(240.0 + 1.2 * 6.0, rel=1e-6)
+    assert figures["ib_pub2_n1_ua"] == pytest.approx(5.0, rel=1e-6)
+    assert figures["ib_min_ua"] == pytest.approx(5.0, rel=1e-6)
+    assert figures["mirror_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["ic_shift_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_four_way_least_base_current_in_either_chain():
+    first = four_way_figures(synthetic_four(low_unit="pua1", low_side="p", scale=0.25))
+    second = four_way_figures(synthetic_four(low_unit="pub2", low_side="n", scale=0.75))
+    assert first["ib_min_ua"] == pytest.approx(2.5, rel=1e-6)
+    assert second["ib_min_ua"] == pytest.approx(7.5, rel=1e-6)
+
+
+def test_four_way_missing_unit_fails():
+    table = synthetic_four()
+    del table["v(xcore.xpua2.bp1)"]
+    with pytest.raises(post.MeasureError):
+        four_way_figures(table)
