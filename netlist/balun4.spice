@@ -7,7 +7,7 @@
 * two-way's load line, and the four secondaries in parallel load rfout as the two-way's two
 * do, so the same 40 fF tunes it. Two series pairs in parallel would need secondaries of half
 * the two-way's inductance, 75 pH, where the output strip's own inductance is a larger share
-* (doc/four_way.rst, Combiner).
+* (Four-way version, Combiner).
 
 .subckt balun4 a1p a1n b1p b1n a2p a2n b2p b2n vcc rfout gnd lbus=1.3p rbus=0.009
 

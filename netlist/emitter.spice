@@ -49,7 +49,7 @@ remit bus tap 0.28
 * coil
 * The input balun splits the drive in two, 3 dB less to each chain. 125 pH against the
 * two-way's 205 pH wins the 3 dB back, so each driver sees the two-way's drive and the
-* four-way's gain at tt is the two-way's plus 3 dB (doc/four_way.rst); it stays far above
-* the stability search's least value (doc/stability.rst).
+* four-way's gain at tt is the two-way's plus 3 dB (Four-way version, Gain); it stays far
+* above the stability search's least value (Stability and the emitter coils).
 xcoil tap gnd coil l=125p
 .ends emitter_pre4
