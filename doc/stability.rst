@@ -15,6 +15,18 @@ windings are left open, so the answer holds whatever drives or loads the
 stage. The two power units share the splitter and the balun, so the power-unit
 circuit holds both units, and both get the candidate coil.
 
+The four-way version (``bilkora4_core``) adds two stages of its own. In
+``pre4`` both chains' pre-drivers sit on the input balun with two secondaries
+(``inbalun4``), each loaded by its own interstage, and all four pre-driver
+emitters get the candidate coil. Chain 1's pre-driver gives the ports. In
+``pu4`` both splitters, all four power units and the four-way combining balun
+(``balun4``) are in the circuit, unit a1 gives the ports, and all eight
+power-unit emitters get the candidate coil. Both stages take both bias blocks
+with vb1 and vb2 joined as in the core, on the four-way bench's 6 mA
+reference, and the eight centre-tap feeds are read from the core. The
+four-way's driver stage is the two-way's exactly (the same interstage, driver
+and splitter), so the ``driver`` rows below hold for both versions.
+
 ``bilkora.nodal`` injects a 1 A AC current (DC 0, so the bias stays put) at the
 stage's input pair, output pair and emitter nodes in turn, reads the node
 voltages from 1 to 120 GHz and inverts the result to the nodal admittance
@@ -94,6 +106,55 @@ emitters. The worst point is where the chosen coil has the least margin.
      - 3.31 dB
      - -3.52 dB
      - \|delta\| 0.947 at ff_cold, differential, 1 GHz
+   * - pre4
+     - schematic
+     - 10 pH
+     - 125 pH coil plus 5.0 pH drawn
+     - 6.68 dB
+     - 0.89 dB
+     - K 1.094 at ff_cold, differential, 75 GHz
+   * - pre4
+     - extracted
+     - 5 pH
+     - 125 pH coil plus 5.0 pH drawn
+     - 8.20 dB
+     - 0.65 dB
+     - K 1.005 at ff_cold, differential, 71 GHz
+   * - pu4
+     - schematic
+     - 15 pH
+     - 22.4 pH coil plus 1.6 pH drawn
+     - 1.29 dB
+     - 2.15 dB
+     - \|delta\| 0.946 at ff_cold, differential, 1 GHz
+   * - pu4
+     - extracted
+     - 15 pH
+     - 22.4 pH coil plus 1.6 pH drawn
+     - 0.53 dB
+     - 2.91 dB
+     - \|delta\| 0.946 at ff_cold, differential, 1 GHz
+
+The pre4 and pu4 rows come from
+``python3 -m bilkora.stability --stages pre4 pu4 --jobs 2`` on commit
+7733cb5, run once on the schematics and once with ``--extracted``, at all five
+corners. Run on the same commit, the two-way's three stages gave their rows
+above unchanged, in both runs. The four-way's pre-drivers carry 125 pH plus
+5.0 pH of bus, far above the least stable coil in both runs (10 pH on the
+schematics, and 5 pH extracted, which is the smallest candidate). The
+four-way's power units carry the two-way's 22.4 pH plus 1.6 pH, above the
+15 pH of both runs.
+
+The pu4 gain column reads low for the reason given below for the extracted
+pu. Unit a1's ports also see the other three units through the two splitters
+and balun4, which load it heavily at 60 GHz. On the matrices of these runs,
+with 15 pH at ss_hot, K at 60 GHz is 5.0 on the schematics and 6.1 extracted,
+and the stage's maximum available gain peaks at 8.8 dB between 44 and 46 GHz.
+The extracted pre4 has more gain than its schematic (7.65 dB against
+6.68 dB with 10 pH at ss_hot), where the two-way's pre-driver loses 0.19 dB.
+The likely reason, which we have not checked further, is that inbalun4's
+secondary tuning was fitted with the drawn blocks extracted, so the schematic
+pre-drivers, with less capacitance at their bases, sit off tune.
 
 The driver's least value rose from 15 to 20 pH against the previous revision,
 because its base feed (19.5 pH a side) now sits in the interstage's secondary.
@@ -101,7 +162,8 @@ It carries 31 pH.
 
 Each stage's emitter path is its drawn bus (``lemit`` in
 ``netlist/emitter.spice``) in series with its lumped coil, and each stage has
-its own block there (``emitter_pre``, ``emitter_driver``, ``emitter``). The
+its own block there (``emitter_pre``, ``emitter_driver``, ``emitter``, and
+``emitter_pre4`` for the four-way's pre-drivers). The
 routine reads only the coil from that block's ``xcoil`` line and tries each
 candidate as the whole path from emitter to ground, so it is the coil plus
 ``lemit`` that must stay at or above its answer.
