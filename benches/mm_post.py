@@ -1,4 +1,4 @@
-"""Writes the mm bench's two arms as Touchstone files and prints their imbalance and combining efficiency."""
+"""Writes the mm bench's arms as Touchstone files and prints their imbalance and combining efficiency."""
 
 import os
 import sys
@@ -26,18 +26,32 @@ def write_arm(path, frequencies, transfer):
 
 
 def arms(path):
+    """Frequencies and one complex array an arm, from wrdata's f, re, im columns of each arm."""
     data = np.loadtxt(path, ndmin=2)
-    if data.shape[1] != 6 or len(data) < 2 or not np.allclose(data[:, 0], data[:, 3]):
-        raise ValueError(f"{path}: expected columns f, re, im for each arm on the same frequencies")
-    return data[:, 0], data[:, 1] + 1j * data[:, 2], data[:, 4] + 1j * data[:, 5]
+    columns = data.shape[1]
+    if columns % 3 or columns < 6 or len(data) < 2:
+        raise ValueError(f"{path}: expected columns f, re, im for each of two or more arms, "
+                         f"found {columns} columns and {len(data)} rows")
+    frequencies = data[:, 0]
+    if not all(np.allclose(data[:, column], frequencies) for column in range(3, columns, 3)):
+        raise ValueError(f"{path}: the arms are not on the same frequencies")
+    return frequencies, [data[:, column + 1] + 1j * data[:, column + 2] for column in range(0, columns, 3)]
+
+
+def unit_names(count):
+    # the benches write the units chain by chain (a1, b1, a2, b2 in the four-way)
+    if count == 2:
+        return ["a", "b"]
+    return [f"{'ab'[index % 2]}{index // 2 + 1}" for index in range(count)]
 
 
 def main(folder):
     folder = Path(folder)
-    frequencies, first, second = arms(folder / "arms.dat")
-    write_arm(folder / "arm_a.s2p", frequencies, first)
-    write_arm(folder / "arm_b.s2p", frequencies, second)
-    return combine.main([str(folder / "arm_a.s2p"), str(folder / "arm_b.s2p"), "--frequency", "60e9"])
+    frequencies, transfers = arms(folder / "arms.dat")
+    paths = [folder / f"arm_{name}.s2p" for name in unit_names(len(transfers))]
+    for path, transfer in zip(paths, transfers):
+        write_arm(path, frequencies, transfer)
+    return combine.main([*map(str, paths), "--frequency", "60e9"])
 
 
 if __name__ == "__main__":

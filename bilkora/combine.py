@@ -1,4 +1,4 @@
-"""Imbalance and combining efficiency of the two power-unit arms."""
+"""Imbalance and combining efficiency of the power-unit arms."""
 
 import argparse
 import math
@@ -13,14 +13,31 @@ class TouchstoneError(ValueError):
     pass
 
 
-def efficiency(s21a, s21b):
-    """|S21a + S21b|^2 / (2 (|S21a|^2 + |S21b|^2)) of an ideal two-way in-phase combiner."""
-    a = np.asarray(s21a, dtype=complex)
-    b = np.asarray(s21b, dtype=complex)
-    total = np.abs(a) ** 2 + np.abs(b) ** 2
+def _stack(arms):
+    """The arms as one complex array, arm first."""
+    if len(arms) < 2:
+        raise ValueError(f"at least two arms are needed, {len(arms)} given")
+    try:
+        values = [np.asarray(arm, dtype=complex) for arm in arms]
+    except (TypeError, ValueError) as error:
+        raise ValueError(f"an arm is not a complex number ({error})") from None
+    shapes = {value.shape for value in values}
+    if len(shapes) != 1:
+        raise ValueError(f"the arms differ in shape: {sorted(shapes)}")
+    stacked = np.stack(values)
+    # np.asarray turns None into nan, so a missing arm shows up here
+    if not np.all(np.isfinite(stacked)):
+        raise ValueError("an arm is not finite")
+    return stacked
+
+
+def efficiency(*arms):
+    """|a1 + ... + aN|^2 / (N (|a1|^2 + ... + |aN|^2)) of an ideal N-way in-phase combiner."""
+    stacked = _stack(arms)
+    total = np.sum(np.abs(stacked) ** 2, axis=0)
     if np.any(total == 0):
-        raise ValueError("both arms are zero, so the efficiency is undefined")
-    result = np.abs(a + b) ** 2 / (2 * total)
+        raise ValueError("every arm is zero, so the efficiency is undefined")
+    result = np.abs(np.sum(stacked, axis=0)) ** 2 / (len(arms) * total)
     return float(result) if result.ndim == 0 else result
 
 
@@ -34,6 +51,24 @@ def imbalance(s21a, s21b):
     phase = np.degrees(np.angle(a / b))
     if amplitude.ndim == 0:
         return float(amplitude), float(phase)
+    return amplitude, phase
+
+
+def against_mean(*arms):
+    """Each arm's amplitude in dB and phase in degrees, wrapped to +/-180, against the arms' complex mean.
+
+    Both come back with the arm as the first axis.
+    """
+    stacked = _stack(arms)
+    mean = np.mean(stacked, axis=0)
+    # Arms that cancel leave a mean of rounding error, not an exact zero, so it is judged
+    # against the largest arm.
+    if np.any(np.abs(mean) <= 1e-12 * np.max(np.abs(stacked), axis=0)):
+        raise ValueError("the arms' mean is zero, so nothing can be referred to it")
+    if np.any(stacked == 0):
+        raise ValueError("an arm is zero, so its phase is undefined")
+    amplitude = 20 * np.log10(np.abs(stacked) / np.abs(mean))
+    phase = np.degrees(np.angle(stacked / mean))
     return amplitude, phase
 
 
@@ -105,29 +140,45 @@ def read_arm(path, frequency):
                           f"{frequencies[0] / 1e9:g} to {frequencies[-1] / 1e9:g} GHz")
 
 
+def figures(arms):
+    """The printed figures of two arms (a against b) or of more (each against their mean)."""
+    if len(arms) == 2:
+        amplitude, phase = imbalance(*arms)
+        return {"amp_db": amplitude, "phase_deg": phase, "eff": efficiency(*arms)}
+
+    amplitudes, phases = against_mean(*arms)
+    found = {}
+    for number, (amplitude, phase) in enumerate(zip(amplitudes, phases), start=1):
+        found[f"amp_{number}_db"] = float(amplitude)
+        found[f"phase_{number}_deg"] = float(phase)
+    found["amp_spread_db"] = float(amplitudes.max() - amplitudes.min())
+    found["phase_spread_deg"] = float(phases.max() - phases.min())
+    found["eff"] = efficiency(*arms)
+    return found
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python3 -m bilkora.combine",
-                                     description="Imbalance and combining efficiency of two arms.")
-    parser.add_argument("first", help="Touchstone two-port of arm a")
-    parser.add_argument("second", help="Touchstone two-port of arm b")
+                                     description="Imbalance and combining efficiency of two or more arms.")
+    parser.add_argument("files", nargs="+", metavar="file",
+                        help="Touchstone two-port of each arm, at least two")
     parser.add_argument("--frequency", type=float, required=True, help="frequency in Hz")
     options = parser.parse_args(arguments)
+    if len(options.files) < 2:
+        parser.error("at least two arms are needed")
 
     try:
-        a = read_arm(options.first, options.frequency)
-        b = read_arm(options.second, options.frequency)
-        amplitude, phase = imbalance(a, b)
-        combined = efficiency(a, b)
+        arms = [read_arm(path, options.frequency) for path in options.files]
+        found = figures(arms)
     except ValueError as error:
         print(f"combine: {error}", file=sys.stderr)
         return 1
-    if not all(math.isfinite(value) for value in (amplitude, phase, combined)):
+    if not all(math.isfinite(value) for value in found.values()):
         print("combine: a result is not finite", file=sys.stderr)
         return 1
 
-    print(f"amp_db = {amplitude:.6g}")
-    print(f"phase_deg = {phase:.6g}")
-    print(f"eff = {combined:.6g}")
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
     return 0
 
 

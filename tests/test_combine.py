@@ -1,4 +1,4 @@
-"""Combining efficiency, imbalance and Touchstone reading of the two arms."""
+"""Combining efficiency, imbalance and Touchstone reading of the arms."""
 
 import re
 import subprocess
@@ -9,7 +9,7 @@ import pytest
 import skrf
 
 from bilkora import spice
-from bilkora.combine import TouchstoneError, efficiency, imbalance, read_arm
+from bilkora.combine import TouchstoneError, against_mean, efficiency, imbalance, read_arm
 
 CASES = spice.ROOT / "tests" / "cases"
 RESULT = re.compile(r"(?m)^\s*[A-Za-z_]\w*\s*=\s*[-+0-9.eE]+\s*$")
@@ -135,5 +135,151 @@ def test_command_in_the_other_order():
 ])
 def test_command_fails_without_a_result(arguments):
     done = command(*[CASES / value if value.endswith(".s2p") else value for value in arguments])
+    assert done.returncode != 0
+    assert not RESULT.search(done.stdout + done.stderr)
+
+
+# efficiency of four arms
+
+FOUR = [arm(1.5, 30), arm(0.5, 30), arm(1, 90), arm(1, -30)]
+FOUR_FILES = ["arm4_a1.s2p", "arm4_b1.s2p", "arm4_a2.s2p", "arm4_b2.s2p"]
+
+
+def test_four_equal_in_phase():
+    assert efficiency(*[arm(1, 0)] * 4) == pytest.approx(1.0, abs=1e-12)
+
+
+def test_four_with_one_dead():
+    assert efficiency(arm(1, 0), arm(1, 0), arm(1, 0), 0) == pytest.approx(0.75, abs=1e-12)
+    assert efficiency(0, arm(1, 0), arm(1, 0), arm(1, 0)) == pytest.approx(0.75, abs=1e-12)
+
+
+def test_four_in_quadrature_cancel():
+    assert efficiency(arm(1, 0), arm(1, 90), arm(1, 180), arm(1, 270)) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_four_unequal_in_either_order():
+    # 2.5^2 / (4 * 1.75)
+    assert efficiency(1, 0.5, 0.5, 0.5) == pytest.approx(0.892857, abs=1e-6)
+    assert efficiency(0.5, 0.5, 0.5, 1) == pytest.approx(0.892857, abs=1e-6)
+    # |3 + j|^2 / (4 * 4)
+    assert efficiency(arm(1, 0), arm(1, 0), arm(1, 0), arm(1, 90)) == pytest.approx(0.625, abs=1e-12)
+    assert efficiency(arm(1, 90), arm(1, 0), arm(1, 0), arm(1, 0)) == pytest.approx(0.625, abs=1e-12)
+    # |3 at 30 degrees|^2 / (4 * 4.5)
+    assert efficiency(*FOUR) == pytest.approx(0.5, abs=1e-12)
+    assert efficiency(*FOUR[::-1]) == pytest.approx(0.5, abs=1e-12)
+
+
+def test_three_arms():
+    assert efficiency(1, 1, 0) == pytest.approx(2 / 3, abs=1e-12)
+
+
+def test_efficiency_of_four_arrays():
+    first = np.array([arm(1, 0), arm(1, 0)])
+    rest = np.array([arm(1, 0), 0])
+    assert np.allclose(efficiency(first, first, first, rest), [1.0, 0.75], atol=1e-12)
+
+
+@pytest.mark.parametrize("arms", [
+    (),
+    (arm(1, 0),),
+    (0, 0, 0, 0),
+    (np.array([1, 1]), 1, 1, 1),
+    (np.array([1, 1]), np.array([1, 1, 1])),
+    ("garbled", 1, 1, 1),
+    (None, 1, 1, 1),
+    (np.nan, 1),
+])
+def test_efficiency_of_bad_arms_fails(arms):
+    with pytest.raises(ValueError):
+        efficiency(*arms)
+
+
+# against the mean
+
+def test_against_mean_in_either_order():
+    # the mean is 0.75 at 30 degrees
+    amplitudes, phases = against_mean(*FOUR)
+    expected = 20 * np.log10([2, 2 / 3, 4 / 3, 4 / 3])
+    assert np.allclose(amplitudes, expected, atol=1e-9)
+    assert np.allclose(phases, [0, 0, 60, -60], atol=1e-9)
+    amplitudes, phases = against_mean(*FOUR[::-1])
+    assert np.allclose(amplitudes, expected[::-1], atol=1e-9)
+    assert np.allclose(phases, [-60, 60, 0, 0], atol=1e-9)
+
+
+def test_against_mean_wraps_the_phase():
+    _, phases = against_mean(arm(1, 170), arm(1, -170), arm(1, 180), arm(1, 180))
+    assert np.allclose(phases, [-10, 10, 0, 0], atol=1e-9)
+
+
+def test_against_mean_of_arrays():
+    first = np.array([arm(1.5, 30), arm(1, 0)])
+    second = np.array([arm(0.5, 30), arm(1, 0)])
+    amplitudes, phases = against_mean(first, second)
+    assert amplitudes.shape == (2, 2)
+    assert np.allclose(amplitudes[:, 0], 20 * np.log10([1.5, 0.5]), atol=1e-9)
+    assert np.allclose(amplitudes[:, 1], 0, atol=1e-9)
+    assert np.allclose(phases, 0, atol=1e-9)
+
+
+@pytest.mark.parametrize("arms", [
+    (arm(1, 0), arm(1, 90), arm(1, 180), arm(1, 270)),
+    (1, 1, 1, 0),
+    (1,),
+    (1, "garbled", 1, 1),
+    (1, None),
+])
+def test_against_mean_of_bad_arms_fails(arms):
+    with pytest.raises(ValueError):
+        against_mean(*arms)
+
+
+# command line with four arms
+
+def test_command_prints_four_arms():
+    done = command(*[CASES / name for name in FOUR_FILES], "--frequency", "60e9")
+    assert done.returncode == 0, done.stderr
+    figures = spice.values(done.stdout)
+    assert list(figures) == ["amp_1_db", "phase_1_deg", "amp_2_db", "phase_2_deg", "amp_3_db", "phase_3_deg",
+                             "amp_4_db", "phase_4_deg", "amp_spread_db", "phase_spread_deg", "eff"]
+    amplitudes = 20 * np.log10([2, 2 / 3, 4 / 3, 4 / 3])
+    for number, (amplitude, phase) in enumerate(zip(amplitudes, [0, 0, 60, -60]), start=1):
+        assert figures[f"amp_{number}_db"] == pytest.approx(amplitude, abs=1e-4)
+        assert figures[f"phase_{number}_deg"] == pytest.approx(phase, abs=1e-4)
+    assert figures["amp_spread_db"] == pytest.approx(20 * np.log10(3), abs=1e-4)
+    assert figures["phase_spread_deg"] == pytest.approx(120, abs=1e-4)
+    assert figures["eff"] == pytest.approx(0.5, abs=1e-5)
+
+
+def test_command_with_four_arms_in_the_other_order():
+    done = command(*[CASES / name for name in FOUR_FILES[::-1]], "--frequency", "60e9")
+    assert done.returncode == 0, done.stderr
+    figures = spice.values(done.stdout)
+    assert figures["amp_1_db"] == pytest.approx(20 * np.log10(4 / 3), abs=1e-4)
+    assert figures["phase_1_deg"] == pytest.approx(-60, abs=1e-4)
+    assert figures["phase_2_deg"] == pytest.approx(60, abs=1e-4)
+    assert figures["amp_4_db"] == pytest.approx(20 * np.log10(2), abs=1e-4)
+    assert figures["amp_spread_db"] == pytest.approx(20 * np.log10(3), abs=1e-4)
+    assert figures["phase_spread_deg"] == pytest.approx(120, abs=1e-4)
+    assert figures["eff"] == pytest.approx(0.5, abs=1e-5)
+
+
+def test_command_with_three_arms():
+    done = command(*[CASES / name for name in FOUR_FILES[:3]], "--frequency", "60e9")
+    assert done.returncode == 0, done.stderr
+    figures = spice.values(done.stdout)
+    assert "amp_3_db" in figures and "amp_4_db" not in figures
+    # |2 at 30 degrees + 1 at 90 degrees|^2 = 7, over 3 * 3.5
+    assert figures["eff"] == pytest.approx(2 / 3, abs=1e-5)
+
+
+@pytest.mark.parametrize("names", [
+    ["arm4_a1.s2p"],
+    ["arm4_a1.s2p", "arm4_b1.s2p", "garbled.s2p", "arm4_b2.s2p"],
+    ["arm4_a1.s2p", "arm4_b1.s2p", "arm4_a2.s2p", "missing.s2p"],
+])
+def test_command_with_a_bad_arm_fails(names):
+    done = command(*[CASES / name for name in names], "--frequency", "60e9")
     assert done.returncode != 0
     assert not RESULT.search(done.stdout + done.stderr)
