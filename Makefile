@@ -7,6 +7,7 @@ export PYTHON_EXE ?= /opt/eda/bin/python3
 export FLOW_HOME ?= /opt/orfs/flow
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TT_BENCHES := sp power sleep wake model rtl flow
+TT_BENCHES4 := sp power sleep wake kick
 
 .PHONY: all packages rtl model layout typical test pytest signoff tables stability schematic datasheet crossings ruggedness clean
 
@@ -37,12 +38,17 @@ build/gds/%.gds: layout/%.py layout/draw.py layout/pcell.py | packages
 	$(PYTHON) layout/$*.py $@
 
 # A missed row is printed here and gated by make test; a bench that cannot run fails.
+# The four-way's benches run without their mismatch samples, which make test runs.
 typical: rtl layout
-	@mkdir -p build/typical; status=0; for bench in $(TT_BENCHES); do \
-	  echo "== $$bench at tt"; \
-	  signoff sim signoff/bilkora.toml $$bench --corner tt 2>&1 | tee build/typical/$$bench.log; \
-	  if ! grep -q '^Not a sign-off' build/typical/$$bench.log || grep -qE 'not measured|^(error|Error)' build/typical/$$bench.log; then \
-	    echo "bench $$bench did not run"; status=1; fi; \
+	@mkdir -p build/typical; status=0; \
+	for run in $(TT_BENCHES:%=bilkora:%) $(TT_BENCHES4:%=bilkora4:%); do \
+	  config=$${run%%:*}; bench=$${run#*:}; samples=; \
+	  if [ $$config = bilkora4 ]; then samples="--samples 0"; fi; \
+	  echo "== $$config $$bench at tt"; \
+	  signoff sim signoff/$$config.toml $$bench --corner tt $$samples 2>&1 | tee build/typical/$$config.$$bench.log; \
+	  if ! grep -q '^Not a sign-off' build/typical/$$config.$$bench.log || \
+	     grep -qE 'not measured|^(error|Error)' build/typical/$$config.$$bench.log; then \
+	    echo "bench $$bench of $$config did not run"; status=1; fi; \
 	done; exit $$status
 
 test: packages rtl model layout pytest signoff
