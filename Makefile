@@ -8,7 +8,7 @@ export FLOW_HOME ?= /opt/orfs/flow
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TT_BENCHES := sp power sleep wake model rtl flow
 
-.PHONY: all packages rtl model layout typical test pytest signoff tables stability schematic datasheet crossings ruggedness clean
+.PHONY: all packages rtl model layout typical test pytest signoff tables stability schematic datasheet crossings ruggedness four-way-sweep clean
 
 all: packages rtl model layout typical
 
@@ -82,3 +82,12 @@ crossings: packages layout
 # The VSWR and overdrive benches at every corner and load phase, into doc/ruggedness_sweep.rst
 ruggedness: packages layout
 	$(PYTHON) -m bilkora.ruggedness
+
+# The four-way's drive sweep and envelope model at every corner, into doc/four_way_sweep.rst.
+# Each model run starts four ngspice decks at once, so SWEEP_JOBS=2 can run eight ngspice processes at once.
+# The printout goes beside the run folder, because signoff sim empties that folder first.
+# A failed run is written into the page, and then the generator exits non-zero.
+SWEEP_JOBS ?= 2
+four-way-sweep: packages rtl model layout
+	signoff sim signoff/bilkora4.toml pae model --samples 0 -j $(SWEEP_JOBS) --out build/four_way 2>&1 | tee build/four_way.log
+	$(PYTHON) -m bilkora.four_way --printout build/four_way.log

@@ -1,5 +1,6 @@
 """Envelope model of Bilkora: parameters fitted to the transistors at one corner, then the model's own runs."""
 
+import argparse
 import math
 import os
 import re
@@ -21,6 +22,13 @@ SMALL_DBM = -30
 OSDI = spice.ROOT / "build" / "model" / "bilkora_pa.osdi"
 FEEDS = ("xinter.lp1", "xinter.lp2", "xsplit.lp1", "xsplit.lp2",
          "xbalun.lap1", "xbalun.lap2", "xbalun.lbp1", "xbalun.lbp2")
+FEEDS4 = ("xinter1.lp1", "xinter1.lp2", "xsplit1.lp1", "xsplit1.lp2",
+          "xinter2.lp1", "xinter2.lp2", "xsplit2.lp1", "xsplit2.lp2",
+          "xbalun.la1p1", "xbalun.la1p2", "xbalun.lb1p1", "xbalun.lb1p2",
+          "xbalun.la2p1", "xbalun.la2p2", "xbalun.lb2p1", "xbalun.lb2p2")
+# decks and feed windings of each version
+TWO_WAY = {"sp": "sp", "pae": "pae", "wake": "wake", "feeds": FEEDS}
+FOUR_WAY = {"sp": "sp4", "pae": "pae4", "wake": "wake4", "feeds": FEEDS4}
 WAKE_WINDOW = 60e-9
 WAKE_BAND = 0.05
 
@@ -173,25 +181,25 @@ def cell_netlist(folder, cells):
     return folder
 
 
-def drive_deck(corner, netlist, head, levels=LEVELS_DBM):
-    deck = spice.bench_deck("pae", corner, netlist, head)
+def drive_deck(corner, netlist, head, levels=LEVELS_DBM, bench="pae"):
+    deck = spice.bench_deck(bench, corner, netlist, head)
     steps = " ".join(f"{level:g}" for level in levels)
     deck, count = re.subn(r"(?m)^foreach level .*$", f"foreach level {steps}", deck)
     if count != 1:
-        raise spice.SimulationError("benches/pae.sp has no single foreach over its levels")
+        raise spice.SimulationError(f"benches/{bench}.sp has no single foreach over its levels")
     return deck
 
 
-def wake_deck(corner, netlist, head):
-    deck = spice.bench_deck("wake", corner, netlist, head).replace("$ROOT", str(spice.ROOT))
-    saves = " ".join(f"i(l.xcore.{feed})" for feed in FEEDS)
+def wake_deck(corner, netlist, head, bench="wake", feeds=FEEDS):
+    deck = spice.bench_deck(bench, corner, netlist, head).replace("$ROOT", str(spice.ROOT))
+    saves = " ".join(f"i(l.xcore.{feed})" for feed in feeds)
     control = (".control\n"
                "tran 10p 100n 0 20p\n"
                f"wrdata wake.txt v(en) {saves}\n"
                ".endc\n")
     deck, count = re.subn(r"(?ms)^\.control$.*?^\.endc$\n?", control, deck)
     if count != 1:
-        raise spice.SimulationError("benches/wake.sp has no single control block")
+        raise spice.SimulationError(f"benches/{bench}.sp has no single control block")
     return deck
 
 
@@ -224,11 +232,11 @@ def drive_sweep(*folders):
     return np.array(levels), np.array(pout), np.array(current)
 
 
-def wake_record(path, vlogic):
+def wake_record(path, vlogic, feeds=FEEDS):
     """The sum of the RF collector currents against time from the first en edge, 0 asleep and 1 settled."""
     data = np.loadtxt(path)
-    if data.ndim != 2 or data.shape[1] != 2 * (1 + len(FEEDS)):
-        raise FitError(f"{path} does not hold en and the {len(FEEDS)} collector currents")
+    if data.ndim != 2 or data.shape[1] != 2 * (1 + len(feeds)):
+        raise FitError(f"{path} does not hold en and the {len(feeds)} collector currents")
     time, enable = data[:, 0], data[:, 1]
     total = data[:, 3::2].sum(axis=1)
     rising = np.nonzero((enable[:-1] < vlogic / 2) & (enable[1:] >= vlogic / 2))[0]
@@ -303,7 +311,10 @@ def model_runs(folder, card, name, vdd, vlogic, levels):
     return small, out, -current, (time - 5.025e-9, (drawn - before) / (drawn[-1] - before))
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m bilkora.envelope")
+    parser.add_argument("--four-way", action="store_true", help="fit bilkora4_core from its own benches")
+    version = FOUR_WAY if parser.parse_args(argv).four_way else TWO_WAY
     missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER",
                                  "SIGNOFF_VDD", "SIGNOFF_VLOGIC") if not os.environ.get(name)]
     if missing:
@@ -320,18 +331,18 @@ def main():
     netlist = cell_netlist(work / "netlist", os.environ["SIGNOFF_NETLIST"])
 
     # transistors
-    log = spice.run(spice.bench_deck("sp", corner, netlist, head), work / "sp", "sp")
+    log = spice.run(spice.bench_deck(version["sp"], corner, netlist, head), work / "sp", "sp")
     transistor_db = spice.values(log).get("gain_db")
     if transistor_db is None:
         raise spice.SimulationError("the sp run printed no gain_db")
     groups = drive_groups()
     folders = [work / f"drive_{k}" for k in range(len(groups))]
     with ThreadPoolExecutor(len(groups)) as pool:
-        list(pool.map(lambda job: spice.run(drive_deck(corner, netlist, head, job[1]), job[0], "pae"),
+        list(pool.map(lambda job: spice.run(drive_deck(corner, netlist, head, job[1], version["pae"]), job[0], "pae"),
                       zip(folders, groups)))
     levels, pout, current = drive_sweep(*folders)
-    spice.run(wake_deck(corner, netlist, head), work / "wake", "wake")
-    time, awake = wake_record(work / "wake" / "wake.txt", vlogic)
+    spice.run(wake_deck(corner, netlist, head, version["wake"], version["feeds"]), work / "wake", "wake")
+    time, awake = wake_record(work / "wake" / "wake.txt", vlogic, version["feeds"])
 
     # fit
     parameters = fit_drive(levels, pout, current)
