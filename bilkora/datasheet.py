@@ -1,4 +1,4 @@
-"""Plots of the datasheet, from the amplifier with its four drawn blocks extracted."""
+"""Plots of the datasheet, from the two-way and four-way amplifiers with their four drawn blocks extracted."""
 
 import argparse
 import csv
@@ -66,10 +66,10 @@ def fresh(name):
 
 # gain
 
-def gain(corner):
-    folder = fresh(f"sp_{corner}")
-    text = replace_once(spice.bench_deck("sp", corner, NETLIST), "sp lin 120 1e9 120e9",
-                        "sp lin 120 1e9 120e9\nwrdata s21.dat s_2_1", "sp")
+def gain(corner, bench="sp"):
+    folder = fresh(f"{bench}_{corner}")
+    text = replace_once(spice.bench_deck(bench, corner, NETLIST), "sp lin 120 1e9 120e9",
+                        "sp lin 120 1e9 120e9\nwrdata s21.dat s_2_1", bench)
     spice.run(text, folder, "sp")
     data = np.loadtxt(folder / "s21.dat")
     return data[:, 0], 20 * np.log10(np.hypot(data[:, 1], data[:, 2]))
@@ -124,13 +124,13 @@ def checked_model(curves, levels):
     return pout, pae
 
 
-def pae_deck(corner):
-    return envelope.drive_deck(corner, NETLIST, None, LEVELS)
+def pae_deck(corner, bench="pae"):
+    return envelope.drive_deck(corner, NETLIST, None, LEVELS, bench)
 
 
-def drive(corner):
-    folder = fresh(f"pae_{corner}")
-    spice.run(pae_deck(corner), folder, "pae")
+def drive(corner, bench="pae"):
+    folder = fresh(f"{bench}_{corner}")
+    spice.run(pae_deck(corner, bench), folder, "pae")
     post = spice.output_post()
     tables = post.pae_tables(folder)
     if sorted(tables) != sorted(LEVELS):
@@ -284,43 +284,50 @@ def shown(path):
     return path.relative_to(spice.ROOT) if path.is_relative_to(spice.ROOT) else path
 
 
+def suffix(version):
+    """four-way gives _four_way, and the two-way's plots keep their plain names."""
+    return "_" + version.replace("-", "_") if version else ""
+
+
 def save(figure, name):
     figure.tight_layout()
     figure.savefig(PLOTS / name, dpi=DPI)
     plt.close(figure)
 
 
-def plot_gain(curves):
+def plot_gain(curves, version=""):
     figure, axis = plt.subplots(figsize=SIZE)
     for corner, (frequency, decibels) in curves.items():
         axis.plot(frequency / 1e9, decibels, color=COLOURS[corner], label=corner)
     axis.axvspan(57, 64, color="0.9")
     axis.axhline(12, color="k", linewidth=0.8, linestyle="--")
     axis.set(xlabel="frequency (GHz)", ylabel="S21 (dB)", xlim=(1, 120), ylim=(-30, 25),
-             title="Small-signal gain, active blocks extracted, sp bench")
+             title=f"{(version + ' small-signal gain' if version else 'small-signal gain').capitalize()}, "
+                   "active blocks extracted, sp bench")
     axis.grid(True, linewidth=0.3)
     axis.legend(fontsize=8)
-    save(figure, "gain_corners.png")
+    save(figure, f"gain_corners{suffix(version)}.png")
 
-    print("gain (sp bench, active blocks extracted):")
+    print(f"{version + ' ' if version else ''}gain (sp bench, active blocks extracted):")
     for corner, curve in curves.items():
         centre, least = band_figures(*curve)
         print(f"  {corner}: {centre:.2f} dB at 60 GHz, least {least:.2f} dB from 57 to 64 GHz")
 
 
-def plot_drive(sweeps, values=VALUES):
+def plot_drive(sweeps, values=VALUES, version="", output_limit=10):
+    """Drive sweeps with the envelope model beside them; values None leaves the model out."""
     figure, (left, right) = plt.subplots(1, 2, figsize=SIZE)
     modelled = False
     for corner, (levels, pout, pae) in sweeps.items():
         colour = COLOURS[corner]
         left.plot(levels, pout, "o-", color=colour, markersize=3, label=corner)
         right.plot(levels, pae, "o-", color=colour, markersize=3, label=corner)
-        model = checked_model(model_curves(corner, levels, values), levels)
+        model = None if values is None else checked_model(model_curves(corner, levels, values), levels)
         if model is not None:
             modelled = True
             left.plot(levels, model[0], "--", color=colour)
             right.plot(levels, model[1], "--", color=colour)
-    left.axhline(10, color="k", linewidth=0.8, linestyle="--")
+    left.axhline(output_limit, color="k", linewidth=0.8, linestyle="--")
     left.axvline(0, color="0.6", linewidth=0.8)
     right.axhline(10, color="k", linewidth=0.8, linestyle="--")
     left.set(xlabel="available input power (dBm)", ylabel="output power (dBm)")
@@ -328,10 +335,11 @@ def plot_drive(sweeps, values=VALUES):
     for axis in (left, right):
         axis.grid(True, linewidth=0.3)
     left.legend(fontsize=8, title="dashed: envelope model" if modelled else None, title_fontsize=7)
-    figure.suptitle("60 GHz drive, active blocks extracted, pae bench (4 ns a level)", fontsize=10)
-    save(figure, "drive_corners.png")
+    figure.suptitle(f"{version + ', ' if version else ''}60 GHz drive, active blocks extracted, pae bench (4 ns a level)",
+                    fontsize=10)
+    save(figure, f"drive_corners{suffix(version)}.png")
 
-    print("drive (pae bench, active blocks extracted, 4 ns a level):")
+    print(f"{version + ' ' if version else ''}drive (pae bench, active blocks extracted, 4 ns a level):")
     for corner, (levels, pout, pae) in sweeps.items():
         compression = compression_point(levels, pout)
         at_zero = pout[list(levels).index(0)]
@@ -455,19 +463,25 @@ def main(argv=None):
     PLOTS.mkdir(parents=True, exist_ok=True)
     spice.extracted_netlist(NETLIST)
 
-    # longest runs first
+    # longest runs first; the four-way's model is fitted by make four-way-sweep, not here
     with ThreadPoolExecutor(WORKERS) as pool:
+        sweeps4 = {corner: pool.submit(drive, corner, "pae4") for corner in DRIVE_CORNERS}
         sweeps = {corner: pool.submit(drive, corner) for corner in DRIVE_CORNERS}
         wakeup = pool.submit(wake)
         curves = {corner: pool.submit(gain, corner) for corner in CORNERS}
+        curves4 = {corner: pool.submit(gain, corner, "sp4") for corner in CORNERS}
         currents = [pool.submit(sleep, temperature) for temperature in SLEEP_TEMPERATURES]
+        sweeps4 = {corner: job.result() for corner, job in sweeps4.items()}
         sweeps = {corner: job.result() for corner, job in sweeps.items()}
         wakeup = wakeup.result()
         curves = {corner: job.result() for corner, job in curves.items()}
+        curves4 = {corner: job.result() for corner, job in curves4.items()}
         currents = [job.result() for job in currents]
 
     plot_gain(curves)
+    plot_gain(curves4, "four-way")
     plot_drive(sweeps, values)
+    plot_drive(sweeps4, None, "four-way", output_limit=13)
     plot_wake(*wakeup)
     plot_sleep(currents)
     plot_mismatch(gains, outputs, values)
