@@ -1,6 +1,8 @@
 # Bilkora
 
-Bilkora is a 60 GHz power amplifier hard macro on IHP SG13G2, the output stage of a short-range burst-mode transmitter between accelerator modules. It takes 0 dBm from a 50 ohm single-ended input and delivers at least 10 dBm into 50 ohm through three degenerated differential common-emitter stages of npn13G2 and a two-way parallel combining balun. A single-Vbe mirror biases every stage from a bench reference proportional to absolute temperature (3 mA at 27 C), and a SystemVerilog sequencer fast-charges the bias on the enable edge, so the amplifier sleeps below 1 uA between bursts and wakes in a few nanoseconds. Its four active blocks, the pre-driver, the driver, the bias block and the power unit (placed twice), are drawn by short gdstk scripts in layout/, and every bench simulates them extracted. A Verilog-A envelope model (model/bilkora_pa.va), fitted to the transistors at each corner, covers gain, compression, supply current and wake-up for system simulation.
+Bilkora is a 60 GHz power amplifier hard macro on IHP SG13G2, the output stage of a short-range burst-mode transmitter between accelerator modules. It comes in two versions built from the same four drawn cells. The two-way (bilkora) takes 0 dBm from a 50 ohm single-ended input and delivers at least 10 dBm into 50 ohm through three degenerated differential common-emitter stages of npn13G2 and a two-way parallel combining balun. The four-way (bilkora4), for longer links, runs two copies of the two-way's active chain between an input balun with two secondaries and a four-way combining balun, and delivers at least 13 dBm. A single-Vbe mirror biases every stage from a bench reference proportional to absolute temperature (3 mA at 27 C, 6 mA for the four-way's two joined bias blocks), and a SystemVerilog sequencer fast-charges the bias on the enable edge, so the amplifier sleeps below 1 uA between bursts and wakes in a few nanoseconds. Its four active blocks, the pre-driver, the driver, the bias block and the power unit (placed twice in the two-way, four times in the four-way), are drawn by short gdstk scripts in layout/, and every bench simulates them extracted. A Verilog-A envelope model (model/bilkora_pa.va), fitted to the transistors at each corner, covers gain, compression, supply current and wake-up for system simulation.
+
+The two-way:
 
 ```
                 vcc            vcc              vcc                  vcc
@@ -10,6 +12,16 @@ rfin -[inbalun]=[pre]=[interstage]=[driver]=[splitter]=+=[pu a]=+=[balun]- rfout
           +------ vb ----+---------- vb -----+----+-- [bias] <- iref (bench, 3 mA at 27 C, PTAT)
                                                     fc |  | pd
          en, clk, count[3:0] -> [sequencer] -> ready          (vlogic domain)
+```
+
+The four-way (doc/four_way.rst), with the two-way's ports and sequencer:
+
+```
+                        +=[pre]=[interstage]=[driver]=[splitter]=+=[pu a1]=+
+rfin -[inbalun4]========|                                        \=[pu b1]=|=[balun4]- rfout
+                        +=[pre]=[interstage]=[driver]=[splitter]=+=[pu a2]=|
+                                                                 \=[pu b2]=+
+        [bias] || [bias] <- iref (bench, 6 mA at 27 C, PTAT), vb joined     fc, pd from the one sequencer
 ```
 
 ## Results
@@ -108,7 +120,7 @@ Two commands do everything on a fresh machine with the tools below. Both install
 
 | Command | What it does |
 |---|---|
-| `make` | compiles the sequencer and the envelope model, draws the four active blocks, then runs at the typical corner the amplifier's sp, power, sleep and wake benches, the model's fit, the sequencer's testbench and its flow, and prints their figures |
+| `make` | compiles the sequencer and the envelope model, draws the four active blocks, then runs at the typical corner the two-way's sp, power, sleep and wake benches, the model's fit, the sequencer's testbench and its flow, and the four-way's sp, power, sleep, wake and kick benches, and prints their figures |
 | `make test` | what CI runs: pytest, then `signoff run` on each configuration in signoff/ |
 
 The project needs these tools of the machine image, which no registry serves:
@@ -131,9 +143,10 @@ Other targets:
 |---|---|
 | `make layout` | draws build/gds/pre.gds, driver.gds, pu.gds and bias.gds |
 | `make tables` | npn13G2 sizing tables (tables/, doc/tables.rst) |
-| `make stability` | the emitter-coil search on each stage at every corner, on the schematics and with the drawn blocks extracted (doc/stability.rst) |
+| `make stability` | the emitter-coil search on each stage of both versions at every corner, on the schematics and with the drawn blocks extracted (doc/stability.rst) |
 | `make schematic` | the main benches and the model's fit with every block as its schematic, for the datasheet's schematic table |
-| `make datasheet` | the plots of doc/datasheet.rst, from the amplifier with the drawn blocks extracted and from the mismatch samples and model cards of the latest `signoff run` |
+| `make datasheet` | the plots of doc/datasheet.rst, from both versions with the drawn blocks extracted and from the two-way's mismatch samples and model cards of the latest `signoff run` |
+| `make four-way-sweep` | the four-way's drive sweep and PAE and the envelope model's fit to it at every corner, into doc/four_way_sweep.rst |
 | `make crossings` | the short benches at the crossings of the specification's ranges (doc/verification.rst) |
 | `make ruggedness` | the VSWR and overdrive benches at eight load phases, five corners and both drive levels, and overdrive into 50 ohm, with the drawn blocks extracted (doc/ruggedness.rst) |
 
@@ -141,7 +154,7 @@ Other targets:
 
 | Folder | Contents |
 |---|---|
-| netlist/ | one hand-written SPICE subcircuit a block, bilkora_core at the top |
+| netlist/ | one hand-written SPICE subcircuit a block, bilkora_core and bilkora4_core at the top |
 | layout/ | one gdstk script a drawn block, the drawing helpers they share, the wire estimates and the layout plot |
 | rtl/ | the sequencer |
 | tb/ | the sequencer's testbench, reset test and their script |
@@ -149,7 +162,7 @@ Other targets:
 | model/ | the Verilog-A envelope model |
 | benches/ | ngspice decks and their post scripts |
 | bilkora/ | condensation and stability routine, combining efficiency, the envelope model's fit, tables, datasheet, crossings, ruggedness sweep |
-| signoff/ | the two configurations, the locked limits and the pending list |
+| signoff/ | the configurations of both versions and of the four drawn blocks, the locked limits and the pending list |
 | doc/ | datasheet, design notes, design review, failure notes |
 | tests/ | pytest, with tests/cases/ for inputs written here and tests/faults/ for the planted faults |
 
