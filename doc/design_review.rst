@@ -197,8 +197,8 @@ Third round: ruggedness, the whole active core drawn, and the four-way version
 The built amplifier was read again with two probes of the extracted amplifier
 beside it (3:1 loads at eight phases and 30 ns runs of the power bench), and a
 reviewer who had no part in the plan worked cases from the kit's model cards.
-Findings 25 and 28 also reach into the four-way version, which is later
-work, so their last column says what is covered now and what is not.
+Findings 25, 26 and 28 also reach into the four-way version, which is now
+built (the four-way design page), so their last column names its rows too.
 
 .. list-table::
    :header-rows: 1
@@ -249,14 +249,18 @@ work, so their last column says what is covered now and what is not.
        bench), and the RF-supply power plus the reference's power from 1.2 V
        is held within 120 mW at tt
      - rows active_mismatch (every sample at most 120 mW) and
-       active_reference; the four-way's power over its samples is not built
-       yet
+       active_reference; the four-way joins its two bias blocks, six
+       reference devices in all, and prints its RF-supply power over ten
+       samples at tt (row supply_samples of signoff/bilkora4.toml)
    * - CI time: eight phases, two drive levels and five corners add about
        11 minutes on 8 cores.
      - moderate
      - ruggedness in CI at ss_hot, ff_hot and ff_cold on the four phases that
        bind in the full sweep; the full sweep is ``make ruggedness``
-     - the CI wall time in the README with each run
+     - the CI wall time in the README with each run; the four-way's sp,
+       power, wake, sleep and kick benches run in CI at the five corners and
+       its mismatch bench at tt, while its drive sweep and the model's fit to
+       it are ``make four-way-sweep`` (``doc/four_way_sweep.rst``)
    * - Two 0.33 ns windows at 8 ns cannot see the 5.5 ns thermal loop.
      - moderate
      - checked for the 50 ohm bench (a 30 ns run moves it by at most
@@ -271,4 +275,6 @@ work, so their last column says what is covered now and what is not.
        bias alone and still raise READY.
      - moderate
      - one bench reference into two bias blocks with iref and vb joined
-     - not covered yet: the four-way version is not built
+     - ``netlist/bilkora4_core.spice`` joins the blocks' routes at iref and
+       their vb by a 0.1 ohm strap; the four-way's wake row at every corner
+       and its sleep row at ff_hot, with sleep printed at every corner
