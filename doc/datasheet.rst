@@ -441,3 +441,107 @@ and 180 degrees, which bind in this sweep. Overdrive into 50 ohm runs in the
 sweep only.
 
 .. include:: ruggedness_sweep.rst
+
+Four-way version
+----------------
+
+The four-way version (bilkora4) runs two copies of the two-way's active chain
+between an input balun with two secondaries and a four-way combining balun,
+for links that need twice the output power. It uses the same four drawn
+blocks, unchanged, and the same sequencer. The design is described in the
+four-way design page (``doc/four_way.rst``).
+
+::
+
+                           +=[pre]=[interstage]=[driver]=[splitter]=+=[pu a1]=+
+    rfin -[inbalun4]=======|                                        \=[pu b1]=|=[balun4]- rfout
+                           +=[pre]=[interstage]=[driver]=[splitter]=+=[pu a2]=|
+                                                                    \=[pu b2]=+
+            [bias] || [bias] <- iref (6 mA at 27 C)     fc, pd from the one sequencer
+
+Its ports are the two-way's (Ports, above), except the reference:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Domain
+     - Function
+   * - iref
+     - input
+     - RF
+     - reference current from the bench, proportional to absolute temperature:
+       6 mA at 27 C (5.06 mA at -20 C, 7.16 mA at 85 C), off in sleep. It
+       feeds both bias blocks, whose vb nodes are joined.
+
+The operating conditions are the two-way's.
+
+Results, four-way
+~~~~~~~~~~~~~~~~~
+
+RESULTS4
+
+.. image:: plots/gain_corners_four_way.png
+
+Gain from 1 to 120 GHz at the five corners (sp bench, ``make datasheet`` on
+commit 3491e64, active blocks extracted). The gain at 60 GHz is 16.28 dB at
+ss_hot and 19.60 dB at ff_cold, and the least gain from 57 to 64 GHz is
+15.19 dB at ss_hot.
+
+.. image:: plots/drive_corners_four_way.png
+
+Output power and PAE against available input power at tt, ss_hot and ff_cold
+(PAE bench, 4 ns a level, same run). The output at 0 dBm in is 17.14, 15.29
+and 18.19 dBm, the 1 dB compression point is at -0.7, +0.2 and -1.2 dBm in,
+and the PAE at the sweep's top level of +6 dBm is 27.1%, 23.9% and 27.7%,
+still rising. The envelope model is not drawn here, because the four-way's
+model is fitted by ``make four-way-sweep`` rather than in CI.
+
+The drive sweep and the envelope model's fit run at every corner by ``make
+four-way-sweep`` (``doc/four_way_sweep.rst``, commit 8fa6397, active blocks
+extracted). None of its ten runs failed. The sweep's top level is +6 dBm, and
+the PAE is still rising there at every corner, so the peak PAE below is the
+PAE at +6 dBm and the true peak lies above it. The model's wake-up is its own
+figure and is not held to the transistors' (3.31 ns against 1.43 ns at
+ss_cold, 1.94 ns against 3.30 ns at ff_hot), as in the two-way.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Output at 0 dBm in
+     - PAE at +6 dBm
+     - Model gain error
+     - Model output error at 0 dBm
+     - Model supply error at 0 dBm
+   * - tt
+     - 17.14 dBm
+     - 27.1%
+     - 0.051 dB
+     - -0.020 dB
+     - 3.02%
+   * - ss_hot
+     - 15.29 dBm
+     - 23.9%
+     - 0.088 dB
+     - -0.025 dB
+     - 2.12%
+   * - ss_cold
+     - 16.15 dBm
+     - 26.1%
+     - 0.092 dB
+     - -0.051 dB
+     - 2.01%
+   * - ff_hot
+     - 17.61 dBm
+     - 26.6%
+     - 0.027 dB
+     - +0.003 dB
+     - 4.08%
+   * - ff_cold
+     - 18.19 dBm
+     - 27.7%
+     - 0.052 dB
+     - +0.018 dB
+     - 2.78%

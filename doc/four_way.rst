@@ -141,3 +141,50 @@ Units a1 and b1 move together, as do a2 and b2, because each pair shares a
 pre-driver and driver, and the chains differ by about 0.77 dB and 6 degrees
 (sigma) against 0.47 dB and 2 degrees between units of one chain. The
 two-way has no such term, because its two units share one driver.
+
+Stability
+---------
+
+``make stability`` searches the four-way's pre-driver stage (both
+pre-drivers on ``inbalun4`` with both interstages as loads) and its power-unit
+stage (both splitters, all four units and ``balun4``) at the five corners, on
+the schematics and with the drawn blocks extracted. Its driver stage is the
+two-way's exactly. The least stable coils are 10 and 5 pH for the pre-driver
+(125 pH in the netlist) and 15 pH for the power units in both runs (22.4 pH),
+so both coils are above them (Stability and the emitter coils, Results).
+
+Verification
+------------
+
+``signoff/bilkora4.toml`` runs the four-way's sp, power, wake, sleep and kick
+benches at the five corners and its mismatch bench and power bench at tt over
+ten fixed-seed samples, with the four drawn blocks extracted. Its rows are the
+project's own: output at least 13 dBm at ss_hot, gain at least 12 dB, droop
+at most 3 dB, K above 1 and \|delta\| below 1 at every corner, RF-supply
+power at most 240 mW at tt, sleep current at most 1 uA at ff_hot, wake-up at
+most 25 ns and a positive least base current at every corner, and the kick
+bench's ring-down as the two-way's. The combining efficiency, the units'
+spreads and the RF-supply power over the ten samples are printed.
+
+The wake bench runs the sequencer in Icarus (d_cosim) as the two-way's does,
+with 16 collector currents to settle. The kick bench kicks chain 1's four
+centre taps, its units' bases, its units against each other, and chain 1
+against chain 2 in odd and common mode; chain 2 is not kicked on its own,
+because the chains are alike and a kick into one rings any mode that the
+joined vb and the shared baluns couple into the other.
+
+One planted fault guards the combiner: power unit b2's winding is entered
+with the other sense (``tests/faults/balun4_unit_reversed.patch``), so that
+unit drives against the other three, and the output row catches it (9.64 dBm
+at ss_hot against 13 dBm, ``signoff run signoff/bilkora4.toml --only
+faults``).
+
+The drive sweep, PAE and the envelope model's fit to the four-way are ``make
+four-way-sweep`` (``doc/four_way_sweep.rst``), and the datasheet's gain and
+drive plots are ``make datasheet``.
+
+Not run for the four-way: the VSWR and overdrive benches of the ruggedness
+rows, the crossings of ``make crossings``, the all-schematic runs of ``make
+schematic``, and a run with one bias block's reference route open. The
+four-way's units see the two-way's load line and drive, so the two-way's
+ruggedness results are the expected ones, but no four-way case was run.
