@@ -18,6 +18,9 @@ schematics. Each table below says which netlist it comes from: the extracted
 amplifier, the all-schematic amplifier, or the Verilog-A envelope model
 (``doc/envelope_model.rst``).
 
+The four-way version (bilkora4), built from the same drawn blocks for twice
+the output power, has its own section at the end.
+
 Ports
 -----
 
@@ -480,7 +483,176 @@ The operating conditions are the two-way's.
 Results, four-way
 ~~~~~~~~~~~~~~~~~
 
-RESULTS4
+These are from ``signoff run signoff/bilkora4.toml`` in CI on a clean clone of
+commit 59c2fac, at the five corners with the 6 mA reference, every row on
+``bilkora4_core`` with the four drawn blocks extracted and the windings, coils
+and feeds as schematics. Every row is the project's own. The stretch rows
+gate nothing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+     - Range
+     - Status
+     - Netlist
+   * - Output at 60 GHz with 0 dBm input, slow, 1.14 V, 85 C
+     - at least 13 dBm
+     - 15.29 dBm
+     - ss_hot
+     -
+     - met
+     - extracted blocks
+   * - Output at 60 GHz with 0 dBm input, every corner
+     - no limit
+     - 17.14 dBm
+     - tt
+     - 15.29 dBm to 18.2 dBm
+     - measured (stretch)
+     - extracted blocks
+   * - Small-signal gain at 60 GHz
+     - at least 12 dB
+     - 16.29 dB
+     - ss_hot
+     - 16.29 dB to 19.6 dB
+     - met
+     - extracted blocks
+   * - Peak gain less the least gain from 57 to 64 GHz
+     - at most 3 dB
+     - 1.194 dB
+     - ss_cold
+     - 0.3142 dB to 1.194 dB
+     - met
+     - extracted blocks
+   * - Rollett K, least from 1 to 120 GHz
+     - at least 1
+     - 6.57
+     - ff_cold
+     - 6.57 to 11.08
+     - met
+     - extracted blocks
+   * - \|delta\|, greatest from 1 to 120 GHz
+     - at most 1
+     - 0.9425
+     - ss_cold
+     - 0.9425 to 0.9425
+     - met
+     - extracted blocks
+   * - Input return loss, least from 57 to 64 GHz
+     - at least 10 dB
+     - 16.15 dB
+     - ff_cold
+     - 16.15 dB to 22.06 dB
+     - met (stretch)
+     - extracted blocks
+   * - Active RF-supply power with 0 dBm input
+     - at most 240 mW
+     - 226.4 mW
+     - tt
+     -
+     - met
+     - extracted blocks
+   * - Active RF-supply power with 0 dBm input plus the bench reference's power from a 1.2 V bias supply
+     - no limit
+     - 233.6 mW
+     - tt
+     -
+     - measured (stretch)
+     - extracted blocks
+   * - Active RF-supply power with 0 dBm input, each mismatch sample
+     - no limit
+     - 223.5 mW
+     - tt sample 1
+     - 220.5 mW to 237.9 mW
+     - measured (stretch)
+     - extracted blocks
+   * - RF-supply sleep current, bench reference off
+     - at most 1 uA
+     - 0.0538 uA
+     - ff_hot
+     -
+     - met
+     - extracted blocks
+   * - RF-supply sleep current, bench reference off, every corner, so that no chain wakes alone
+     - no limit
+     - 0.000994 uA
+     - tt
+     - 0.000159 uA to 0.0538 uA
+     - measured (stretch)
+     - extracted blocks
+   * - Enable edge to every RF collector current within 5% of settled
+     - at most 25 ns
+     - 3.298 ns
+     - ff_hot
+     - 1.423 ns to 3.298 ns
+     - met
+     - extracted blocks
+   * - Least DC base current of a power-unit device under drive
+     - at least 0 uA
+     - 2.793 uA
+     - ff_cold
+     - 2.793 uA to 26.57 uA
+     - met
+     - extracted blocks
+   * - Output of the last 20-period window less the one before
+     - at least -0.05, at most 0.05 dB
+     - 0.000586 dB
+     - ff_cold
+     - -6.96e-05 dB to 0.000586 dB
+     - met
+     - extracted blocks
+   * - Ring-down 1 ns after a kick against its first 0.3 ns, at chain 1's centre taps, each unit's p against n base, its units against each other and the chains against each other
+     - at most 0.1
+     - 0.000477
+     - ff_cold
+     - 0.000378 to 0.000477
+     - met
+     - extracted blocks
+   * - Largest shift of a side's DC collector current under drive
+     - no limit
+     - 42.75 %
+     - tt
+     - 14.01 % to 92.76 %
+     - measured (stretch)
+     - extracted blocks
+   * - Largest deviation of a side's undriven DC collector current from its tt value scaled with the reference
+     - no limit
+     - 0.002312 %
+     - tt
+     - 0.002312 % to 6.479 %
+     - measured (stretch)
+     - extracted blocks
+   * - Peak Vce with 0 dBm input above the model card's fitted 2.0 V or least Vce below its 0.4 V, so the case is an extrapolation (1)
+     - no limit
+     - 1
+     - tt
+     - 0 to 1
+     - measured (stretch)
+     - extracted blocks
+   * - Combining efficiency of the four power units at 60 GHz, mean over mismatch
+     - no limit
+     - 0.9932
+     - tt, mean of 10 samples
+     -
+     - measured (stretch)
+     - extracted blocks
+   * - Largest less least amplitude of the four power units against their mean at 60 GHz, each mismatch sample
+     - no limit
+     - 0.817 dB
+     - tt sample 1
+     - 0.5593 dB to 1.695 dB
+     - measured (stretch)
+     - extracted blocks
+   * - Largest less least phase of the four power units against their mean at 60 GHz, each mismatch sample
+     - no limit
+     - 5.757 deg
+     - tt sample 1
+     - 1.912 deg to 13.71 deg
+     - measured (stretch)
+     - extracted blocks
 
 .. image:: plots/gain_corners_four_way.png
 

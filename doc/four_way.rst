@@ -115,11 +115,13 @@ form one mirror of 6 mA. Each chain's four centre taps are fed from its own
 block by the two-way's 5 ohm rsil feeds.
 
 Joining the blocks does two things. The mismatch of the six reference devices
-averages over both chains, and no chain can lose its bias alone. With a bench
-reference for each chain, one missing reference would leave fast-charge
-lifting that chain's vb for 10 to 15 ns, then let it collapse while ready
-rises anyway, and two live units of four give at most 9 dBm at ss_hot. With
-the blocks joined, the one reference either biases both chains or neither.
+averages over both chains, and no chain can lose its bias alone. The design
+review worked the other choice, a bench reference for each chain (Design
+review, third round): one missing reference leaves fast-charge lifting that
+chain's vb for 10 to 15 ns, then lets it collapse while ready rises anyway,
+and two live units of four give at most 9 dBm at ss_hot. With the blocks
+joined, the one reference either biases both chains or neither. That case was
+worked in the review and not simulated here.
 
 The sleep current of the two blocks and eight sleep switches is 0.054 uA at
 ff_hot (sleep bench, ``signoff sim``, drawn blocks extracted), twice the
@@ -131,7 +133,7 @@ Mismatch
 The mismatch bench (``benches/mm4.sp``) reads each power unit's differential
 collector current at 60 GHz and reports its amplitude and phase against the
 mean of the four, the spread, and the four-arm combining efficiency
-|a1 + a2 + a3 + a4|^2 / (4 (|a1|^2 + ... + |a4|^2)). Over ten fixed-seed
+``|a1 + a2 + a3 + a4|^2 / (4 (|a1|^2 + ... + |a4|^2))``. Over ten fixed-seed
 samples at tt (``signoff sim signoff/bilkora4.toml mm --corner tt --samples
 10``, drawn blocks extracted) the mean efficiency is 0.993 and the worst
 sample 0.980, a loss of 0.09 dB, against under 0.001 dB in the two-way.
@@ -152,6 +154,25 @@ the schematics and with the drawn blocks extracted. Its driver stage is the
 two-way's exactly. The least stable coils are 10 and 5 pH for the pre-driver
 (125 pH in the netlist) and 15 pH for the power units in both runs (22.4 pH),
 so both coils are above them (Stability and the emitter coils, Results).
+
+Results
+-------
+
+In CI on commit 59c2fac (``signoff run signoff/bilkora4.toml``, drawn blocks
+extracted) every row of the four-way is met and the configuration ends
+SIGNOFF PASS. The output at 0 dBm in is 15.30 dBm at ss_hot and 17.14 dBm at
+tt, the gain at 60 GHz 16.29 dB (ss_hot) to 19.60 dB (ff_cold), and the
+RF-supply power at tt 226.4 mW, with 220.5 to 237.9 mW over the ten mismatch
+samples. The least base current is 2.79 uA, at ff_cold, and the wake-up at
+most 3.30 ns (ff_hot). The datasheet's four-way section has the whole table.
+
+At the fast corners the supply is 272 mW (ff_cold) and 278 mW (ff_hot)
+(power bench, ``signoff sim`` at each corner on the same netlists, drawn
+blocks extracted), above the 240 mW that the row holds at tt only, and in CI
+the DC current of a side
+shifts by up to 93% under drive at ff_cold (the two-way's out-of-reach row
+ic_shift, printed here). Both follow the two-way's behaviour at those corners,
+doubled.
 
 Verification
 ------------

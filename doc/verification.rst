@@ -97,8 +97,8 @@ The four-way's mm bench (``benches/mm4.sp``) reads its four arms the same way,
 in the order a1, b1, a2, b2, and ``benches/mm_post.py`` takes any number of
 arms. With two it prints the imbalance of a against b, as above. With more it
 prints each arm's amplitude and phase against the complex mean of all arms,
-their spreads, and the N-arm efficiency |a1 + ... + aN|^2 / (N (|a1|^2 + ... +
-|aN|^2)). The four-way's figures are in the four-way design page (Mismatch).
+their spreads, and the N-arm efficiency
+``|a1 + ... + aN|^2 / (N (|a1|^2 + ... + |aN|^2))``. The four-way's figures are in the four-way design page (Mismatch).
 
 Output power over mismatch
 --------------------------

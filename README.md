@@ -26,7 +26,9 @@ rfin -[inbalun4]========|                                        \=[pu b1]=|=[ba
 
 ## Results
 
-The tables are the ones printed by `signoff run` in `.ci/run` on a clean clone of commit f38113f (2026-12-22), with an empty HOME. CI took 15 min 30 s of wall time on 8 cores, with 323 pytest tests passed. Every transistor row was simulated with the four drawn blocks extracted (pre-driver, driver, bias block and power unit, capacitance only, with the drawn wiring's inductance and resistance folded into the lumped parts outside them, doc/layout.rst) and the windings, coils and feeds as schematics. The model rows compare the envelope model, fitted in the same bench at each corner, with that amplifier. The sequencer's rows come from its RTL in Icarus and from the kit's stock OpenROAD flow (routed netlist, slow and fast corners). The VSWR and overdrive rows (3:1 loads at 0 and +6 dBm in, doc/ruggedness.rst) run at ss_hot, ff_hot and ff_cold on the four load phases that bind in the full sweep of `make ruggedness`. signoff/bilkora.toml ended SIGNOFF OPEN, with its one failing row, ic_shift, on signoff/pending and recorded as out of reach after three attempts, and signoff/pre.toml, driver.toml, bias.toml and pu.toml ended SIGNOFF PASS. Rows marked stretch gate nothing.
+The tables are the ones printed by `signoff run` in `.ci/run` on a clean clone of commit 59c2fac (2026-12-22), with an empty HOME. CI took 22 min 32 s of wall time on 8 cores, with 394 pytest tests passed; signoff/bilkora4.toml took about 7 min of it. Every transistor row was simulated with the four drawn blocks extracted (pre-driver, driver, bias block and power unit, capacitance only, with the drawn wiring's inductance and resistance folded into the lumped parts outside them, doc/layout.rst) and the windings, coils and feeds as schematics. The model rows compare the envelope model, fitted in the same bench at each corner, with that amplifier. The sequencer's rows come from its RTL in Icarus and from the kit's stock OpenROAD flow (routed netlist, slow and fast corners). The VSWR and overdrive rows (3:1 loads at 0 and +6 dBm in, doc/ruggedness.rst) run at ss_hot, ff_hot and ff_cold on the four load phases that bind in the full sweep of `make ruggedness`. signoff/bilkora.toml ended SIGNOFF OPEN, with its one failing row, ic_shift, on signoff/pending and recorded as out of reach after three attempts, and signoff/bilkora4.toml, pre.toml, driver.toml, bias.toml and pu.toml ended SIGNOFF PASS. Rows marked stretch gate nothing.
+
+### Two-way (signoff/bilkora.toml)
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
@@ -96,6 +98,37 @@ The tables are the ones printed by `signoff run` in `.ci/run` on a clean clone o
 | Envelope model's enable edge to supply current within 5% of settled | no limit | 2.34 | ns | tt | 1.84 | 3.1 | measured (stretch) | model |
 | Unknown outputs of the routed gate netlist in the reset test | at most 0 | 0 |  | tt | 0 | 0 | met | routed gate netlist |
 
+### Four-way (signoff/bilkora4.toml)
+
+The four-way's rows are the project's own (doc/four_way.rst). Its sp, power, wake, sleep and kick benches ran at the five corners and its mismatch and power benches at tt over ten samples, with the same four drawn blocks extracted.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
+|---|---|---|---|---|---|---|---|---|
+| Output at 60 GHz with 0 dBm input, slow, 1.14 V, 85 C | at least 13 | 15.295 | dBm | ss_hot | 15.295 | 15.295 | met | extracted blocks |
+| Output at 60 GHz with 0 dBm input, every corner | no limit | 17.137 | dBm | tt | 15.295 | 18.202 | measured (stretch) | extracted blocks |
+| Small-signal gain at 60 GHz | at least 12 | 16.285 | dB | ss_hot | 16.285 | 19.598 | met | extracted blocks |
+| Peak gain less the least gain from 57 to 64 GHz | at most 3 | 1.194 | dB | ss_cold | 0.3142 | 1.194 | met | extracted blocks |
+| Rollett K, least from 1 to 120 GHz | at least 1 | 6.5702 |  | ff_cold | 6.5702 | 11.076 | met | extracted blocks |
+| \|delta\|, greatest from 1 to 120 GHz | at most 1 | 0.94253 |  | ss_cold | 0.94251 | 0.94253 | met | extracted blocks |
+| Input return loss, least from 57 to 64 GHz | at least 10 | 16.148 | dB | ff_cold | 16.148 | 22.064 | met (stretch) | extracted blocks |
+| Active RF-supply power with 0 dBm input | at most 240 | 226.39 | mW | tt | 226.39 | 226.39 | met | extracted blocks |
+| Active RF-supply power with 0 dBm input plus the bench reference's power from a 1.2 V bias supply | no limit | 233.59 | mW | tt | 233.59 | 233.59 | measured (stretch) | extracted blocks |
+| Active RF-supply power with 0 dBm input, each mismatch sample | no limit | 223.5 | mW | tt sample 1 | 220.5 | 237.88 | measured (stretch) | extracted blocks |
+| RF-supply sleep current, bench reference off | at most 1 | 0.053805 | uA | ff_hot | 0.053805 | 0.053805 | met | extracted blocks |
+| RF-supply sleep current, bench reference off, every corner, so that no chain wakes alone | no limit | 0.0009938 | uA | tt | 0.00015926 | 0.053805 | measured (stretch) | extracted blocks |
+| Enable edge to every RF collector current within 5% of settled | at most 25 | 3.2978 | ns | ff_hot | 1.4226 | 3.2978 | met | extracted blocks |
+| Least DC base current of a power-unit device under drive | at least 0 | 2.7931 | uA | ff_cold | 2.7931 | 26.575 | met | extracted blocks |
+| Output of the last 20-period window less the one before | at least -0.05, at most 0.05 | 0.00058573 | dB | ff_cold | -6.9557e-05 | 0.00058573 | met | extracted blocks |
+| Ring-down 1 ns after a kick against its first 0.3 ns, at chain 1's centre taps, each unit's p against n base, its units against each other and the chains against each other | at most 0.1 | 0.0004771 |  | ff_cold | 0.00037831 | 0.0004771 | met | extracted blocks |
+| Largest shift of a side's DC collector current under drive | no limit | 42.749 | % | tt | 14.014 | 92.756 | measured (stretch) | extracted blocks |
+| Largest deviation of a side's undriven DC collector current from its tt value scaled with the reference | no limit | 0.0023117 | % | tt | 0.0023117 | 6.4785 | measured (stretch) | extracted blocks |
+| Peak Vce with 0 dBm input above the model card's fitted 2.0 V or least Vce below its 0.4 V, so the case is an extrapolation (1) | no limit | 1 |  | tt | 0 | 1 | measured (stretch) | extracted blocks |
+| Combining efficiency of the four power units at 60 GHz, mean over mismatch | no limit | 0.99319 |  | tt, mean of 10 samples | 0.99319 | 0.99319 | measured (stretch) | extracted blocks |
+| Largest less least amplitude of the four power units against their mean at 60 GHz, each mismatch sample | no limit | 0.81701 | dB | tt sample 1 | 0.55931 | 1.6947 | measured (stretch) | extracted blocks |
+| Largest less least phase of the four power units against their mean at 60 GHz, each mismatch sample | no limit | 5.7568 | deg | tt sample 1 | 1.9121 | 13.71 | measured (stretch) | extracted blocks |
+
+### Drawn blocks
+
 Each drawn block alone (signoff/NAME.toml): DRC zero errors and LVS a match for all four, and one project row on the block at the five corners.
 
 | Block | Area (um2) | Extracted wiring (fF) |
@@ -112,7 +145,7 @@ Each drawn block alone (signoff/NAME.toml): DRC zero errors and LVS a match for 
 | Time from the enable edge until vb stays within 2 mV of its final value, with the whole core loading vb. The limit is the specification's 25 ns from enable to settled, which the bias block alone must not use up | at most 25 | 14.753 | ns | ff_hot | 3.4731 | 14.753 | met | extracted bias block |
 | 60 GHz operating power gain of one power unit into its share of the balun, the budget's 7 dB a stage | at least 7 | 7.5964 | dB | ss_hot | 7.5964 | 9.7092 | met | extracted power unit |
 
-All four planted faults were caught in that run: the cold end of power unit b's output secondary tied to vcc (sleep row, 530 mA at ff_hot), the interstage's coupling entered as 0.580 instead of 0.850 (the model's own gain row, 11.09 dB at ss_hot), an off-by-one compare in the sequencer's counter (its testbench, 182 failures), and an unconnected base in the power unit's layout (LVS of signoff/pu.toml).
+All five planted faults were caught in that run: the cold end of power unit b's output secondary tied to vcc (sleep row, 530 mA at ff_hot), the interstage's coupling entered as 0.580 instead of 0.850 (the model's own gain row, 11.09 dB at ss_hot), an off-by-one compare in the sequencer's counter (its testbench, 182 failures), an unconnected base in the power unit's layout (LVS of signoff/pu.toml), and the four-way's power unit b2 wound with the other sense (its output row, 9.64 dBm at ss_hot).
 
 ## Set-up and use
 
@@ -166,4 +199,4 @@ Other targets:
 | doc/ | datasheet, design notes, design review, failure notes |
 | tests/ | pytest, with tests/cases/ for inputs written here and tests/faults/ for the planted faults |
 
-Every part of the specification is built. Every row that is not met is listed in signoff/pending with its reason and best figure, and `.ci/run` prints that list. The one binding or project row open is ic_shift, missed after three recorded attempts, which the row names as out of reach (doc/ic_shift.rst).
+Every part of the specification is built. Every row that is not met is listed in signoff/pending with its reason and best figure, and `.ci/run` prints that list. The one binding or project row open is ic_shift, missed after three recorded attempts, which the row names as out of reach (doc/ic_shift.rst). Every row of the four-way is met.
