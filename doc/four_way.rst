@@ -32,12 +32,14 @@ Input balun
 ``inbalun4`` has one primary between two centre-tapped secondaries, each the
 two-way's secondary (242 pH) with its pre-driver's base feed in series. The
 two secondaries couple to each other by 0.3, as the splitter's do. In phase,
-each secondary also links the other's flux, so it reads about 20% more
-inductance than alone, and its tuning capacitor falls from the two-way's
-19.85 fF to 9 fF. The primary and its capacitor were then fitted to 50 ohm on
-the four-way's sp bench at tt with the drawn blocks extracted: 110 pH and
-12 fF. A loosely coupled, tuned transformer does not scale by its turns ratio,
-so the primary lands near the two-way's 99 pH rather than at twice it.
+each secondary also links the other's flux, so it reads more inductance than
+alone. The primary and both tuning capacitors were fitted to 50 ohm on the
+four-way's sp bench at tt with the drawn blocks extracted (``signoff sim
+signoff/bilkora4.toml sp --corner tt``, values edited in the run's deck):
+110 pH with 12 fF on the primary, and 9 fF on each secondary against the
+two-way's 19.85 fF. A loosely coupled, tuned transformer does not scale by its
+turns ratio, so the primary lands near the two-way's 99 pH rather than at
+twice it; the first cut at twice it is ``doc/failures/inbalun4_scaled_primary.md``.
 
 With 100 ohm on each secondary, each takes 0.47 of the two-way's one
 secondary's power (``tests/test_four_way_baluns.py``), so the split costs each
@@ -76,7 +78,8 @@ signoff/bilkora4.toml sp --corner tt``, the coil edited in the run's deck).
      - 19.28 dB
      - 18.1 dB
 
-The two-way's gain at tt is 15.33 dB on the same netlists, so 125 pH puts the
+The two-way's gain at tt is 15.33 dB on the same netlists (``signoff sim
+signoff/bilkora.toml sp --corner tt``), so 125 pH puts the
 four-way 3.0 dB above it. The stability search's least stable coil for the
 four-way's pre-driver stage is 10 pH on the schematics and 5 pH with the
 blocks extracted (Stability and the emitter coils), far below 125 pH.

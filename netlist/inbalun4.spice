@@ -1,10 +1,10 @@
 * inbalun4: 50 ohm single-ended input to the two chains' pre-driver bases
 * One primary between two centre-tapped secondaries, each secondary the two-way's (inbalun)
 * and loaded by its own pre-driver; kab, the coupling of the two secondaries, is the splitter's.
-* In phase each secondary also carries the other's flux, so it reads about 20% more inductance
-* and its tuning falls from the two-way's 19.85 fF to 9 fF; the primary (110 pH, near the
-* two-way's 99 pH) and its 12 fF were then fitted to 50 ohm on the four-way's sp bench at tt
-* with the drawn blocks extracted (Four-way version, Input balun).
+* In phase each secondary also carries the other's flux and reads more inductance than alone.
+* The primary (110 pH, near the two-way's 99 pH), its 12 fF and each secondary's 9 fF were
+* fitted to 50 ohm on the four-way's sp bench at tt with the drawn blocks extracted
+* (Four-way version, Input balun).
 .subckt inbalun4 rfin ap an act bp bn bct gnd lp=110p ls=242.4p k=0.727 kab=0.3 cp=12f cs=9f
 + lfeed=7.1p rfeed=0.67
 
