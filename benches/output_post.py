@@ -207,8 +207,8 @@ def reference_scale(temperature):
 
 
 def chain_nominal(stems, nominal=NOMINAL_MA):
-    """The two-way's tt current for each side of a four-way chain (pua1_p takes pua_p's),
-    because each chain is the two-way's with the same bias."""
+    """Each side's tt current from a table by stage side. A four-way chain's side takes its
+    stage's value (pua1_p takes pua_p's), and a two-way side its own."""
     found = {}
     for stem in stems:
         key = re.sub(r"\d(?=_[pn]$)", "", stem)
@@ -243,11 +243,10 @@ def corner_temperature(environment=os.environ):
         raise MeasureError(f"SIGNOFF_TEMP is not a number: {text!r}") from None
 
 
-def power_figures(table, operating, temperature, units=UNITS, feeds=FEEDS):
+def power_figures(table, operating, temperature, units=UNITS, feeds=FEEDS, nominal=NOMINAL_MA):
     """Figures from the driven waveforms, the undriven operating point and the
-    corner temperature in C."""
+    corner temperature in C, for the core whose units, feeds and tt currents are given."""
     stages = sides(units, feeds)
-    nominal = NOMINAL_MA if units is UNITS else chain_nominal(stages, NOMINAL4_MA)
     start, middle, end = windows(table)
     time = column(table, "time")
     figures = {}
@@ -282,7 +281,7 @@ def power_figures(table, operating, temperature, units=UNITS, feeds=FEEDS):
         shifts.append(abs(driven - undriven) / undriven * 100)
     figures["ic_shift_pct"] = max(shifts)
     figures["mirror_pct"] = mirror_deviation({stem: figures[f"ic0_{stem}_ma"] for stem in stages}, temperature,
-                                             nominal)
+                                             chain_nominal(stages, nominal))
 
     # base currents from the drop across each ballast
     bases = base_currents(table, replica_ballast(operating), middle, end, units)
@@ -336,7 +335,7 @@ def main(argv):
         print("usage: output_post.py power|power4|pae [folder]", file=sys.stderr)
         return 2
     folder = Path(argv[2] if len(argv) > 2 else os.environ.get("SIGNOFF_DIR", "."))
-    topology = (UNITS4, FEEDS4) if argv[1] == "power4" else (UNITS, FEEDS)
+    topology = (UNITS4, FEEDS4, NOMINAL4_MA) if argv[1] == "power4" else (UNITS, FEEDS, NOMINAL_MA)
     try:
         if argv[1] != "pae":
             figures = power_figures(read_table(folder / "power.txt"), read_table(folder / "power_op.txt", False),

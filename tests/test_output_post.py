@@ -425,7 +425,7 @@ def four_way_figures(table):
     point = {"x": np.array([0.9]), "v(rep)": table["v(rep)"][:1].copy()}
     for name in stems.values():
         point[name] = table[name][:1]
-    return post.power_figures(table, point, 27.0, post.UNITS4, post.FEEDS4)
+    return post.power_figures(table, point, 27.0, post.UNITS4, post.FEEDS4, post.NOMINAL4_MA)
 
 
 def test_four_way_sides_name_each_chain():
