@@ -82,6 +82,8 @@ schematic: rtl model
 datasheet: packages rtl model layout
 	$(PYTHON) -m bilkora.datasheet
 
+# The short benches and the power bench at the crossings, into doc/crossings_run.rst.
+# A held row that misses is written into the page, and then the script exits non-zero.
 crossings: packages layout
 	$(PYTHON) -m bilkora.crossings
 
