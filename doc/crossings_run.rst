@@ -1,6 +1,6 @@
 .. Written by bilkora/crossings.py (make crossings); edits here are lost at the next run.
 
-``make crossings`` on commit cebe67c, with the four drawn blocks extracted (capacitance only) and the windings, coils and feeds as schematics. Of 12 crossings, 0 missed a held row.
+``make crossings`` on commit bbb296a, with the four drawn blocks extracted (capacitance only) and the windings, coils and feeds as schematics. Of 12 crossings, 2 missed a held row.
 
 .. list-table:: Crossings
    :header-rows: 1
@@ -96,100 +96,100 @@
      - kick_decay
      - Sleep current (uA)
    * - ss_cold_highv
-     - 15.1
-     - 2.111
-     - 10.98
+     - 14.99
+     - 0.811
+     - 9.985
      - 0.9457
-     - 11.99
-     - 0.00058
+     - 11.44
+     - 0.0005827
      - 9.284e-05
    * - ff_hot_lowv
-     - 16.23
-     - 0.6061
-     - 10.14
+     - 15.35
+     - 0.8066
+     - 9.14
      - 0.9457
-     - 14.99
-     - 0.0005314
+     - 13.51
+     - 0.0005309
      - 0.0258
    * - fast_hbt_slow_passives
-     - 18.36
-     - 2.222
-     - 9.067
+     - 18.11
+     - 0.568
+     - 8.172
      - 0.9457
-     - 11.24
-     - 0.000546
+     - 10.6
+     - 0.000559
      - 0.002422
    * - slow_hbt_fast_passives
-     - 13.25
-     - 0.5972
-     - 12.67
+     - 12.3
+     - 1.049
+     - 11.48
      - 0.9457
-     - 16.5
-     - 0.0006049
+     - 14.61
+     - 0.0006211
      - 0.0001369
    * - slow_hbt_fast_passives_lowv_hot
-     - 12.55
-     - 0.5411
-     - 14.3
+     - 11.58
+     - 1.061
+     - 12.93
      - 0.9457
-     - 16.82
-     - 0.0005892
+     - 14.95
+     - 0.0006066
      - 0.001438
    * - fast_hbt_slow_passives_lowv_hot
-     - 17.84
-     - 1.855
-     - 9.869
+     - 17.58
+     - 0.544
+     - 8.905
      - 0.9457
-     - 11.32
-     - 0.0005074
+     - 10.79
+     - 0.0005283
      - 0.0258
    * - slow_hbt_fast_passives_lowv_cold
-     - 13.67
-     - 0.6338
-     - 11.44
+     - 12.74
+     - 1.031
+     - 10.39
      - 0.9457
-     - 16.3
-     - 0.0006363
-     - 7.967e-05
+     - 14.37
+     - 0.0006459
+     - 7.963e-05
    * - fast_hbt_slow_passives_lowv_cold
-     - 18.65
-     - 2.619
-     - 8.429
+     - 18.43
+     - 0.8477
+     - 7.589
      - 0.9457
-     - 11.2
-     - 0.000596
+     - 10.48
+     - 0.0005866
      - 0.0003647
    * - slow_hbt_fast_passives_highv_hot
-     - 12.68
-     - 0.564
-     - 14.25
+     - 11.71
+     - 1.072
+     - 12.9
      - 0.9457
-     - 16.73
-     - 0.0006227
+     - 14.87
+     - 0.0006238
      - 0.001521
    * - fast_hbt_slow_passives_highv_hot
-     - 17.98
-     - 1.815
-     - 9.884
+     - 17.7
+     - 0.5235
+     - 8.92
      - 0.9457
-     - 11.28
-     - 0.0005209
+     - 10.74
+     - 0.0005118
      - 0.0269
    * - slow_hbt_fast_passives_highv_cold
-     - 13.78
-     - 0.6478
-     - 11.42
+     - 12.85
+     - 1.03
+     - 10.38
      - 0.9457
-     - 16.22
-     - 0.0006588
-     - 9.286e-05
+     - 14.31
+     - 0.0006289
+     - 9.282e-05
    * - fast_hbt_slow_passives_highv_cold
-     - 18.77
-     - 2.585
-     - 8.438
+     - 18.53
+     - 0.8328
+     - 7.595
      - 0.9457
-     - 11.17
-     - 0.0005755
+     - 10.44
+     - 0.0005842
      - 0.0004329
 
 .. list-table:: Power bench at the crossings, 0 dBm in
@@ -203,89 +203,89 @@
      - ic_shift_pct
      - mirror_pct
    * - ss_cold_highv
-     - 13.74
+     - 13.71
      - 106.8
-     - 1.916
-     - 12.92
-     - 53.13
-     - 1.404
+     - 2.044
+     - 12.91
+     - 53.88
+     - 1.465
    * - ff_hot_lowv
-     - 14.93
-     - 120.3
-     - 2.238
-     - 11.91
-     - 31.1
-     - 2.388
-   * - fast_hbt_slow_passives
-     - 16.22
-     - 136.4
-     - 2.344
-     - 11.07
-     - 70.33
-     - 3.711
-   * - slow_hbt_fast_passives
-     - 12.5
-     - 94.94
-     - 1.885
-     - 16.76
-     - 22.25
-     - 4.085
-   * - slow_hbt_fast_passives_lowv_hot
-     - 11.85
-     - 95.47
-     - 1.785
-     - 25.22
-     - 10.97
-     - 6.918
-   * - fast_hbt_slow_passives_lowv_hot
-     - 15.65
-     - 126.6
+     - 14.11
+     - 119.2
      - 2.185
-     - 15.34
-     - 37.8
-     - 2.953
+     - 9.649
+     - 29.79
+     - 2.15
+   * - fast_hbt_slow_passives
+     - 16.1
+     - 139.1
+     - 2.519
+     - 10.03
+     - 71.47
+     - 3.577
+   * - slow_hbt_fast_passives
+     - 11.64
+     - 92.98
+     - 1.875
+     - 16.2
+     - 19.92
+     - 4.081
+   * - slow_hbt_fast_passives_lowv_hot
+     - 11
+     - 94.56
+     - 1.767
+     - 24.74
+     - 9.476
+     - 6.913
+   * - fast_hbt_slow_passives_lowv_hot
+     - 15.49
+     - 127.9
+     - 2.324
+     - 15.15
+     - 38.01
+     - 2.713
    * - slow_hbt_fast_passives_lowv_cold
-     - 12.64
-     - 86.18
-     - 1.845
-     - 10.72
-     - 38.98
-     - 3.468
+     - 11.82
+     - 83.74
+     - 1.844
+     - 10.19
+     - 35.58
+     - 3.547
    * - fast_hbt_slow_passives_lowv_cold
-     - 16.09
-     - 125.9
-     - 2.323
-     - 7.239
-     - 101.1
-     - 1.779
+     - 16
+     - 129.3
+     - 2.517
+     - 6.877
+     - 103
+     - 1.769
    * - slow_hbt_fast_passives_highv_hot
-     - 12.11
-     - 107.7
-     - 1.916
-     - 25.69
-     - 11.25
-     - 5.485
+     - 11.22
+     - 106.6
+     - 1.897
+     - 25.17
+     - 10.15
+     - 5.48
    * - fast_hbt_slow_passives_highv_hot
-     - 16.23
-     - 148.1
-     - 2.35
-     - 14.44
-     - 43.1
-     - 5.652
+     - 16.06
+     - 149.8
+     - 2.491
+     - 12.01
+     - 43.76
+     - 5.397
    * - slow_hbt_fast_passives_highv_cold
-     - 12.84
-     - 97.25
-     - 1.971
-     - 10.89
-     - 39.81
-     - 1.734
+     - 11.99
+     - 94.3
+     - 1.972
+     - 10.43
+     - 36.1
+     - 1.847
    * - fast_hbt_slow_passives_highv_cold
-     - 16.69
-     - 147.7
-     - 2.496
-     - 6.993
-     - 109.3
-     - 4.633
+     - 16.6
+     - 151.8
+     - 2.701
+     - 5.484
+     - 111.9
+     - 4.634
 
 .. list-table:: Held rows: gain, droop, K and delta at every crossing, output at ss, 1.14 V, 85 C
    :header-rows: 1
@@ -301,7 +301,7 @@
    * - slow_hbt_fast_passives
      - met
    * - slow_hbt_fast_passives_lowv_hot
-     - met
+     - missed gain_db 11.58 (at least 12)
    * - fast_hbt_slow_passives_lowv_hot
      - met
    * - slow_hbt_fast_passives_lowv_cold
@@ -309,7 +309,7 @@
    * - fast_hbt_slow_passives_lowv_cold
      - met
    * - slow_hbt_fast_passives_highv_hot
-     - met
+     - missed gain_db 11.71 (at least 12)
    * - fast_hbt_slow_passives_highv_hot
      - met
    * - slow_hbt_fast_passives_highv_cold

@@ -67,92 +67,98 @@ emitters. The worst point is where the chosen coil has the least margin.
    * - pre
      - schematic
      - 10 pH
-     - 202 pH coil plus 5.0 pH drawn
-     - 8.69 dB
-     - 1.11 dB
-     - K 1.068 at ff_cold, differential, 70 GHz
+     - 205 pH coil plus 5.0 pH drawn
+     - 8.67 dB
+     - 1.10 dB
+     - K 1.070 at ff_cold, differential, 70 GHz
    * - pre
      - extracted
      - 10 pH
-     - 202 pH coil plus 5.0 pH drawn
-     - 8.50 dB
-     - 1.18 dB
-     - K 1.113 at ff_cold, differential, 69 GHz
+     - 205 pH coil plus 5.0 pH drawn
+     - 8.48 dB
+     - 1.17 dB
+     - K 1.116 at ff_cold, differential, 69 GHz
    * - driver
      - schematic
-     - 25 pH
-     - 28.5 pH coil plus 3.6 pH drawn
-     - 8.60 dB
-     - 4.22 dB
-     - K 1.047 at ff_cold, differential, 56 GHz
+     - 20 pH
+     - 31 pH coil plus 3.6 pH drawn
+     - 9.06 dB
+     - 3.76 dB
+     - K 1.015 at ff_cold, differential, 57 GHz
    * - driver
      - extracted
      - 20 pH
-     - 28.5 pH coil plus 3.6 pH drawn
-     - 8.98 dB
-     - 3.80 dB
-     - K 1.031 at ff_cold, differential, 54 GHz
+     - 31 pH coil plus 3.6 pH drawn
+     - 8.86 dB
+     - 3.92 dB
+     - K 1.063 at ff_cold, differential, 57 GHz
    * - pu
      - schematic
      - 15 pH
      - 22.4 pH coil plus 1.6 pH drawn
-     - 4.94 dB
-     - -2.21 dB
-     - K 1.016 at ff_cold, differential, 51 GHz
+     - 6.32 dB
+     - 3.91 dB
+     - K 1.027 at ff_cold, differential, 53 GHz
    * - pu
      - extracted
      - 15 pH
      - 22.4 pH coil plus 1.6 pH drawn
-     - 1.04 dB
-     - 0.26 dB
+     - 3.31 dB
+     - -3.52 dB
      - \|delta\| 0.947 at ff_cold, differential, 1 GHz
    * - pre4
      - schematic
      - 10 pH
      - 125 pH coil plus 5.0 pH drawn
-     - 7.29 dB
-     - 1.12 dB
-     - K 1.103 at ff_cold, differential, 74 GHz
+     - 6.68 dB
+     - 0.89 dB
+     - K 1.094 at ff_cold, differential, 75 GHz
    * - pre4
      - extracted
      - 5 pH
      - 125 pH coil plus 5.0 pH drawn
-     - 8.36 dB
-     - 0.63 dB
-     - K 1.019 at ff_cold, differential, 92 GHz
+     - 8.20 dB
+     - 0.65 dB
+     - K 1.005 at ff_cold, differential, 71 GHz
    * - pu4
      - schematic
      - 15 pH
      - 22.4 pH coil plus 1.6 pH drawn
-     - 0.59 dB
-     - -9.11 dB
-     - K 1.043 at ff_cold, differential, 52 GHz
+     - 1.29 dB
+     - 2.15 dB
+     - \|delta\| 0.946 at ff_cold, differential, 1 GHz
    * - pu4
      - extracted
      - 15 pH
      - 22.4 pH coil plus 1.6 pH drawn
-     - -1.12 dB
-     - 5.40 dB
+     - 0.53 dB
+     - 2.91 dB
      - \|delta\| 0.946 at ff_cold, differential, 1 GHz
 
-The table is ``make stability`` on commit cebe67c, the networks refitted at
-the five corners and the crossings (``doc/margin.rst``, Crossing refit). The
-four-way's pre-drivers carry 125 pH plus 5.0 pH of bus, far above the least
-stable coil in both runs (10 pH on the schematics, and 5 pH extracted, which is
-the smallest candidate). The four-way's power units carry the two-way's
-22.4 pH plus 1.6 pH, above the 15 pH of both runs.
+The pre4 and pu4 rows come from
+``python3 -m bilkora.stability --stages pre4 pu4 --jobs 2`` on commit
+7733cb5, run once on the schematics and once with ``--extracted``, at all five
+corners. Run on the same commit, the two-way's three stages gave their rows
+above unchanged, in both runs. The four-way's pre-drivers carry 125 pH plus
+5.0 pH of bus, far above the least stable coil in both runs (10 pH on the
+schematics, and 5 pH extracted, which is the smallest candidate). The
+four-way's power units carry the two-way's 22.4 pH plus 1.6 pH, above the
+15 pH of both runs.
 
-The pu4 gain column reads low for the reason given below for the power
-unit. Unit a1's ports also see the other three units through the two
-splitters and balun4, which load it heavily at 60 GHz. The extracted pre4 has
-more gain than its schematic, where the two-way's pre-driver loses 0.19 dB.
+The pu4 gain column reads low for the reason given below for the extracted
+pu. Unit a1's ports also see the other three units through the two splitters
+and balun4, which load it heavily at 60 GHz. On the matrices of these runs,
+with 15 pH at ss_hot, K at 60 GHz is 5.0 on the schematics and 6.1 extracted,
+and the stage's maximum available gain peaks at 8.8 dB between 44 and 46 GHz.
+The extracted pre4 has more gain than its schematic (7.65 dB against
+6.68 dB with 10 pH at ss_hot), where the two-way's pre-driver loses 0.19 dB.
 The likely reason, which we have not checked further, is that inbalun4's
 secondary tuning was fitted with the drawn blocks extracted, so the schematic
 pre-drivers, with less capacitance at their bases, sit off tune.
 
-The driver's least value is 25 pH on the schematic and 20 pH extracted, since
-its base feed (19.5 pH a side) sits in the interstage's secondary. It carries
-28.5 pH.
+The driver's least value rose from 15 to 20 pH against the previous revision,
+because its base feed (19.5 pH a side) now sits in the interstage's secondary.
+It carries 31 pH.
 
 Each stage's emitter path is its drawn bus (``lemit`` in
 ``netlist/emitter.spice``) in series with its lumped coil, and each stage has
@@ -162,9 +168,8 @@ routine reads only the coil from that block's ``xcoil`` line and tries each
 candidate as the whole path from emitter to ground, so it is the coil plus
 ``lemit`` that must stay at or above its answer.
 
-The extracted power unit gives the same least coil as the schematic. The gain
-and loss columns of pu and pu4 read oddly, on the schematics too, and the
-likely reason is the embedding. The routine
+The extracted power unit gives the same least coil as the schematic. Its gain
+and loss columns read oddly, and the likely reason is the embedding. The routine
 takes the power unit with the splitter and the balun, and unit b stays in the
 circuit, so the matrix at unit a's ports also holds the path through the
 splitter, unit b and the balun. That path is resonant near 60 GHz. With the
@@ -184,10 +189,11 @@ The pre-driver and the driver carry more than the least stable coil, and the
 reason is the gain spread over the corners, not stability. A heavily
 degenerated pre-driver (gm w Le above 3) has a transconductance close to
 1/(w Le) at every corner, so it adds gain that hardly follows fT, and the
-202 pH and 28.5 pH were fitted with the windings for the least gain over the
-five corners and the crossings of bipolars against passives, against the
-supply power at tt and the power unit's drive at ff_cold (``doc/margin.rst``,
-Crossing refit).
+205 pH and 28 pH were fitted with the windings for gain at ss_hot against the
+spread from ss_hot to tt, the input match at every corner and the supply
+power at tt (``doc/margin.rst``). Once the pre-driver and the driver were drawn
+and their wiring folded in, the driver's coil went to 31 pH to hold the
+supply power at tt under 115 mW (``doc/layout.rst``).
 
 With the coils of the netlist the sp bench holds K above 7.7 and \|delta\| under
 0.95 from 1 to 120 GHz at every corner (CI run of commit f38113f, all four

@@ -8,8 +8,7 @@
 * power unit a
 * 35.6 pH halves and a 153 pH secondary, refitted at five corners for the extracted unit
 * (doc/margin.rst). The drawn collector wiring and the extracted collector capacitance had
-* pulled the earlier 48 pH halves below 60 GHz. The trims were refitted with the other networks
-* at the five corners and the crossings of bipolars against passives.
+* pulled the earlier 48 pH halves below 60 GHz.
 lap1 vcc ap1_1 34.82p
 rap1_dc ap1_1 ap1_2 0.2793
 rap1_skin ap1_2 wap 0.931
@@ -26,7 +25,7 @@ las_skin as_2 gnd 31.88p
 kap lap1 lap2 -0.300
 kas1 lap1 las -0.6215
 kas2 lap2 las 0.6215
-XCap wap wan cap_cmim w=4.4166e-06 l=4.4166e-06 ; 29.3 fF trim
+XCap wap wan cap_cmim w=3.646e-6 l=3.646e-6 ; 20 fF trim
 
 * power unit b
 * windings as for power unit a
@@ -45,7 +44,7 @@ lbs_skin bs_2 gnd 31.88p
 kbp lbp1 lbp2 -0.300
 kbs1 lbp1 lbs -0.6215
 kbs2 lbp2 lbs 0.6215
-XCbp wbp wbn cap_cmim w=4.4166e-06 l=4.4166e-06 ; 29.3 fF trim
+XCbp wbp wbn cap_cmim w=3.646e-6 l=3.646e-6 ; 20 fF trim
 
 * collector wiring of the drawn power unit
 * The extraction holds no wire inductance or resistance, so the collector band and strips
@@ -65,6 +64,6 @@ XCd vcc vd cap_cmim w=30e-6 l=30e-6
 XRd vd gnd gnd rppd w=20e-6 l=0.5e-6 b=0
 
 * secondary tuning
-XCs rfout gnd cap_cmim w=5.1082e-06 l=5.1082e-06 ; 39.1 fF with both secondaries sets the match to 50 ohm
+XCs rfout gnd cap_cmim w=5.148e-6 l=5.148e-6 ; 40 fF with both secondaries sets the match to 50 ohm
 
 .ends balun

@@ -5,7 +5,7 @@
 * so each secondary is the two-way's scaled in impedance by 2 (turns ratio sqrt(2)). In phase,
 * each secondary then sees 200 ohm where the two-way's sees 100 ohm, the primary sees the
 * two-way's load line, and the four secondaries in parallel load rfout as the two-way's two
-* do, so the same 39.1 fF tunes it. Two series pairs in parallel would need secondaries of half
+* do, so the same 40 fF tunes it. Two series pairs in parallel would need secondaries of half
 * the two-way's inductance, 75 pH, where the output strip's own inductance is a larger share
 * (Four-way version, Combiner).
 
@@ -32,7 +32,7 @@ la1s_skin a1s_2 gnd 63.76p
 ka1p la1p1 la1p2 -0.300
 ka1s1 la1p1 la1s -0.6215
 ka1s2 la1p2 la1s 0.6215
-XCa1 wa1p wa1n cap_cmim w=4.4166e-06 l=4.4166e-06 ; 29.3 fF trim, as the two-way's
+XCa1 wa1p wa1n cap_cmim w=3.646e-6 l=3.646e-6 ; 20 fF trim, as the two-way's
 
 * power unit b1 (chain 1, unit b)
 * primary halves as the two-way's; secondary 299.6 pH, twice the two-way's 149.81 pH
@@ -52,7 +52,7 @@ lb1s_skin b1s_2 gnd 63.76p
 kb1p lb1p1 lb1p2 -0.300
 kb1s1 lb1p1 lb1s -0.6215
 kb1s2 lb1p2 lb1s 0.6215
-XCb1 wb1p wb1n cap_cmim w=4.4166e-06 l=4.4166e-06 ; 29.3 fF trim, as the two-way's
+XCb1 wb1p wb1n cap_cmim w=3.646e-6 l=3.646e-6 ; 20 fF trim, as the two-way's
 
 * power unit a2 (chain 2, unit a)
 * primary halves as the two-way's; secondary 299.6 pH, twice the two-way's 149.81 pH
@@ -72,7 +72,7 @@ la2s_skin a2s_2 gnd 63.76p
 ka2p la2p1 la2p2 -0.300
 ka2s1 la2p1 la2s -0.6215
 ka2s2 la2p2 la2s 0.6215
-XCa2 wa2p wa2n cap_cmim w=4.4166e-06 l=4.4166e-06 ; 29.3 fF trim, as the two-way's
+XCa2 wa2p wa2n cap_cmim w=3.646e-6 l=3.646e-6 ; 20 fF trim, as the two-way's
 
 * power unit b2 (chain 2, unit b)
 * primary halves as the two-way's; secondary 299.6 pH, twice the two-way's 149.81 pH
@@ -92,7 +92,7 @@ lb2s_skin b2s_2 gnd 63.76p
 kb2p lb2p1 lb2p2 -0.300
 kb2s1 lb2p1 lb2s -0.6215
 kb2s2 lb2p2 lb2s 0.6215
-XCb2 wb2p wb2n cap_cmim w=4.4166e-06 l=4.4166e-06 ; 29.3 fF trim, as the two-way's
+XCb2 wb2p wb2n cap_cmim w=3.646e-6 l=3.646e-6 ; 20 fF trim, as the two-way's
 
 * collector wiring of the drawn power units
 * The extraction holds no wire inductance or resistance, so the collector band and strips
@@ -122,7 +122,7 @@ XCd2 vcc vd2 cap_cmim w=30e-6 l=30e-6
 XRd2 vd2 gnd gnd rppd w=20e-6 l=0.5e-6 b=0
 
 * secondary tuning
-* The four secondaries in parallel come to the two-way's two, so the two-way's 39.1 fF matches 50 ohm.
-XCs rfout gnd cap_cmim w=5.1082e-06 l=5.1082e-06
+* The four secondaries in parallel come to the two-way's two, so the two-way's 40 fF matches 50 ohm.
+XCs rfout gnd cap_cmim w=5.148e-6 l=5.148e-6
 
 .ends balun4

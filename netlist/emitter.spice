@@ -21,9 +21,9 @@ lemit e bus 5.0p
 remit bus tap 0.28
 
 * coil
-* 202 pH against the stability search's least stable value (doc/stability.rst). gm*w*Le stays
+* 205 pH against the stability search's least stable value (doc/stability.rst). gm*w*Le stays
 * above 3 at every corner, so the stage's transconductance is close to 1/(w*Le) and hardly follows fT.
-xcoil tap gnd coil l=202p
+xcoil tap gnd coil l=205p
 .ends emitter_pre
 
 * emitter_driver: a driver side
@@ -34,9 +34,9 @@ lemit e bus 3.6p
 remit bus tap 0.081
 
 * coil
-* 28.5 pH, above the stability search's least value, fitted with the windings at the five
-* corners and the crossings of bipolars against passives (doc/margin.rst, Crossing refit).
-xcoil tap gnd coil l=28.5p
+* 31 pH, above the stability search's least value, and 3 pH over the 28 pH of the schematic
+* driver, so the RF-supply power at tt stays under 115 mW once the drawn wiring is folded in.
+xcoil tap gnd coil l=31p
 .ends emitter_driver
 
 * emitter_pre4: a pre-driver side of the four-way version
@@ -48,7 +48,7 @@ remit bus tap 0.28
 
 * coil
 * The input balun splits the drive in two, 3 dB less to each chain. 125 pH against the
-* two-way's 202 pH wins the 3 dB back, so each driver sees the two-way's drive and the
+* two-way's 205 pH wins the 3 dB back, so each driver sees the two-way's drive and the
 * four-way's gain at tt is the two-way's plus 3 dB (Four-way version, Gain); it stays far
 * above the stability search's least value (Stability and the emitter coils).
 xcoil tap gnd coil l=125p

@@ -1,10 +1,8 @@
 * inbalun: 50 ohm single-ended input to the pre-driver bases
-* Windings, coupling and tuning were fitted together with the other networks at the five corners
-* and at the crossings of slow bipolars with fast passives and the reverse (doc/margin.rst, Crossing
-* refit), so the gain peaks at 60 GHz with typical passives and not on ss_hot's slow ones.
-* The pre-driver's shunt resistor sets most of the input's real part, so the match no longer
-* follows fT, and the loose k of 0.73 widens it.
-.subckt inbalun rfin inp inn ct gnd lp=99.45p ls=242.4p k=0.727 cp=43.25f cs=19.11f
+* Windings, coupling and tuning were fitted at all five corners together with the other
+* networks (doc/margin.rst); the pre-driver's shunt resistor sets most of the input's real part,
+* so the match no longer follows fT, and the loose k of 0.73 widens it.
+.subckt inbalun rfin inp inn ct gnd lp=99.45p ls=242.4p k=0.727 cp=42.83f cs=19.85f
 + lfeed=7.1p rfeed=0.67
 
 * secondary halves and the cross coupling that gives k overall

@@ -1,9 +1,8 @@
 * interstage: pre-driver collectors to driver bases, double tuned
-* Windings, coupling and tuning were fitted together with the other networks at the five corners
-* and at the crossings of slow bipolars with fast passives and the reverse (doc/margin.rst, Crossing
-* refit), so the gain peaks at 60 GHz with typical passives and not on ss_hot's slow ones.
-* The small secondary steps the pre-driver's collector load down to the driver's bases.
-.subckt interstage inp inn vcc outp outn ct gnd lp=169.6p ls=34.02p k=0.823 cp=25.19f cs=13.55f
+* Windings, coupling and tuning were fitted at all five corners together with the other
+* networks (doc/margin.rst); the small secondary steps the pre-driver's collector load down
+* to the driver's bases.
+.subckt interstage inp inn vcc outp outn ct gnd lp=168.7p ls=29.70p k=0.850 cp=23.55f cs=13.12f
 + lcol=0.8p rcol=0.009 lfeed=19.5p rfeed=0.42
 
 * winding halves: mutual of the halves and the cross coupling that gives k overall

@@ -1,10 +1,8 @@
 * splitter: driver collectors to the two power units' bases
-* Windings, coupling and tuning were fitted together with the other networks at the five corners
-* and at the crossings of slow bipolars with fast passives and the reverse (doc/margin.rst, Crossing
-* refit), so the gain peaks at 60 GHz with typical passives and not on ss_hot's slow ones.
-* The two secondaries step the driver's load down to the power units' inputs. k stays at
-* or under 0.78, where the six half-windings' coupling matrix is still passive.
-.subckt splitter inp inn vcc ap an act bp bn bct gnd lp=290.1p ls=37.82p k=0.733 kab=0.3 cp=13.23f cs=8.455f
+* Windings, coupling and tuning were refitted at all five corners with the power unit extracted
+* and its base feeds in series (doc/margin.rst). The two secondaries step the driver's load down
+* to the power units' inputs.
+.subckt splitter inp inn vcc ap an act bp bn bct gnd lp=228.5p ls=35.95p k=0.780 kab=0.3 cp=11.24f cs=9.092f
 + lfeed=23.2p rfeed=0.249 lcol=0.46p rcol=0.017
 
 * winding halves; each secondary couples to the primary by k overall

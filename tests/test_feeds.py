@@ -76,6 +76,6 @@ def test_missing_pre4_coil_fails(tmp_path):
     start = EMITTER.index(".subckt emitter_pre4")
     text = EMITTER[:start] + EMITTER[start:].replace("xcoil tap gnd coil l=125p", "rcoil tap gnd 0.1", 1)
     (tmp_path / "emitter.spice").write_text(text)
-    assert stability.present_inductance("pre", tmp_path) == pytest.approx(202e-12)
+    assert stability.present_inductance("pre", tmp_path) == pytest.approx(205e-12)
     with pytest.raises(ValueError, match="pre4"):
         stability.present_inductance("pre4", tmp_path)
