@@ -51,7 +51,9 @@ Ports
      - input
      - RF
      - reference current from the bench, proportional to absolute temperature:
-       3 mA at 27 C (2.53 mA at -20 C, 3.58 mA at 85 C), off in sleep
+       3 mA at 27 C (2.53 mA at -20 C, 3.58 mA at 85 C), off in sleep, and
+       at its value by the enable edge; a later reference adds its delay to
+       the wake-up
    * - vlogic
      - supply
      - logic
@@ -88,7 +90,8 @@ Operating conditions
    * - Temperature
      - -20 to 85 C
    * - Reference iref
-     - 3 mA at 27 C, proportional to absolute temperature
+     - 3 mA at 27 C, proportional to absolute temperature, at its value by
+       the enable edge; a later reference adds its delay to the wake-up
    * - Clock clk
      - 200 MHz
    * - Source and load
@@ -367,50 +370,24 @@ every base to ground, and the RF supply draws 27 nA at ff_hot.
 Crossings
 ---------
 
-The short benches and the power bench were also run once, outside CI, at the
-crossings that the specification's ranges allow (``make crossings``, power
-unit extracted). Every row of the specification that these benches judge held.
-The crossing of slow bipolars and fast passives binds the gain, with 0.27 dB
-to spare. ``doc/verification.rst`` has the rest of the figures.
+The short benches and the power bench were also run once, outside CI, at
+twelve crossings that the five corners leave out (``make crossings``, four
+blocks extracted). The passives were crossed against the bipolars at 1.2 V and
+27 C and at both ends of the supply and temperature ranges.
 
-.. list-table::
-   :header-rows: 1
+At 85 C, slow bipolars with fast passives miss the specification's 12 dB gain
+at 60 GHz: 11.58 dB at 1.14 V and 11.71 dB at 1.26 V. Fast passives move every
+cap_cmim-tuned resonance up, and the networks put the gain peak at 60 GHz at
+ss_hot, so 60 GHz falls on the peak's lower skirt. The miss is open in
+``signoff/pending``. Three refits of the networks reached 12 dB there, but
+each missed other rows: the drift of base current or vb into 3:1 loads, the
+supply with the reference at tt, or the bound on ic_shift
+(``doc/failures/gain_crossing_fast_passives.md``).
+Every other row that these benches hold (droop, K and delta at every crossing,
+the output at slow bipolars, 1.14 V and 85 C) holds. ``doc/verification.rst``
+describes the run.
 
-   * - Crossing
-     - Gain (dB)
-     - Droop (dB)
-     - K min
-     - Return loss (dB)
-     - Output (dBm)
-     - Sleep (uA)
-   * - ss, 1.26 V, -20 C
-     - 15.65
-     - 0.94
-     - 8.64
-     - 12.49
-     - 13.71
-     - 9.7e-5
-   * - ff, 1.14 V, 85 C
-     - 15.79
-     - 1.79
-     - 7.78
-     - 12.87
-     - 14.13
-     - 0.026
-   * - fast bipolars, slow passives, 1.2 V, 27 C
-     - 19.14
-     - 0.77
-     - 6.98
-     - 11.56
-     - 16.02
-     - 2.5e-3
-   * - slow bipolars, fast passives, 1.2 V, 27 C
-     - 12.27
-     - 2.10
-     - 9.98
-     - 14.43
-     - 11.36
-     - 1.4e-4
+.. include:: crossings_run.rst
 
 Ruggedness
 ----------
@@ -475,8 +452,9 @@ Its ports are the two-way's (Ports, above), except the reference:
      - input
      - RF
      - reference current from the bench, proportional to absolute temperature:
-       6 mA at 27 C (5.06 mA at -20 C, 7.16 mA at 85 C), off in sleep. It
-       feeds both bias blocks, whose vb nodes are joined.
+       6 mA at 27 C (5.06 mA at -20 C, 7.16 mA at 85 C), off in sleep, and
+       at its value by the enable edge; a later reference adds its delay to
+       the wake-up. It feeds both bias blocks, whose vb nodes are joined.
 
 The operating conditions are the two-way's.
 

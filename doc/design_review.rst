@@ -278,3 +278,8 @@ built (the four-way design page), so their last column names its rows too.
      - ``netlist/bilkora4_core.spice`` joins the blocks' routes at iref and
        their vb by a 0.1 ohm strap; the four-way's wake row at every corner
        and its sleep row at ff_hot, with sleep printed at every corner
+   * - Slow bipolars with fast passives at 85 C give 11.58 dB at 60 GHz.
+     - moderate
+     - none kept; three network refits reached 12 dB but missed drift,
+       supply or ic_shift rows
+     - ``make crossings``; open in signoff/pending (``crossings:gain``)

@@ -254,147 +254,32 @@ or under 3 min of wall time on 8 cores.
 Crossings
 ---------
 
-``make crossings`` runs the sp, kick, sleep and power benches at the four
-crossings of process, supply, temperature and passives that the signed-off
-corners leave out, two runs at a time. The crossings are not in CI. Each deck
-gets the crossing's models, temperature, vdd and vlogic in place of its own
-hand-run values, and the script refuses a bench that does not set each of them
-once.
+``make crossings`` runs the sp, kick, sleep and power benches, outside CI, at
+twelve crossings that the five corners leave out: slow process at high supply
+and cold, fast process at low supply and hot, and the passives (resistors and
+capacitors together) crossed against the bipolars at 1.2 V and 27 C and at
+both ends of the supply and of the temperature range. Each deck gets the
+crossing's models, temperature, vdd and vlogic (1.08 V at 1.14 V, 1.32 V at
+1.26 V) in place of its own hand-run values, and the script refuses a bench
+that does not set each of them once. The four drawn blocks are extracted as in
+CI.
 
-.. list-table:: Crossings
-   :header-rows: 1
+The script holds the specification's every-corner rows at each crossing (gain
+at least 12 dB, droop at most 3 dB, K above 1 and delta below 1) and its output
+row (at least 10 dBm) where the bipolars are slow at 1.14 V and 85 C. It writes
+every figure and each crossing's held rows into ``doc/crossings_run.rst``,
+which the datasheet includes, and exits non-zero when a held row misses.
 
-   * - Crossing
-     - Process
-     - vdd
-     - Temperature
-     - Resistors and capacitors
-     - HBTs
-   * - ss_cold_highv
-     - ss
-     - 1.26 V
-     - -20 C
-     - wcs
-     - wcs
-   * - ff_hot_lowv
-     - ff
-     - 1.14 V
-     - 85 C
-     - bcs
-     - bcs
-   * - fast_hbt_slow_passives
-     - ff
-     - 1.2 V
-     - 27 C
-     - wcs
-     - bcs
-   * - slow_hbt_fast_passives
-     - ss
-     - 1.2 V
-     - 27 C
-     - bcs
-     - wcs
-
-The run below was made on the netlists of commits 1b7f07e to fbd586c, which
-had the earlier bench reference of one device at 2 mA (``make crossings``, two
-workers). It was not run again for the reference of three devices at 3 mA. The script extracts the drawn power unit (``signoff extract``)
-and puts that netlist in place of ``netlist/pu.spice``, so every figure here
-is from the amplifier with the power unit extracted.
-
-.. list-table:: Short benches at the crossings
-   :header-rows: 1
-
-   * - Crossing
-     - Gain (dB)
-     - Droop (dB)
-     - Least K
-     - Greatest delta
-     - Return loss (dB)
-     - kick_decay
-     - Sleep current (uA)
-   * - ss_cold_highv
-     - 15.65
-     - 0.94
-     - 8.64
-     - 0.946
-     - 12.49
-     - 2.7e-3
-     - 9.7e-5
-   * - ff_hot_lowv
-     - 15.79
-     - 1.79
-     - 7.78
-     - 0.946
-     - 12.87
-     - 1.3e-3
-     - 0.026
-   * - fast_hbt_slow_passives
-     - 19.14
-     - 0.77
-     - 6.98
-     - 0.946
-     - 11.56
-     - 1.3e-3
-     - 2.5e-3
-   * - slow_hbt_fast_passives
-     - 12.27
-     - 2.10
-     - 9.98
-     - 0.946
-     - 14.43
-     - 1.4e-3
-     - 1.4e-4
-
-.. list-table:: Power bench at the crossings, 0 dBm in
-   :header-rows: 1
-
-   * - Crossing
-     - Output (dBm)
-     - Supply (mW)
-     - Peak Vce (V)
-     - Least base current (uA)
-     - ic_shift_pct
-     - mirror_pct
-   * - ss_cold_highv
-     - 13.71
-     - 107.2
-     - 2.05
-     - 12.9
-     - 55.2
-     - 1.8
-   * - ff_hot_lowv
-     - 14.13
-     - 119.5
-     - 2.19
-     - 9.6
-     - 30.2
-     - 2.6
-   * - fast_hbt_slow_passives
-     - 16.02
-     - 139.0
-     - 2.50
-     - 10.1
-     - 71.2
-     - 3.7
-   * - slow_hbt_fast_passives
-     - 11.36
-     - 91.2
-     - 1.85
-     - 15.6
-     - 18.3
-     - 4.6
-
-Every row of the specification that the short benches judge holds at the four
-crossings: the gain is at least 12.27 dB, the droop at most 2.10 dB, K at
-least 6.98, the return loss at least 11.56 dB, the output at least 11.36 dBm
-and the sleep current at most 0.026 uA. The crossing of slow bipolars and fast
-passives binds the gain. It read 11.76 dB before the splitter and interstage
-were refitted with it as a sixth case (``doc/margin.rst``, Crossing fit), and
-it has 0.27 dB to spare now. The supply row is judged at tt only, but the fast
-HBTs with slow passives draw 139 mW at 1.2 V and 27 C, and the project's
-ic_shift row is missed at every crossing, as it is at the corners
-(``doc/ic_shift.rst``). The peak Vce of 2.50 V at that crossing is the largest
-seen at a crossing, and its least base current (10.1 uA) is positive.
+On commit bbb296a, the netlists of this revision, slow bipolars with fast
+passives at 85 C miss the gain row: 11.58 dB at 1.14 V and 11.71 dB at 1.26 V.
+The fast passives move every cap_cmim-tuned resonance above the networks'
+peak, which sits at 60 GHz at ss_hot. The miss is listed in
+``signoff/pending`` (``crossings:gain``), and the three refits that were tried
+are in ``doc/failures/gain_crossing_fast_passives.md``. Every other held row
+holds at every crossing, and the output at slow bipolars, fast passives,
+1.14 V and 85 C is 11.0 dBm. The supply row is judged at tt only, but the
+fast bipolars with slow passives draw up to 151.8 mW (1.26 V, -20 C), and
+ic_shift is missed at most crossings, as at the corners (``doc/ic_shift.rst``).
 
 Operating point
 ---------------

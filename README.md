@@ -180,7 +180,7 @@ Other targets:
 | `make schematic` | the main benches and the model's fit with every block as its schematic, for the datasheet's schematic table |
 | `make datasheet` | the plots of doc/datasheet.rst, from both versions with the drawn blocks extracted and from the two-way's mismatch samples and model cards of the latest `signoff run` |
 | `make four-way-sweep` | the four-way's drive sweep and PAE and the envelope model's fit to it at every corner, into doc/four_way_sweep.rst |
-| `make crossings` | the short benches at the crossings of the specification's ranges (doc/verification.rst) |
+| `make crossings` | the short benches and the power bench at twelve crossings of the specification's ranges, into doc/crossings_run.rst; exits non-zero on a held row's miss |
 | `make ruggedness` | the VSWR and overdrive benches at eight load phases, five corners and both drive levels, and overdrive into 50 ohm, with the drawn blocks extracted (doc/ruggedness.rst) |
 
 ## Where things are
