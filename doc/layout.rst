@@ -206,20 +206,29 @@ Collector band, a device to outp        TopMetal2        5.4 x 2.3    1.7     0.
 
 The widths follow the maximum current densities of the SG13G2 Process
 Specification, Rev. 1.2, Section 2.15, which hold for 11 years at 105 C and so
-cover 85 C. The DC current is largest at ff_hot, 8.0 mA a side and 4.0 mA a
-device (driver_unit bench, extracted). Base currents are tens of microamperes,
-and the substrate ring carries none.
+cover 85 C, at the undriven DC current. That current is largest at ff_hot,
+8.0 mA a side and 4.0 mA a device (driver_unit bench, extracted). Base
+currents are tens of microamperes, and the substrate ring carries none.
 
-================================  ==================================================  ==========  =======
-Path (one device unless noted)    Drawn                                               Limit (mA)  DC (mA)
-================================  ==================================================  ==========  =======
+With 0 dBm in, the driver's DC current rises. At ff_hot a side carries
+9.18 mA, 4.59 mA a device on average, and over ten fixed-seed mismatch samples
+up to 10.27 mA (power bench, ``signoff sim signoff/bilkora.toml power --corner
+ff_hot`` on commit 8069b09, four blocks extracted). A side's two devices share
+one emitter node, so each device's own mismatch moves its share. With 0 dBm in
+a driver device's DC current therefore rises above the collector stack's
+4.6 mA at ff_hot over mismatch, and these widths do not hold the Section 2.15
+lifetime under full drive.
+
+================================  ==================================================  ==========  ================
+Path (one device unless noted)    Drawn                                               Limit (mA)  Undriven DC (mA)
+================================  ==================================================  ==========  ================
 Collector tab                     Metal1 5.5 um, 22 Via1                              5.5         4.0
 Collector stack                   Metal2 to Metal5 2.3 um, 25 cuts of each Via2 to
                                   Via4, 4 TopVia1, 1 TopVia2                          4.6         4.0
 Collector band                    TopMetal2 2.3 um                                    36.8        4.0
 Emitter cuts, one emitter         6 Via2                                              2.4         1.3
 Emitter landing and bus, a side   34 cuts of each Via3 and Via4, Metal5 16.9 um       13.6        8.0
-================================  ==================================================  ==========  =======
+================================  ==================================================  ==========  ================
 
 Bias block
 ----------

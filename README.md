@@ -26,7 +26,7 @@ rfin -[inbalun4]========|                                        \=[pu b1]=|=[ba
 
 ## Results
 
-The tables are the ones printed by `signoff run` in `.ci/run` on a clean clone of commit 59c2fac (2026-12-22), with an empty HOME. CI took 22 min 32 s of wall time on 8 cores, with 394 pytest tests passed; signoff/bilkora4.toml took about 7 min of it. A second run on e741bfb, which changed only the README and docs, gave the same figures and verdicts in 24 min 19 s. Every transistor row was simulated with the four drawn blocks extracted (pre-driver, driver, bias block and power unit, capacitance only, with the drawn wiring's inductance and resistance folded into the lumped parts outside them, doc/layout.rst) and the windings, coils and feeds as schematics. The model rows compare the envelope model, fitted in the same bench at each corner, with that amplifier. The sequencer's rows come from its RTL in Icarus and from the kit's stock OpenROAD flow (routed netlist, slow and fast corners). The VSWR and overdrive rows (3:1 loads at 0 and +6 dBm in, doc/ruggedness.rst) run at ss_hot, ff_hot and ff_cold on the four load phases that bind in the full sweep of `make ruggedness`. signoff/bilkora.toml ended SIGNOFF OPEN, with its one failing row, ic_shift, on signoff/pending and recorded as out of reach after three attempts, and signoff/bilkora4.toml, pre.toml, driver.toml, bias.toml and pu.toml ended SIGNOFF PASS. Rows marked stretch gate nothing.
+The tables are the ones printed by `signoff run` in `.ci/run` on a clean clone of commit 59c2fac (2026-12-22), with an empty HOME. CI took 22 min 32 s of wall time on 8 cores, with 394 pytest tests passed; signoff/bilkora4.toml took about 7 min of it. A second run on e741bfb, which changed only the README and docs, gave the same figures and verdicts in 24 min 19 s. Every transistor row was simulated with the four drawn blocks extracted (pre-driver, driver, bias block and power unit, capacitance only, with the drawn wiring's inductance and resistance folded into the lumped parts outside them, doc/layout.rst) and the windings, coils and feeds as schematics. The model rows compare the envelope model, fitted in the same bench at each corner, with that amplifier. The sequencer's rows come from its RTL in Icarus and from the kit's stock OpenROAD flow (routed netlist, slow and fast corners). The VSWR and overdrive rows (3:1 loads at 0 and +6 dBm in, doc/ruggedness.rst) run at ss_hot, ff_hot and ff_cold on the four load phases that bind in the full sweep of `make ruggedness`. signoff/bilkora.toml ended SIGNOFF OPEN, with its one failing row, ic_shift, on signoff/pending and recorded as out of reach after three attempts, and signoff/bilkora4.toml, pre.toml, driver.toml, bias.toml and pu.toml ended SIGNOFF PASS. Rows marked stretch gate nothing. Outside CI, `make crossings` on bbb296a (doc/crossings_run.rst) misses the specification's 12 dB gain with slow bipolars and fast passives at 85 C (11.58 dB at 1.14 V, 11.71 dB at 1.26 V). That miss stands in signoff/pending as crossings:gain after three refits of the networks (doc/failures/gain_crossing_fast_passives.md).
 
 ### Two-way (signoff/bilkora.toml)
 
